@@ -1,0 +1,57 @@
+bairo compression
+.include $ROOT/spice/bairo_core.spice
+.include $ROOT/spice/bairo_lna.spice
+.include $ROOT/benches/fixture.spice
+
+xlna rfin src drain rfout_load iref gain vdd 0 bairo_lna
+xfix in rfin src 0 drain vdd 0 bairo_fixture
+
+* POWER STEPS
+* -40 dBm, then -30 to 0 dBm in 1 dB steps. Each dwell is 80 periods,
+* so every step starts at a zero crossing of the tone.
+.param dwell = 50.7801n
+bemf source_emf 0 v = sqrt(0.4*pow(10, (time < dwell ? -40 : -30 + floor(time/dwell - 1))/10))
++ * sin(9.898656e9*time)
+rsrc source_emf in 50
+rload rfout_load 0 50
+
+* SUPPLY, REFERENCE AND GAIN PIN
+vdd vdd 0 {vdd}
+iref vdd iref 200u
+rref vdd iref 1meg
+vgain gainsrc 0 {vdd}
+rgain gainsrc gain 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+let dwell = 50.7801e-9
+let steps = 32
+save v(rfout_load) v(source_emf)
+
+* HIGH GAIN
+tran 19.83598p 1.62496u 0 19.83598p
+linearize v(rfout_load) v(source_emf)
+wrdata hg_compression.dat v(rfout_load) v(source_emf)
+
+* LOW GAIN
+alter vgain dc = 0
+tran 19.83598p 1.62496u 0 19.83598p
+linearize v(rfout_load) v(source_emf)
+wrdata lg_compression.dat v(rfout_load) v(source_emf)
+
+* STEP TABLE
+let k = 0
+while k < steps
+  let start = k*dwell
+  let stop = (k + 1)*dwell
+  let pin = -30 + k - 1
+  if k = 0
+    let pin = -40
+  end
+  echo "$&start $&stop $&pin" >> hg_compression_steps.dat
+  echo "$&start $&stop $&pin" >> lg_compression_steps.dat
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+bairo noise
+.include $ROOT/spice/bairo_core.spice
+.include $ROOT/spice/bairo_lna.spice
+.include $ROOT/benches/fixture.spice
+
+xlna rfin src drain rfout iref gain vdd 0 bairo_lna
+xfix in rfin src 0 drain vdd 0 bairo_fixture
+
+* TERMINATIONS
+* Port sources make no noise in ngspice, so the source is a plain
+* source behind a noisy 50 ohm resistor and the load is silent.
+vsrc emf 0 dc 0 ac 1
+rsrc emf in 50
+rload rfout 0 50 noisy=0
+
+* SUPPLY, REFERENCE AND GAIN PIN
+vdd vdd 0 {vdd}
+iref vdd iref 200u
+rref vdd iref 1meg
+vgain gainsrc 0 {vdd}
+rgain gainsrc gain 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) vsrc lin 3 1565.42e6 1585.42e6
+setplot noise1
+wrdata noise.dat inoise_spectrum
+.endc
+.end

@@ -1,0 +1,28 @@
+bairo supply
+.include $ROOT/spice/bairo_core.spice
+.include $ROOT/spice/bairo_lna.spice
+.include $ROOT/benches/fixture.spice
+
+xlna rfin src drain rfout iref gain vdd 0 bairo_lna
+xfix in rfin src 0 drain vdd 0 bairo_fixture
+
+* TERMINATIONS
+rsrc in 0 50
+rload rfout 0 50
+
+* SUPPLY, REFERENCE AND GAIN PIN
+* The reference source hangs from vdd, so i(vdd) carries it too.
+vdd vdd 0 {vdd}
+iref vdd iref 200u
+rref vdd iref 1meg
+vgain gainsrc 0 {vdd}
+rgain gainsrc gain 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vdd)
+tran 1n 1.2u 0 1n
+wrdata supply.dat i(vdd)
+.endc
+.end

@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each entry gives the symptom, the cause and the fix, in the order met. The
+figures come from ``signoff sim signoff/bairo.toml BENCH --corner C`` runs on
+the schematic, or from tuning runs of the same netlists where that is said.
+
+Cascode gate too low at the slow corners
+----------------------------------------
+
+- Symptom: with the divider at 0.7 vdd, node x sat at 0.27 V at slow_hot
+  (1.62 V, 85 C), so M1 had almost no margin over its Vdsat.
+- Cause: Vgs of the main cascode at 7 mA is about 0.85 V at ss, and
+  0.7 x 1.62 V leaves too little below it.
+- Fix: the divider taps 0.8 vdd (2 + 8 units). Node x is now 0.41 V at
+  slow_hot and 0.56 V at tt. The main cascode still has over 0.9 V of Vds.
+
+Negative drain resistance in high gain
+--------------------------------------
+
+- Symptom: high-gain K fell to 0.21 at slow_hot and 0.50 at slow_cold near
+  10 GHz. abs(S22) was 1.0002 from 4 to 10 GHz, so the stack showed a small
+  negative output resistance.
+- Cause: the cascode with only its two main units on, above a
+  source-degenerated M1. Adding capacitance on x damped it, and a longer
+  cascode made it worse (K of -1.5 at 4.6 GHz with L = 0.25 um).
+- Fix: each main unit drains through two res_high_po bars, about 45 ohm in
+  all. K is now at least 2.0 in both modes at every corner, for about
+  0.3 dB of S21.
+
+Gain step too large
+-------------------
+
+- Symptom: with 0.15 um cascode units and a 12.6 nH load coil the gain step
+  was 13.8 dB at tt and 15.2 dB at fast_cold.
+- Cause: in low gain each unit carries one eighth of the current, and the
+  drain swing through the output conductance of the two main units takes
+  signal current back from them (M2 units carried 4.3 mA/V against 5.3 mA/V
+  in each steering unit).
+- Fix: the cascode units use L = 0.25 um (28 fingers of 5 um). The step is
+  now 12.0 to 13.0 dB over the corners.
+
+Slow transients
+---------------
+
+- Symptom: the supply bench took over five minutes for 1.2 us, at about
+  20 Newton iterations a time point.
+- Cause: the kit's pw2dn diode has a series resistance that, with its own
+  capacitance, makes a sub-picosecond internal node. Under the default charge
+  tolerance the trapezoidal rule rings on it. Removing the diode on x alone
+  brought the count down to 3.5 iterations a point.
+- Fix: ``chgtol=1e-12`` in ``[spice] options``. The supply bench now runs in
+  about 2 s and the function bench in about 20 s.
+
+Transient gain off the small-signal gain (open)
+-----------------------------------------------
+
+- Symptom: the transient benches do not agree with ``.ac`` on the same
+  deck. At tt the function bench has read 18.99 to 20.04 dB of high gain
+  as the well estimates changed, where ``.ac`` gives 18.6 to 18.8 dB. The
+  figure moves with the time step (17.3 to 21.7 dB between 5 and 10 ps)
+  and with the integration method, and below 1 ps the run stops with
+  "timestep too small". The function bench's gain step reads 16.8 dB at
+  slow_cold and 10.4 dB at slow_hot, where sparam gives 13.2 and 12.3 dB.
+- Cause: the kit's pw2dn diodes in a transient of the whole circuit. With
+  both diodes replaced by linear capacitors of their operating-point value
+  (0.35 pF on x, 0.10 pF on src), the transient reads 18.89 and 18.88 dB at
+  20 and 10 ps against 18.88 dB from ``.ac``, and without the diodes it
+  converges to the ``.ac`` figure as the step shrinks. A lone diode behind
+  50 ohm agrees with ``.ac`` to 0.1%, so the fault needs the rest of the
+  circuit. Tighter reltol and vntol did not move the figure.
+- Fix: none yet. The diodes stay, as the schematic must carry the junctions.
+  ``lg_step_function`` is pending, and ``function_tt`` and ``lg_p1db`` are
+  met but carry the same error. The gain figures of the datasheet are taken
+  from the sparam bench.
+
+High-gain noise figure at slow_hot (missed)
+-------------------------------------------
+
+The row asks for at most 4.0 dB at every corner. At slow_hot, the source
+resistor makes 41% of the output noise, M1 34% and the two main cascode
+units 21%, so the cascode and node x take far more than their share of the
+noise factor.
+
+1. First cut: 4.47 dB at slow_hot, 3.23 dB at tt.
+2. Well junctions sized from a floorplan at a 0.6 um finger pitch (M1 well
+   351 um2, split well 1376 um2 in one row of ten units) in place of the
+   first rough areas: 4.32 dB at slow_hot, 3.14 dB at tt. Adopted.
+3. Cascode units of 100 um in place of 140 um, with the smaller well this
+   allows: 4.13 dB at slow_hot, but high-gain K fell to 1.4 and node x to
+   0.36 V at slow_hot. Not adopted.
+
+The row stays pending. The next step is to lower the capacitance on x or
+raise the current of the main units in high gain.

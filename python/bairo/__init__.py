@@ -1,0 +1,10 @@
+F0_HZ = 1575.42e6  # GPS L1 carrier
+F0_TOLERANCE_HZ = 1e3
+Z0 = 50.0
+T0 = 290.0  # noise figure reference temperature, K
+BOLTZMANN = 1.380649e-23
+KELVIN_OFFSET = 273.15
+
+
+class MeasurementError(Exception):
+    """An input file or a figure that cannot be trusted; the post command stops on it."""

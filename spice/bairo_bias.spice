@@ -1,0 +1,15 @@
+* bias mirror for the input device
+.subckt bairo_bias iref gate vdd vss
+
+* Mb, one finger of M1's 10 um x 0.25 um, own p-well to vss
+* 1:42 to M1 gives 7 mA from 200 uA after M1's lower Vds
+xmb iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=10 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* mirror node decoupling, 4 pf, keeps Mb noise off the gate
+xcm iref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* gate feed, about 8 kohm, well above the gate node impedance
+xrb iref gate vss sky130_fd_pr__res_high_po w=0.69 l=16
+
+.ends bairo_bias

@@ -1,0 +1,24 @@
+* amplifier core with estimated wire loads and well junctions
+.subckt bairo_core rfin src drain iref gain vdd vss
+xinput rfin gate x src vdd vss bairo_input
+xbias iref gate vdd vss bairo_bias
+xvcas vdd vcas vss bairo_vcas
+xcascode x vcas g3 drain vdd vss bairo_cascode
+xmode gain vcas g3 vdd vss bairo_mode
+
+* WELL JUNCTIONS
+* p-well to deep n-well at a 0.6 um finger pitch
+* M1 well 27 x 13 um, split well of 10 units in a row 172 x 8 um
+xdwsrc src vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=351 perim=80
+xdwx x vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1376 perim=360
+
+* WIRE LOADS
+* estimated from the floorplan; removed once the core is drawn
+cwrfin rfin vss 30f
+cwgate gate vss 15f
+cwsrc src vss 15f
+cwx x vss 25f
+cwdrain drain vss 30f
+cwvcas vcas vss 20f
+cwg3 g3 vss 20f
+.ends bairo_core

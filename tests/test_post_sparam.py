@@ -1,0 +1,78 @@
+import re
+
+import numpy as np
+import pytest
+
+from bench_files import F0_HZ, figures, run_ngspice, run_post, write_touchstone
+
+FREQUENCIES = F0_HZ / 150 * np.array([9, 100, 150, 200, 953])
+
+
+def amplifier(s11, s21, s12, s22):
+    s = np.zeros((FREQUENCIES.size, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return s
+
+
+def write_pair(folder):
+    # high gain: S21 = 10 at f0, K least (0.7825) at the first point, delta largest (0.84) at the last
+    high = amplifier([0.5, 0.2, 0.2, 0.2, 0.2], 10.0, [0.05, 0.05, 0.05, 0.05, 0.09], 0.3)
+    # low gain: S21 = 2.5 at f0, K least at the last point, delta largest at the first
+    low = amplifier(0.2, 2.5, [0.2, 0.1, 0.1, 0.1, 0.1], [0.1, 0.1, 0.1, 0.1, 0.8])
+    write_touchstone(folder / "hg.s2p", FREQUENCIES, high)
+    write_touchstone(folder / "lg.s2p", FREQUENCIES, low)
+
+
+def test_figures_of_two_known_amplifiers(tmp_path):
+    write_pair(tmp_path)
+    result = run_post("sparam", tmp_path)
+    # low gain: delta = 0.02 - 0.5 at the first point, K = (1 - 0.04 - 0.64 + 0.09^2) / 0.5 at the last
+    assert figures(result) == [
+        ("hg_s21_db", pytest.approx(20.0, abs=1e-4)),
+        ("lg_s21_db", pytest.approx(7.9588, abs=1e-4)),
+        ("gain_step_db", pytest.approx(12.0412, abs=1e-4)),
+        ("hg_s11_db", pytest.approx(-13.9794, abs=1e-4)),
+        ("lg_s11_db", pytest.approx(-13.9794, abs=1e-4)),
+        ("hg_k_min", pytest.approx(0.7825, abs=1e-6)),
+        ("lg_k_min", pytest.approx(0.6562, abs=1e-6)),
+        ("hg_delta_max", pytest.approx(0.84, abs=1e-6)),
+        ("lg_delta_max", pytest.approx(0.48, abs=1e-6)),
+    ]
+    lines = result.stdout.splitlines()
+    assert all(re.fullmatch(r"[a-z0-9_]+ = -?[0-9.]+(e[+-][0-9]+)?", line) for line in lines)
+    assert "hg_k_min = 0.7825" in lines
+    assert "hg_s21_db = 20.0000" in lines
+
+
+def test_series_resistor_from_ngspice(tmp_path):
+    run_ngspice("series_resistor_sparam.sp", tmp_path)
+    # 50 ohm in series: S11 = 1/3, S21 = 2/3, K = 1, delta = -1/3; 100 ohm: S11 = S21 = 1/2, delta = 0
+    assert figures(run_post("sparam", tmp_path)) == [
+        ("hg_s21_db", pytest.approx(-3.5218, abs=1e-4)),
+        ("lg_s21_db", pytest.approx(-6.0206, abs=1e-4)),
+        ("gain_step_db", pytest.approx(2.4988, abs=1e-4)),
+        ("hg_s11_db", pytest.approx(-9.5424, abs=1e-4)),
+        ("lg_s11_db", pytest.approx(-6.0206, abs=1e-4)),
+        ("hg_k_min", pytest.approx(1.0, abs=1e-5)),
+        ("lg_k_min", pytest.approx(1.0, abs=1e-5)),
+        ("hg_delta_max", pytest.approx(1 / 3, abs=1e-6)),
+        ("lg_delta_max", pytest.approx(0.0, abs=1e-6)),
+    ]
+
+
+@pytest.mark.parametrize("case", ["missing lg", "garbled hg", "f0 off grid"])
+def test_refusals(tmp_path, case):
+    write_pair(tmp_path)
+    if case == "missing lg":
+        (tmp_path / "lg.s2p").unlink()
+    elif case == "garbled hg":
+        text = (tmp_path / "hg.s2p").read_text().splitlines()
+        text[4] = text[4].rsplit(" ", 1)[0]
+        (tmp_path / "hg.s2p").write_text("\n".join(text) + "\n")
+    else:
+        s = amplifier(0.2, 10.0, 0.05, 0.3)
+        write_touchstone(tmp_path / "hg.s2p", FREQUENCIES + 1.5e3, s)
+    result = run_post("sparam", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before any circuit was drawn,
-by reviewers who worked concrete cases through it at the worst corner. Each
-finding below was accepted with a fix and is covered by a test or a run. R11
-was found while the first circuit was tuned and is reviewed the same way.
+with concrete cases worked through it at the worst corner. Each finding R1 to
+R10 was accepted with a fix and is covered by a test or a run. R11 was found
+while the first circuit was tuned. It changes the cascode block and has not
+had an independent review yet.
 
 .. list-table::
    :header-rows: 1

@@ -63,9 +63,11 @@ had an independent review yet.
      - medium
      - Low-gain P1dB is M1's own compression. For 18 dB of high gain the
        peak signal current of M1 at -16 dBm is about 72% of its bias.
-     - Cex is sized so that the peak signal current at -16 dBm is 0.50 of
-       the bias at tt and at most 0.57 at every corner, and the high gain
-       is taken from a larger load coil (15.3 nH).
+     - Cex is sized so that the peak signal current at -16 dBm stays below
+       0.6 of the bias, and the high gain is taken from a larger load coil
+       (15.3 nH). Tuning runs of the schematic, made outside the benches
+       before the well estimates were revised, gave 0.50 at tt and 0.57 at
+       fast_cold. No bench prints this ratio yet.
      - ``compression`` at every corner, with the high-gain P1dB printed
        beside the low-gain one.
    * - R7

@@ -3,7 +3,10 @@ Design failures
 
 Each entry gives the symptom, the cause and the fix, in the order met. The
 figures come from ``signoff sim signoff/bairo.toml BENCH --corner C`` runs on
-the schematic, or from tuning runs of the same netlists where that is said.
+the schematic and from ``signoff run signoff/bairo.toml``. The K, S22, step
+and current-split figures of the first three entries, and the time-step and
+capacitor-swap figures of the transient entry, come from tuning decks of the
+same netlists that are not part of the project.
 
 Cascode gate too low at the slow corners
 ----------------------------------------

@@ -1,0 +1,34 @@
+bairo model amplifier
+* The model command puts the corner's header and the netlist under test
+* above this line.
+.include $ROOT/spice/bairo_lna.spice
+.include $ROOT/spice/bairo_match.spice
+.include $ROOT/benches/fixture.spice
+
+xlna pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss bairo_lna
+xfix in 0 rfout iref gain vdd 0
++ pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss
++ bairo_fixture
+
+* PORTS
+vin in 0 dc 0 ac 1 portnum 1 z0 50
+vout rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+* SUPPLY, REFERENCE AND GAIN PIN
+vdd vdd 0 {vdd}
+iref vdd iref 200u
+rref vdd iref 1meg
+vgain gainsrc 0 {vdd}
+rgain gainsrc gain 1k
+
+.control
+let Rbase = 50
+
+* 1575.42 MHz is the middle point
+sp lin 3 1574.42e6 1576.42e6
+wrs2p hg.s2p
+alter vgain dc = 0
+sp lin 3 1574.42e6 1576.42e6
+wrs2p lg.s2p
+.endc
+.end

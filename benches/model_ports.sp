@@ -1,0 +1,132 @@
+bairo model ports
+* The model command puts the corner's header and the netlist under test
+* above this line.
+.include $ROOT/spice/bairo_match.spice
+.include $ROOT/benches/fixture.spice
+
+* CORE, PORTS RFIN SRC DRAIN
+* Each port is a voltage source, so the port currents give the Y-parameters
+* with the other ports shorted. The src and drain sources also hold the DC
+* bias that the coils give in the amplifier.
+xcore rfin src drain iref gain vdd 0 bairo_core
+vrfin rfin 0 dc 0 ac 0
+vsrc src 0 dc 0 ac 0
+vdrain drain 0 dc {vdd} ac 0
+hsense drain_noise 0 vdrain 1
+
+* MATCH, PORTS DRAIN RFOUT
+xmatch match_drain match_rfout 0 bairo_match
+vmatch_drain match_drain 0 dc 0 ac 0
+vmatch_rfout match_rfout 0 dc 0 ac 0
+
+* BOARD
+* Every pad is shorted, so each board path is measured alone: gate coil and
+* rfin bond, source coil, load coil and drain bond, rfout bond, and the vss
+* down-bonds. The pad capacitance shows in the rfin pad current when the vss
+* pad is driven.
+xboard board_in 0 board_rfout board_iref board_gain board_vdd 0
++ board_rfin board_src board_drain board_pad_rfout board_pad_iref board_pad_gain board_pad_vdd board_vss
++ bairo_fixture
+vboard_in board_in 0 dc 0 ac 0
+vboard_rfin board_rfin 0 dc 0 ac 0
+vboard_src board_src 0 dc 0 ac 0
+vboard_drain board_drain 0 dc 0 ac 0
+vboard_vdd board_vdd 0 dc 0 ac 0
+vboard_rfout board_rfout 0 dc 0 ac 0
+vboard_pad_rfout board_pad_rfout 0 dc 0 ac 0
+vboard_vss board_vss 0 dc 0 ac 0
+rboard_iref board_iref 0 1meg
+rboard_gain board_gain 0 1meg
+rboard_pad_iref board_pad_iref 0 1meg
+rboard_pad_gain board_pad_gain 0 1meg
+rboard_pad_vdd board_pad_vdd 0 1meg
+
+* SUPPLY, REFERENCE AND GAIN PIN
+vdd vdd 0 {vdd}
+iref vdd iref 200u
+rref vdd iref 1meg
+vgain gainsrc 0 {vdd}
+rgain gainsrc gain 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* 1575.42 MHz sits on grid point 141, as in the sparam bench
+set points = 945
+set start = "94.5252e6"
+set stop = "10009.1684e6"
+
+* PASSIVE PARTS, DRIVEN WITH THE CORE'S RFIN AND SRC PORTS
+alter @vrfin[acmag] = 1
+alter @vmatch_drain[acmag] = 1
+alter @vboard_in[acmag] = 1
+alter @vboard_src[acmag] = 1
+alter @vboard_drain[acmag] = 1
+alter @vboard_rfout[acmag] = 1
+ac lin $points $start $stop
+wrdata hg_rfin.dat i(vrfin) i(vsrc) i(vdrain)
+wrdata match_drain.dat i(vmatch_drain) i(vmatch_rfout)
+wrdata board_paths.dat i(vboard_in) i(vboard_src) i(vboard_drain) i(vboard_rfout)
+alter @vrfin[acmag] = 0
+alter @vmatch_drain[acmag] = 0
+alter @vboard_in[acmag] = 0
+alter @vboard_src[acmag] = 0
+alter @vboard_drain[acmag] = 0
+alter @vboard_rfout[acmag] = 0
+
+alter @vsrc[acmag] = 1
+alter @vmatch_rfout[acmag] = 1
+alter @vboard_vss[acmag] = 1
+ac lin $points $start $stop
+wrdata hg_src.dat i(vrfin) i(vsrc) i(vdrain)
+wrdata match_rfout.dat i(vmatch_drain) i(vmatch_rfout)
+wrdata board_vss.dat i(vboard_vss) i(vboard_rfin)
+alter @vsrc[acmag] = 0
+alter @vmatch_rfout[acmag] = 0
+alter @vboard_vss[acmag] = 0
+
+alter @vdrain[acmag] = 1
+ac lin $points $start $stop
+wrdata hg_drain.dat i(vrfin) i(vsrc) i(vdrain)
+alter @vdrain[acmag] = 0
+
+* DRAIN NOISE, RFIN AND SRC SHORTED
+alter @vrfin[acmag] = 1
+noise v(drain_noise) vrfin lin 3 1574.42e6 1576.42e6
+setplot previous
+wrdata hg_noise.dat onoise_spectrum
+setplot const
+
+* M1 TRANSFER AND THE CASCODE KNEE
+dc vsrc -0.4 0.4 0.01
+wrdata hg_transfer.dat i(vsrc) i(vdrain)
+dc vdrain 0 2.7 0.02
+wrdata hg_knee.dat i(vdrain)
+alter @vrfin[acmag] = 0
+
+* LOW GAIN
+alter vgain dc = 0
+alter @vrfin[acmag] = 1
+ac lin $points $start $stop
+wrdata lg_rfin.dat i(vrfin) i(vsrc) i(vdrain)
+alter @vrfin[acmag] = 0
+alter @vsrc[acmag] = 1
+ac lin $points $start $stop
+wrdata lg_src.dat i(vrfin) i(vsrc) i(vdrain)
+alter @vsrc[acmag] = 0
+alter @vdrain[acmag] = 1
+ac lin $points $start $stop
+wrdata lg_drain.dat i(vrfin) i(vsrc) i(vdrain)
+alter @vdrain[acmag] = 0
+alter @vrfin[acmag] = 1
+noise v(drain_noise) vrfin lin 3 1574.42e6 1576.42e6
+setplot previous
+wrdata lg_noise.dat onoise_spectrum
+setplot const
+dc vsrc -0.4 0.4 0.01
+wrdata lg_transfer.dat i(vsrc) i(vdrain)
+dc vdrain 0 2.7 0.02
+wrdata lg_knee.dat i(vdrain)
+.endc
+.end

@@ -1,0 +1,612 @@
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from bairo import BOLTZMANN, F0_HZ, KELVIN_OFFSET, T0, Z0, MeasurementError
+
+# Sources of the equations
+# [Razavi] B. Razavi, RF Microelectronics, 2nd ed.
+# [Maas] S. A. Maas, Nonlinear Microwave and RF Circuits, 2nd ed., chapter on
+#   harmonic-balance analysis.
+
+PARAMETER_FORMAT = "bairo-model-1"
+MODES = ("hg", "lg")
+
+
+# PARAMETERS
+
+@dataclass
+class Mode:
+    """bairo_core in one gain mode, reduced to one-way branches at f0.
+
+    The gate branch runs from rfin to src (the DC block in series with Cgs
+    and Cex), the transconductance is referred to the voltage across that
+    branch, and `share` is the part of the current into node x that reaches
+    the drain pin. The reverse terms of the core's Y-matrix are left out.
+    """
+    gate_capacitance: float        # F, rfin to src
+    gate_conductance: float        # S, rfin to src
+    transconductance: float        # S, referred to rfin - src
+    transconductance_delay: float  # s
+    gm_dc: float                   # S, M1 against its own gate-source voltage
+    share: float                   # at low frequency
+    share_pole_hz: float           # pole of node x
+    rfin_resistance: float         # ohm, snubber and bias feed, series form
+    rfin_capacitance: float        # F
+    source_conductance: float      # S, damper and src wiring
+    source_capacitance: float      # F
+    output_conductance: float      # S, at the drain pin
+    output_capacitance: float      # F
+    drain_noise: float             # A^2/Hz, drain pin, rfin and src shorted
+    transfer_voltage: list = field(default_factory=list)  # V, change of gate-source voltage
+    transfer_current: list = field(default_factory=list)  # A, M1's current through the stack
+    knee_voltage: list = field(default_factory=list)      # V, drain pin
+    knee_current: list = field(default_factory=list)      # A, drain pin
+
+
+@dataclass
+class Match:
+    series_capacitance: float   # F, C1
+    series_conductance: float   # S
+    drain_capacitance: float    # F, C1's bottom plate and wiring
+    shunt_resistance: float     # ohm, C2's return
+    shunt_capacitance: float    # F, C2
+    load_conductance: float     # S, the rfout resistor
+
+
+@dataclass
+class Board:
+    """Impedances of the fixture's paths on the model's frequency grid.
+
+    The board is the bench's own, so the model takes it as measured and fits
+    nothing to it.
+    """
+    frequency: list
+    gate: list          # source lead to the rfin pad: gate coil and bond
+    source: list        # src pad to board ground
+    load: list          # drain pad to vdd
+    output_bond: list   # rfout pad to the rfout lead
+    pad_capacitance: float
+
+    def at(self, name, frequency):
+        grid = np.asarray(self.frequency)
+        values = np.asarray(getattr(self, name), dtype=complex)
+        # Below the grid, the first point stands in: there every path is a
+        # few ohms at most and no figure of the model depends on it.
+        f = np.clip(np.abs(frequency), grid[0], grid[-1])
+        value = np.interp(f, grid, values.real) + 1j * np.interp(f, grid, values.imag)
+        return np.where(np.asarray(frequency) < 0, np.conj(value), value)
+
+
+@dataclass
+class Parameters:
+    corner: str
+    temperature_c: float
+    vdd: float
+    modes: dict
+    match: Match
+    board: Board
+
+    def mode(self, name):
+        if name not in self.modes:
+            raise MeasurementError(f"model parameters have no mode '{name}'")
+        return self.modes[name]
+
+
+def save(parameters, path):
+    record = asdict(parameters)
+    record["format"] = PARAMETER_FORMAT
+    for name in ("gate", "source", "load", "output_bond"):
+        record["board"][name] = [[z.real, z.imag] for z in np.asarray(record["board"][name], dtype=complex)]
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def _build(cls, record, where):
+    if not isinstance(record, dict):
+        raise MeasurementError(f"{where}: expected a table of values")
+    names = set(cls.__dataclass_fields__)
+    missing = names - set(record)
+    extra = set(record) - names
+    if missing or extra:
+        raise MeasurementError(f"{where}: missing {sorted(missing)}, unknown {sorted(extra)}")
+    for name, value in record.items():
+        values = value if isinstance(value, list) else [value]
+        flat = np.asarray(values, dtype=object).ravel()
+        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in flat):
+            raise MeasurementError(f"{where}.{name}: not a finite number or list of numbers")
+    return cls(**record)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: model parameter file is missing")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: model parameter file is not valid JSON ({error})") from None
+    if not isinstance(record, dict) or record.get("format") != PARAMETER_FORMAT:
+        raise MeasurementError(f"{path}: not a parameter file of format {PARAMETER_FORMAT}")
+    try:
+        board = dict(record["board"])
+        for name in ("gate", "source", "load", "output_bond"):
+            pairs = np.asarray(board[name], dtype=float)
+            if pairs.ndim != 2 or pairs.shape[1] != 2 or pairs.shape[0] != len(board["frequency"]):
+                raise MeasurementError(f"{path}: board.{name} must hold one [re, im] pair a frequency")
+            board[name] = list(pairs[:, 0] + 1j * pairs[:, 1])
+        modes = {name: _build(Mode, record["modes"][name], f"{path}: modes.{name}") for name in MODES}
+        parameters = Parameters(
+            corner=str(record["corner"]),
+            temperature_c=float(record["temperature_c"]),
+            vdd=float(record["vdd"]),
+            modes=modes,
+            match=_build(Match, record["match"], f"{path}: match"),
+            board=Board(**board),
+        )
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: model parameter file is incomplete or garbled ({error!r})") from None
+    if np.any(np.diff(parameters.board.frequency) <= 0):
+        raise MeasurementError(f"{path}: board frequencies do not rise")
+    return parameters
+
+
+# BRANCHES OF THE CORE
+
+def omega(frequency):
+    return 2 * np.pi * np.asarray(frequency, dtype=float)
+
+
+def gate_admittance(mode, frequency):
+    return mode.gate_conductance + 1j * omega(frequency) * mode.gate_capacitance
+
+
+def transconductance(mode, frequency):
+    return mode.transconductance * np.exp(-1j * omega(frequency) * mode.transconductance_delay)
+
+
+def share(mode, frequency):
+    """Signal current at the drain pin per current into node x.
+
+    Low gain keeps two of the eight cascode units, so the share is near 1/4
+    there. The pole is node x against the cascode's 1/gm.
+    """
+    return mode.share / (1 + 1j * np.asarray(frequency) / mode.share_pole_hz)
+
+
+def rfin_shunt(mode, frequency):
+    w = omega(frequency)
+    return 1 / (mode.rfin_resistance + 1 / (1j * w * mode.rfin_capacitance))
+
+
+def source_shunt(mode, frequency):
+    return mode.source_conductance + 1j * omega(frequency) * mode.source_capacitance
+
+
+def output_admittance(mode, frequency):
+    return mode.output_conductance + 1j * omega(frequency) * mode.output_capacitance
+
+
+# INPUT NETWORK
+
+@dataclass
+class Input:
+    thevenin_gain: np.ndarray       # EMF at the rfin pad per source EMF
+    thevenin_impedance: np.ndarray  # seen from the rfin pad back to the source
+    source_node: np.ndarray         # src node to ground: coil and damper
+    loop: np.ndarray                # impedance of the gate loop
+    source_side: np.ndarray         # 50 ohm and the gate path
+    pad_admittance: np.ndarray
+    input_impedance: np.ndarray     # into rfin, past the pad
+
+
+def input_network(parameters, mode, frequency, transconductance_scale=1.0):
+    """Gate loop of the inductively degenerated stage.
+
+    Into rfin the core shows Zin = 1/Yg + Zs (1 + Gm/Yg), with Yg the gate
+    branch and Zs the src node. With Yg = jwCt and Zs = jwLs this is the
+    familiar jw Ls + 1/(jwCt) + gm Ls/Ct, whose real part matches 50 ohm
+    ([Razavi] section 5.3.4, Cascode CS Stage with Inductive Degeneration).
+    `transconductance_scale` is the describing function of M1 under drive.
+    """
+    board = parameters.board
+    w = omega(frequency)
+    source_side = Z0 + board.at("gate", frequency)
+    pad = 1j * w * board.pad_capacitance + rfin_shunt(mode, frequency)
+    thevenin_gain = 1 / (1 + source_side * pad)
+    thevenin_impedance = source_side * thevenin_gain
+
+    source_node = 1 / (source_shunt(mode, frequency) + 1 / board.at("source", frequency))
+    gate = gate_admittance(mode, frequency)
+    gm = transconductance_scale * transconductance(mode, frequency)
+    input_impedance = 1 / gate + source_node * (1 + gm / gate)
+    return Input(thevenin_gain, thevenin_impedance, source_node, thevenin_impedance + input_impedance,
+                 source_side, pad, input_impedance)
+
+
+def gate_current(network, emf=1.0, source_current=0.0, channel_current=0.0):
+    """Current through the gate branch.
+
+    A current pushed into src from ground (the damper's or the source coil's
+    noise) or from node x (M1's channel noise, its distortion) shifts src, so
+    it acts in the loop like a source of -Zs times that current.
+    """
+    return (emf * network.thevenin_gain
+            - network.source_node * (source_current + channel_current)) / network.loop
+
+
+# OUTPUT NETWORK
+
+def match_admittances(match, frequency):
+    w = omega(frequency)
+    series = match.series_conductance + 1j * w * match.series_capacitance
+    drain = 1j * w * match.drain_capacitance
+    shunt = match.load_conductance + 1 / (match.shunt_resistance + 1 / (1j * w * match.shunt_capacitance))
+    return series, drain, shunt
+
+
+def output_network(parameters, mode, frequency):
+    """Drain node and rfout pad, with C1 from drain to rfout and C2 to ground.
+
+    The tapped capacitors show the 50 ohm load as (1 + C2/C1)^2 times larger
+    at the drain ([Razavi] section 2.6.3, Basic Matching Networks), and the
+    load coil with its Q resonates what the drain node holds.
+    Returns the node admittance matrix and the load branch.
+    """
+    board = parameters.board
+    series, drain, shunt = match_admittances(parameters.match, frequency)
+    termination = 1 / (Z0 + board.at("output_bond", frequency))
+    load = 1 / board.at("load", frequency)
+    drain_node = output_admittance(mode, frequency) + load + drain + series
+    rfout_node = shunt + termination + series
+    matrix = np.array([[drain_node, -series], [-series, rfout_node]])
+    return np.moveaxis(matrix, (0, 1), (-2, -1)), termination
+
+
+def output_voltages(parameters, mode, frequency, drain_current, rfout_current=0.0):
+    """Drain and rfout pad voltages for a current drawn into the drain pin.
+
+    The current drawn by the cascode leaves the drain node, so it enters the
+    node equations with a minus sign.
+    """
+    matrix, termination = output_network(parameters, mode, frequency)
+    currents = np.stack(np.broadcast_arrays(-np.asarray(drain_current, dtype=complex),
+                                            np.asarray(rfout_current, dtype=complex)), axis=-1)
+    voltages = np.linalg.solve(matrix, currents[..., None])[..., 0]
+    return voltages[..., 0], voltages[..., 1]
+
+
+def load_voltage(parameters, frequency, rfout_pad):
+    bond = parameters.board.at("output_bond", frequency)
+    return rfout_pad * Z0 / (Z0 + bond)
+
+
+# SMALL SIGNAL
+
+def channel_transfer(parameters, mode, frequency, transconductance_scale=1.0):
+    """Current into node x per unit current from M1's channel, with the loop closed."""
+    network = input_network(parameters, mode, frequency, transconductance_scale)
+    gm = transconductance_scale * transconductance(mode, frequency)
+    gate = gate_admittance(mode, frequency)
+    return 1 + gm / gate * gate_current(network, emf=0.0, channel_current=1.0)
+
+
+def s21(parameters, mode_name, frequency=F0_HZ):
+    mode = parameters.mode(mode_name)
+    network = input_network(parameters, mode, frequency)
+    node_x = transconductance(mode, frequency) / gate_admittance(mode, frequency) * gate_current(network)
+    _, rfout_pad = output_voltages(parameters, mode, frequency, share(mode, frequency) * node_x)
+    return 2 * load_voltage(parameters, frequency, rfout_pad)
+
+
+def s11(parameters, mode_name, frequency=F0_HZ):
+    mode = parameters.mode(mode_name)
+    network = input_network(parameters, mode, frequency)
+    pad = 1 / (network.pad_admittance + 1 / network.input_impedance)
+    impedance = parameters.board.at("gate", frequency) + pad
+    return (impedance - Z0) / (impedance + Z0)
+
+
+def db20(value):
+    return 20 * np.log10(np.abs(value))
+
+
+# NOISE
+
+def noise_factor(parameters, mode_name, frequency=F0_HZ):
+    """Noise factor with the source at 290 K and every part at the corner's temperature.
+
+    Each generator is carried to the 50 ohm load through the model's own
+    equations and its power is compared with that of the source resistor
+    at 290 K, the definition of [Razavi] section 2.3, Noise. The classical
+    terms of the inductively degenerated stage ([Razavi] section 5.3.4) are
+    all here: the gate path's loss, the source coil's loss, the channel noise
+    of M1, and the rfin shunt, where the bias feed sits behind the DC block.
+    The channel term is fitted from the drain noise of the core with rfin
+    and src shorted, so it holds the cascode units as well. Gate-induced
+    noise is not modelled, because that fit cannot see a gate current.
+    """
+    mode = parameters.mode(mode_name)
+    kelvin = parameters.temperature_c + KELVIN_OFFSET
+    thermal = 4 * BOLTZMANN * kelvin
+    board = parameters.board
+    network = input_network(parameters, mode, frequency)
+    gm_per_gate = transconductance(mode, frequency) / gate_admittance(mode, frequency)
+    drain_share = share(mode, frequency)
+
+    def at_load(x_current, drain_extra=0.0, rfout_extra=0.0):
+        drain_current = drain_share * x_current + drain_extra
+        _, rfout_pad = output_voltages(parameters, mode, frequency, drain_current, rfout_extra)
+        return load_voltage(parameters, frequency, rfout_pad)
+
+    def from_emf(emf):
+        return at_load(gm_per_gate * gate_current(network, emf=emf))
+
+    source = abs(from_emf(1.0)) ** 2 * 4 * BOLTZMANN * T0 * Z0
+
+    added = []
+    gate_path = board.at("gate", frequency)
+    added.append(abs(from_emf(1.0)) ** 2 * thermal * gate_path.real)
+    # A current into the rfin pad acts as an EMF of that current times the source side.
+    shunt = rfin_shunt(mode, frequency)
+    added.append(abs(from_emf(network.source_side)) ** 2 * thermal * shunt.real)
+
+    source_coil = board.at("source", frequency)
+    for conductance, current_per_unit in ((source_shunt(mode, frequency).real, 1.0),
+                                          ((1 / source_coil).real, 1.0)):
+        x_current = gm_per_gate * gate_current(network, emf=0.0, source_current=current_per_unit)
+        added.append(abs(at_load(x_current)) ** 2 * thermal * conductance)
+
+    channel = mode.drain_noise / abs(drain_share) ** 2
+    added.append(abs(at_load(channel_transfer(parameters, mode, frequency))) ** 2 * channel)
+
+    load = board.at("load", frequency)
+    added.append(abs(at_load(0.0, drain_extra=1.0)) ** 2 * thermal * (1 / load).real)
+    series, drain, shunt_out = match_admittances(parameters.match, frequency)
+    added.append(abs(at_load(0.0, rfout_extra=1.0)) ** 2 * thermal * shunt_out.real)
+    bond = parameters.board.at("output_bond", frequency)
+    added.append(abs(at_load(0.0, rfout_extra=1.0 / (Z0 + bond))) ** 2 * thermal * bond.real)
+    return 1 + sum(added) / source
+
+
+def noise_figure_db(parameters, mode_name, frequency=F0_HZ):
+    return 10 * math.log10(noise_factor(parameters, mode_name, frequency))
+
+
+# LARGE SIGNAL
+
+class Transfer:
+    """M1's current through the stack against its gate-source voltage, from the DC sweep.
+
+    A Chebyshev series through the swept points is smooth enough for the
+    third derivative that intermodulation needs. Beyond the sweep the end
+    values hold: below it M1 is off, above it the cascode limits.
+    """
+
+    DEGREE = 15
+
+    def __init__(self, voltage, current):
+        voltage = np.asarray(voltage, dtype=float)
+        current = np.asarray(current, dtype=float)
+        if voltage.size < self.DEGREE + 5 or np.any(np.diff(voltage) <= 0):
+            raise MeasurementError("M1 transfer needs a rising sweep of at least 20 points")
+        self.low, self.high = voltage[0], voltage[-1]
+        self.series = np.polynomial.Chebyshev.fit(voltage, current, self.DEGREE)
+        self.bias = float(self.series(0.0))
+        self.slope = float(self.series.deriv()(0.0))
+        residual = np.max(np.abs(self.series(voltage) - current))
+        if residual > 0.01 * np.max(np.abs(current)):
+            raise MeasurementError(f"M1 transfer fit misses the sweep by {residual * 1e3:.3f} mA")
+
+    def __call__(self, voltage):
+        return self.series(np.clip(voltage, self.low, self.high))
+
+
+class Knee:
+    """Drain current against drain voltage, as a share of its value at vdd.
+
+    The slope at vdd is the output conductance, which the small-signal
+    output network already holds, so it is taken out here. Where the
+    drain pin would source current (low gain, drain below about 0.6 V) the
+    share is held at zero.
+    """
+
+    SPAN = 0.1  # V each side of vdd for the slope
+
+    def __init__(self, voltage, current, vdd):
+        voltage = np.asarray(voltage, dtype=float)
+        current = np.asarray(current, dtype=float)
+        near = np.abs(voltage - vdd) <= self.SPAN + 1e-9
+        if np.any(np.diff(voltage) <= 0) or np.count_nonzero(near) < 3:
+            raise MeasurementError("knee sweep must rise through vdd in steps of at most 0.05 V")
+        ratio = current / np.interp(vdd, voltage, current)
+        self.slope = np.polyfit(voltage[near] - vdd, ratio[near], 1)[0]
+        self.voltage = voltage
+        self.ratio = np.maximum(ratio - self.slope * (voltage - vdd), 0.0)
+        self.vdd = vdd
+
+    def __call__(self, drain_voltage):
+        return np.interp(drain_voltage, self.voltage, self.ratio)
+
+
+def dbm_to_emf(power_dbm):
+    """Peak EMF of a 50 ohm source whose available power is `power_dbm`."""
+    return np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.asarray(power_dbm) / 10))
+
+
+def load_power_dbm(peak_voltage):
+    return 10 * np.log10(np.abs(peak_voltage) ** 2 / (2 * Z0) / 1e-3)
+
+
+ROUNDS = 400
+TOLERANCE = 1e-10
+
+
+def settle(update, start, what, depth=6, mixing=0.5):
+    """Fixed point of `update` by Anderson mixing over the last `depth` rounds.
+
+    Plain substitution stalls where the knee clips, because one slow mode
+    then decays by a fraction of a percent a round. The history is dropped
+    whenever a round leaves a larger residual than the best so far by ten
+    times. A spectrum that has not settled after ROUNDS is refused.
+    """
+    value = start
+    values, residuals = [], []
+    best = np.inf
+    for _ in range(ROUNDS):
+        updated = update(value)
+        residual = (updated - value).ravel()
+        size = np.max(np.abs(residual))
+        if size <= TOLERANCE * max(np.max(np.abs(updated)), 1e-12):
+            return updated
+        if size > 10 * best:
+            values, residuals = [], []
+        best = min(best, size)
+        values.append(value.ravel())
+        residuals.append(residual)
+        values, residuals = values[-depth - 1:], residuals[-depth - 1:]
+        step = value.ravel() + mixing * residual
+        if len(residuals) > 1:
+            residual_steps = np.diff(np.array(residuals), axis=0).T
+            value_steps = np.diff(np.array(values), axis=0).T
+            weights = np.linalg.lstsq(residual_steps, residual, rcond=None)[0]
+            step = step - (value_steps + mixing * residual_steps) @ weights
+        value = step.reshape(value.shape)
+    raise MeasurementError(f"{what} did not settle in {ROUNDS} rounds")
+
+
+class Tones:
+    """Harmonic balance on M1's transfer, for one or two tones.
+
+    Node voltages are spectra on the products m f1 + n f2, and the transfer
+    is applied to their samples over a two-dimensional grid of phases
+    ([Maas], multitone analysis by multidimensional Fourier transform).
+    The linear network carries everything but M1's departure from its
+    small-signal slope, which enters the gate loop as a current from node
+    x. The knee of the cascode then scales the drain current by the drain
+    voltage's own samples.
+    """
+
+    SIZE = 16
+
+    def __init__(self, parameters, mode_name, first_hz, second_hz):
+        self.parameters = parameters
+        self.mode = parameters.mode(mode_name)
+        self.transfer = Transfer(self.mode.transfer_voltage, self.mode.transfer_current)
+        self.knee = Knee(self.mode.knee_voltage, self.mode.knee_current, parameters.vdd)
+        order = np.fft.fftfreq(self.SIZE, 1 / self.SIZE)
+        self.first, self.second = np.meshgrid(order, order, indexing="ij")
+        self.frequency = self.first * first_hz + self.second * second_hz
+        f = np.where(self.frequency == 0, 1.0, self.frequency)
+        self.dc = self.frequency == 0
+
+        mode = self.mode
+        network = input_network(parameters, mode, f)
+        gm_per_gate = transconductance(mode, f) / gate_admittance(mode, f)
+        # Voltage across M1's gate and source per voltage across the gate branch.
+        self.gate_ratio = transconductance(mode, f) / self.transfer.slope
+        self.from_emf = np.where(self.dc, 0, gate_current(network) / gate_admittance(mode, f) * self.gate_ratio)
+        self.from_channel = np.where(
+            self.dc, 0, gate_current(network, emf=0.0, channel_current=1.0) / gate_admittance(mode, f)
+            * self.gate_ratio)
+        self.gm_per_gate = gm_per_gate
+        self.share = np.where(self.dc, mode.share, share(mode, f))
+        matrix, _ = output_network(parameters, mode, f)
+        drain_impedance = np.linalg.inv(matrix)
+        self.drain_impedance = np.where(self.dc, 0, drain_impedance[..., 0, 0])
+        self.rfout_per_drain = np.where(self.dc, 0, drain_impedance[..., 1, 0] / drain_impedance[..., 0, 0])
+        self.load_per_rfout = Z0 / (Z0 + parameters.board.at("output_bond", f))
+
+    def samples(self, spectrum):
+        return np.real(np.fft.ifft2(spectrum) * self.SIZE ** 2)
+
+    def spectrum(self, samples):
+        return np.fft.fft2(samples) / self.SIZE ** 2
+
+    def solve(self, first_emf, second_emf):
+        """Load voltage spectrum for two tones of peak EMF `first_emf` and `second_emf`."""
+        emf = np.zeros(self.frequency.shape, dtype=complex)
+        for (m, n), amplitude in (((1, 0), first_emf), ((0, 1), second_emf)):
+            emf[m, n] += amplitude / 2
+            emf[-m, -n] += amplitude / 2
+        linear = self.from_emf * emf
+        slope = self.transfer.slope
+
+        def gate_update(gate):
+            samples = self.samples(gate)
+            excess = self.transfer(samples) - self.transfer.bias - slope * samples
+            return linear + self.from_channel * self.spectrum(excess)
+
+        gate = settle(gate_update, linear, "harmonic balance of M1")
+        node_x = self.spectrum(self.transfer(self.samples(gate)))
+        drain_current = self.share * node_x
+        drain_current[0, 0] = self.mode.share * node_x[0, 0]
+        undisturbed = self.samples(drain_current)
+
+        def knee_update(delivered):
+            drain_voltage = self.samples(-self.drain_impedance * delivered)
+            return self.spectrum(undisturbed * self.knee(self.parameters.vdd + drain_voltage))
+
+        delivered = settle(knee_update, drain_current, "the cascode knee")
+        delivered[0, 0] = 0
+        drain_voltage = -self.drain_impedance * delivered
+        return drain_voltage * self.rfout_per_drain * self.load_per_rfout
+
+
+def compression_curve(parameters, mode_name, input_dbm, frequency=F0_HZ):
+    """Transducer gain in dB at each available input power, one tone."""
+    tones = Tones(parameters, mode_name, frequency, 2 * frequency + 1e6)
+    gains = []
+    for power in input_dbm:
+        emf = dbm_to_emf(power)
+        load = tones.solve(emf, 0.0)[1, 0] * 2
+        gains.append(load_power_dbm(load) - power)
+    return np.array(gains)
+
+
+def input_p1db_dbm(parameters, mode_name, start_dbm=-40.0, stop_dbm=10.0, step_db=0.5):
+    """Available input power at 1 dB of compression, and the sweep up to it."""
+    from bairo.spectrum import compression_point
+    tones = Tones(parameters, mode_name, F0_HZ, 2 * F0_HZ + 1e6)
+    powers, gains = [], []
+    for power in np.arange(start_dbm, stop_dbm + step_db / 2, step_db):
+        load = tones.solve(dbm_to_emf(power), 0.0)[1, 0] * 2
+        powers.append(power)
+        gains.append(load_power_dbm(load) - power)
+        if gains[0] - gains[-1] > 1.5:
+            break
+    return compression_point(powers, gains), np.array(powers), np.array(gains)
+
+
+def input_ip3_dbm(parameters, mode_name, level_dbm=-40.0, spacing_hz=1e6, frequency=F0_HZ):
+    """Input IP3 from two equal tones `spacing_hz` apart about f0.
+
+    Third-order products rise 3 dB a dB, so IIP3 = Pin + (P1 - P3)/2 at a
+    level well below compression ([Razavi] section 2.2.4, Intermodulation).
+    """
+    low = frequency - spacing_hz / 2
+    high = frequency + spacing_hz / 2
+    tones = Tones(parameters, mode_name, low, high)
+    emf = dbm_to_emf(level_dbm)
+    load = tones.solve(emf, emf)
+    fundamental = load_power_dbm(2 * load[1, 0])
+    third = load_power_dbm(2 * load[2, -1])
+    return level_dbm + (fundamental - third) / 2, fundamental - third
+
+
+def desense_curve(parameters, mode_name, blocker_hz, blocker_dbm, signal_dbm=-60.0, frequency=F0_HZ):
+    """Small-signal gain at f0, in dB, against the available power of a CW blocker.
+
+    A blocker compresses M1 and the knee, and the wanted signal sees the
+    blocker-averaged slope ([Razavi] section 2.2.2, Gain Compression, on
+    desensitization and blocking).
+    """
+    tones = Tones(parameters, mode_name, frequency, blocker_hz)
+    signal = dbm_to_emf(signal_dbm)
+    gains = []
+    for power in blocker_dbm:
+        load = tones.solve(signal, dbm_to_emf(power))[1, 0] * 2
+        gains.append(load_power_dbm(load) - signal_dbm)
+    return np.array(gains)

@@ -1,0 +1,198 @@
+from pathlib import Path
+
+import numpy as np
+
+from bairo import MeasurementError, rf
+from bairo.model import MODES, Board, Match, Mode, Parameters, Transfer, omega
+from bairo.ngspice_data import read_wrdata
+
+PORTS = ("rfin", "src", "drain")
+PORT_CURRENTS = ("i(vrfin)", "i(vsrc)", "i(vdrain)")
+
+
+def frequency_grid(data):
+    if data.scale_name != "frequency":
+        raise MeasurementError(f"{data.path}: scale is '{data.scale_name}', expected frequency")
+    return data.scale
+
+
+def admittance_matrix(run_dir, mode):
+    """Y-parameters of bairo_core, ports rfin, src and drain, on the sweep's grid.
+
+    A port's source current flows into its + node from the circuit, so the
+    current into the core is its negative.
+    """
+    columns = []
+    grid = None
+    for port in PORTS:
+        data = read_wrdata(Path(run_dir) / f"{mode}_{port}.dat")
+        frequency = frequency_grid(data)
+        if grid is not None and not np.array_equal(frequency, grid):
+            raise MeasurementError(f"{data.path}: frequency grid differs from the {PORTS[0]} run")
+        grid = frequency
+        columns.append([-data.vector(name) for name in PORT_CURRENTS])
+    # columns[j][i]: current into port i with port j driven
+    matrix = np.array(columns).transpose(2, 1, 0)
+    return grid, matrix
+
+
+def at_f0(grid, values):
+    return values[rf.grid_index(grid)]
+
+
+def series_rc(admittance, w, what):
+    impedance = 1 / admittance
+    if not impedance.imag < 0:
+        raise MeasurementError(f"{what} is not capacitive at f0 ({impedance:.4g} ohm)")
+    return impedance.real, -1 / (w * impedance.imag)
+
+
+def fit_mode(run_dir, mode_name, transfer_hg):
+    run_dir = Path(run_dir)
+    grid, y = admittance_matrix(run_dir, mode_name)
+    index = rf.grid_index(grid)
+    f0 = grid[index]
+    w = omega(f0)
+    y0 = y[index]
+
+    gate = -y0[0, 1]
+    gm = y0[0, 1] - y0[1, 0]
+    rfin_shunt = y0[0, 0] + y0[0, 1]
+    source_shunt = y0[1, 1] + y0[1, 0]
+    drain_share = y0[2, 0] / gm
+
+    inverse = 1 / drain_share
+    share = 1 / inverse.real
+    # Node x lags; a share that leads has no pole to fit, and the model's
+    # error then shows it.
+    pole = f0 / (inverse.imag * share) if inverse.imag > 0 else 1e15
+    rfin_resistance, rfin_capacitance = series_rc(rfin_shunt, w, f"{mode_name} rfin shunt")
+
+    noise = read_wrdata(run_dir / f"{mode_name}_noise.dat")
+    drain_noise = at_f0(frequency_grid(noise), noise.real("onoise_spectrum")) ** 2
+
+    voltage, current = transfer_hg if mode_name == "hg" else stack_transfer(run_dir, mode_name, transfer_hg)
+    knee = read_wrdata(run_dir / f"{mode_name}_knee.dat")
+    if knee.scale_name != "v-sweep":
+        raise MeasurementError(f"{knee.path}: scale is '{knee.scale_name}', expected v-sweep")
+    return Mode(
+        gate_capacitance=float(gate.imag / w),
+        gate_conductance=float(gate.real),
+        transconductance=float(abs(gm)),
+        transconductance_delay=float(-np.angle(gm) / w),
+        gm_dc=Transfer(voltage, current).slope,
+        share=float(share),
+        share_pole_hz=float(pole),
+        rfin_resistance=float(rfin_resistance),
+        rfin_capacitance=float(rfin_capacitance),
+        source_conductance=float(source_shunt.real),
+        source_capacitance=float(source_shunt.imag / w),
+        output_conductance=float(y0[2, 2].real),
+        output_capacitance=float(y0[2, 2].imag / w),
+        drain_noise=float(drain_noise),
+        transfer_voltage=[float(v) for v in voltage],
+        transfer_current=[float(i) for i in current],
+        knee_voltage=[float(v) for v in knee.scale],
+        knee_current=[float(-i) for i in knee.real("i(vdrain)")],
+    )
+
+
+def read_transfer(run_dir, mode_name):
+    data = read_wrdata(Path(run_dir) / f"{mode_name}_transfer.dat")
+    if data.scale_name != "v-sweep":
+        raise MeasurementError(f"{data.path}: scale is '{data.scale_name}', expected v-sweep")
+    return data.scale, data.real("i(vsrc)"), -data.real("i(vdrain)")
+
+
+def hg_transfer(run_dir):
+    """M1's current against the rise of its gate-source voltage, in high gain.
+
+    The src pin is swept, so the gate-source voltage rises by -v(src). In
+    high gain the whole stack current reaches the drain pin.
+    """
+    source_voltage, _, drain = read_transfer(run_dir, "hg")
+    order = np.argsort(-source_voltage)
+    return -source_voltage[order], drain[order]
+
+
+def stack_transfer(run_dir, mode_name, transfer_hg):
+    """M1's current in another mode: the src pin current less the damper's.
+
+    The damper's current is the high-gain src current less the drain
+    current, at the same src voltage.
+    """
+    source_voltage, source, _ = read_transfer(run_dir, mode_name)
+    hg_voltage, hg_source, hg_drain = read_transfer(run_dir, "hg")
+    if not np.array_equal(source_voltage, hg_voltage):
+        raise MeasurementError(f"{mode_name} and hg transfer sweeps differ")
+    stack = source - (hg_source - hg_drain)
+    order = np.argsort(-source_voltage)
+    return -source_voltage[order], stack[order]
+
+
+def fit_match(run_dir):
+    run_dir = Path(run_dir)
+    drain = read_wrdata(run_dir / "match_drain.dat")
+    rfout = read_wrdata(run_dir / "match_rfout.dat")
+    grid = frequency_grid(drain)
+    if not np.array_equal(grid, frequency_grid(rfout)):
+        raise MeasurementError(f"{rfout.path}: frequency grid differs from {drain.path}")
+    names = ("i(vmatch_drain)", "i(vmatch_rfout)")
+    y = np.array([[-drain.vector(names[0]), -rfout.vector(names[0])],
+                  [-drain.vector(names[1]), -rfout.vector(names[1])]]).transpose(2, 0, 1)
+    index = rf.grid_index(grid)
+    w = omega(grid[index])
+    series = -y[index, 0, 1]
+    drain_shunt = y[index, 0, 0] + y[index, 0, 1]
+    shunt = y[:, 1, 1] + y[:, 0, 1]
+
+    # C2 with its return, beside the rfout resistor: the resistor from the
+    # lowest frequency, the branch from f0, in turn until both settle.
+    low_w = omega(grid[0])
+    load = 0.0
+    for _ in range(50):
+        resistance, capacitance = series_rc(shunt[index] - load, w, "match shunt")
+        branch_low = 1 / (resistance + 1 / (1j * low_w * capacitance))
+        load = float((shunt[0] - branch_low).real)
+    return Match(
+        series_capacitance=float(series.imag / w),
+        series_conductance=float(series.real),
+        drain_capacitance=float(drain_shunt.imag / w),
+        shunt_resistance=float(resistance),
+        shunt_capacitance=float(capacitance),
+        load_conductance=load,
+    )
+
+
+def fit_board(run_dir):
+    run_dir = Path(run_dir)
+    paths = read_wrdata(run_dir / "board_paths.dat")
+    grid = frequency_grid(paths)
+    ground = read_wrdata(run_dir / "board_vss.dat")
+    if not np.array_equal(grid, frequency_grid(ground)):
+        raise MeasurementError(f"{ground.path}: frequency grid differs from {paths.path}")
+    index = rf.grid_index(grid)
+
+    def impedance(name):
+        return [complex(z) for z in -1 / paths.vector(name)]
+
+    return Board(
+        frequency=[float(f) for f in grid],
+        gate=impedance("i(vboard_in)"),
+        source=impedance("i(vboard_src)"),
+        load=impedance("i(vboard_drain)"),
+        output_bond=impedance("i(vboard_rfout)"),
+        pad_capacitance=float(ground.vector("i(vboard_rfin)")[index].imag / omega(grid[index])),
+    )
+
+
+def fit(run_dir, corner, temperature_c, vdd):
+    transfer = hg_transfer(run_dir)
+    return Parameters(
+        corner=corner,
+        temperature_c=temperature_c,
+        vdd=vdd,
+        modes={mode: fit_mode(run_dir, mode, transfer) for mode in MODES},
+        match=fit_match(run_dir),
+        board=fit_board(run_dir),
+    )

@@ -48,6 +48,9 @@ rref vdd iref 1meg
 vgain gainsrc 0 {vdd}
 rgain gainsrc gain 1k
 
+* drain bias for the control block
+.csparam supply = {vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -105,6 +108,28 @@ dc vdrain 0 2.7 0.02
 wrdata hg_knee.dat i(vdrain)
 alter @vrfin[acmag] = 0
 
+* DRAIN ADMITTANCE AT f0 AGAINST DRAIN BIAS
+* Near the knee the cascode's drain conductance and capacitance at RF rise
+* well above what the DC sweep shows, because node x is no longer held
+* by M1's output resistance at 1575.42 MHz.
+alter @vdrain[acmag] = 1
+setplot const
+let step = 0
+while step <= 27
+  let drain_bias = 0.1*step
+  alter vdrain dc = drain_bias
+  ac lin 1 1575.42e6 1575.42e6
+  let admittance = -i(vdrain)
+  let conductance = real(admittance)
+  let capacitance = imag(admittance)/(2*pi*1575.42e6)
+  echo "$&drain_bias $&conductance $&capacitance" >> hg_knee_rf.dat
+  destroy
+  setplot const
+  let step = step + 1
+end
+alter vdrain dc = supply
+alter @vdrain[acmag] = 0
+
 * LOW GAIN
 alter vgain dc = 0
 alter @vrfin[acmag] = 1
@@ -128,5 +153,21 @@ dc vsrc -0.4 0.4 0.01
 wrdata lg_transfer.dat i(vsrc) i(vdrain)
 dc vdrain 0 2.7 0.02
 wrdata lg_knee.dat i(vdrain)
+alter @vrfin[acmag] = 0
+alter @vdrain[acmag] = 1
+setplot const
+let step = 0
+while step <= 27
+  let drain_bias = 0.1*step
+  alter vdrain dc = drain_bias
+  ac lin 1 1575.42e6 1575.42e6
+  let admittance = -i(vdrain)
+  let conductance = real(admittance)
+  let capacitance = imag(admittance)/(2*pi*1575.42e6)
+  echo "$&drain_bias $&conductance $&capacitance" >> lg_knee_rf.dat
+  destroy
+  setplot const
+  let step = step + 1
+end
 .endc
 .end

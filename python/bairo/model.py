@@ -4,6 +4,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from bairo import BOLTZMANN, F0_HZ, KELVIN_OFFSET, T0, Z0, MeasurementError
 
@@ -45,6 +46,9 @@ class Mode:
     transfer_current: list = field(default_factory=list)  # A, M1's current through the stack
     knee_voltage: list = field(default_factory=list)      # V, drain pin
     knee_current: list = field(default_factory=list)      # A, drain pin
+    rf_knee_voltage: list = field(default_factory=list)      # V, drain bias
+    rf_knee_conductance: list = field(default_factory=list)  # S, at f0
+    rf_knee_capacitance: list = field(default_factory=list)  # F, at f0
 
 
 @dataclass
@@ -405,30 +409,57 @@ class Transfer:
 
 
 class Knee:
-    """Drain current against drain voltage, as a share of its value at vdd.
+    """The cascode's drain against its voltage, from the DC sweep and the RF one.
 
-    The slope at vdd is the output conductance, which the small-signal
-    output network already holds, so it is taken out here. Where the
-    drain pin would source current (low gain, drain below about 0.6 V) the
-    share is held at zero.
+    The DC sweep gives the drain current as a share of its value at vdd,
+    which scales the signal current that M1 pushes through the cascode.
+    Its slope at vdd is the output conductance, which the small-signal
+    output network already holds, so it is taken out. Where the drain pin
+    would source current (low gain, drain below about 0.6 V) the share is
+    held at zero.
+
+    The RF sweep gives the drain admittance at f0 at each drain bias. Near
+    the knee it rises well above the DC slope, because at 1575.42 MHz node
+    x is held by its capacitance rather than by M1. Its rise over the value
+    at vdd is integrated into a current and a charge that depend on the
+    drain voltage alone. Cubic splines keep both smooth enough for third
+    order products.
     """
 
     SPAN = 0.1  # V each side of vdd for the slope
 
-    def __init__(self, voltage, current, vdd):
-        voltage = np.asarray(voltage, dtype=float)
-        current = np.asarray(current, dtype=float)
+    def __init__(self, mode, vdd):
+        voltage = np.asarray(mode.knee_voltage, dtype=float)
+        current = np.asarray(mode.knee_current, dtype=float)
         near = np.abs(voltage - vdd) <= self.SPAN + 1e-9
         if np.any(np.diff(voltage) <= 0) or np.count_nonzero(near) < 3:
             raise MeasurementError("knee sweep must rise through vdd in steps of at most 0.05 V")
         ratio = current / np.interp(vdd, voltage, current)
-        self.slope = np.polyfit(voltage[near] - vdd, ratio[near], 1)[0]
-        self.voltage = voltage
-        self.ratio = np.maximum(ratio - self.slope * (voltage - vdd), 0.0)
-        self.vdd = vdd
+        slope = np.polyfit(voltage[near] - vdd, ratio[near], 1)[0]
+        self.share = CubicSpline(voltage, ratio - slope * (voltage - vdd))
+        self.low, self.high = voltage[0], voltage[-1]
 
-    def __call__(self, drain_voltage):
-        return np.interp(drain_voltage, self.voltage, self.ratio)
+        self.rf_voltage = np.asarray(mode.rf_knee_voltage, dtype=float)
+        if (self.rf_voltage.size < 5 or np.any(np.diff(self.rf_voltage) <= 0)
+                or not self.rf_voltage[0] <= vdd <= self.rf_voltage[-1]):
+            raise MeasurementError("RF knee sweep must rise through vdd")
+
+        def rise(values):
+            spline = CubicSpline(self.rf_voltage, np.asarray(values, dtype=float))
+            integral = spline.antiderivative()
+            return lambda v: integral(v) - integral(vdd) - spline(vdd) * (v - vdd)
+
+        self.current = rise(mode.rf_knee_conductance)
+        self.charge = rise(mode.rf_knee_capacitance)
+
+    def signal_share(self, drain_voltage):
+        return np.maximum(self.share(np.clip(drain_voltage, self.low, self.high)), 0.0)
+
+    def extra_current(self, drain_voltage):
+        return self.current(np.clip(drain_voltage, self.rf_voltage[0], self.rf_voltage[-1]))
+
+    def extra_charge(self, drain_voltage):
+        return self.charge(np.clip(drain_voltage, self.rf_voltage[0], self.rf_voltage[-1]))
 
 
 def dbm_to_emf(power_dbm):
@@ -485,8 +516,7 @@ class Tones:
     ([Maas], multitone analysis by multidimensional Fourier transform).
     The linear network carries everything but M1's departure from its
     small-signal slope, which enters the gate loop as a current from node
-    x. The knee of the cascode then scales the drain current by the drain
-    voltage's own samples.
+    x. The cascode's knee then acts on the drain voltage's own samples.
     """
 
     SIZE = 16
@@ -495,12 +525,13 @@ class Tones:
         self.parameters = parameters
         self.mode = parameters.mode(mode_name)
         self.transfer = Transfer(self.mode.transfer_voltage, self.mode.transfer_current)
-        self.knee = Knee(self.mode.knee_voltage, self.mode.knee_current, parameters.vdd)
+        self.knee = Knee(self.mode, parameters.vdd)
         order = np.fft.fftfreq(self.SIZE, 1 / self.SIZE)
         self.first, self.second = np.meshgrid(order, order, indexing="ij")
         self.frequency = self.first * first_hz + self.second * second_hz
         f = np.where(self.frequency == 0, 1.0, self.frequency)
         self.dc = self.frequency == 0
+        self.omega = omega(self.frequency)
 
         mode = self.mode
         network = input_network(parameters, mode, f)
@@ -546,8 +577,10 @@ class Tones:
         undisturbed = self.samples(drain_current)
 
         def knee_update(delivered):
-            drain_voltage = self.samples(-self.drain_impedance * delivered)
-            return self.spectrum(undisturbed * self.knee(self.parameters.vdd + drain_voltage))
+            drain_voltage = self.parameters.vdd + self.samples(-self.drain_impedance * delivered)
+            current = undisturbed * self.knee.signal_share(drain_voltage) + self.knee.extra_current(drain_voltage)
+            charge = self.knee.extra_charge(drain_voltage)
+            return self.spectrum(current) + 1j * self.omega * self.spectrum(charge)
 
         delivered = settle(knee_update, drain_current, "the cascode knee")
         delivered[0, 0] = 0

@@ -76,6 +76,9 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
 
     (run_dir / ".spiceinit").write_text(SPICEINIT)
+    # The RF knee sweeps append line by line, so no earlier file may remain.
+    for old in run_dir.glob("*.dat"):
+        old.unlink()
     for name in DECKS:
         run_ngspice(write_deck(name, root, run_dir, header, netlist))
 

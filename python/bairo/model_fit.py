@@ -4,7 +4,7 @@ import numpy as np
 
 from bairo import MeasurementError, rf
 from bairo.model import MODES, Board, Match, Mode, Parameters, Transfer, omega
-from bairo.ngspice_data import read_wrdata
+from bairo.ngspice_data import read_number_rows, read_wrdata
 
 PORTS = ("rfin", "src", "drain")
 PORT_CURRENTS = ("i(vrfin)", "i(vsrc)", "i(vdrain)")
@@ -75,6 +75,7 @@ def fit_mode(run_dir, mode_name, transfer_hg):
     knee = read_wrdata(run_dir / f"{mode_name}_knee.dat")
     if knee.scale_name != "v-sweep":
         raise MeasurementError(f"{knee.path}: scale is '{knee.scale_name}', expected v-sweep")
+    rf_knee = read_number_rows(run_dir / f"{mode_name}_knee_rf.dat", 3)
     return Mode(
         gate_capacitance=float(gate.imag / w),
         gate_conductance=float(gate.real),
@@ -94,6 +95,9 @@ def fit_mode(run_dir, mode_name, transfer_hg):
         transfer_current=[float(i) for i in current],
         knee_voltage=[float(v) for v in knee.scale],
         knee_current=[float(-i) for i in knee.real("i(vdrain)")],
+        rf_knee_voltage=[float(v) for v in rf_knee[:, 0]],
+        rf_knee_conductance=[float(g) for g in rf_knee[:, 1]],
+        rf_knee_capacitance=[float(c) for c in rf_knee[:, 2]],
     )
 
 

@@ -321,3 +321,42 @@ Damper margin with layout and a longer via
 - Fix: the damper is shortened to about 190 ohm (l = 2 um). The review
   measured K of 1.42 in high gain and 1.33 in low gain in its failing case,
   for 0.013 dB of noise figure at the worst corner.
+
+Model gain low in its own harmonic balance
+------------------------------------------
+
+- Symptom: the model's low-gain gain at -40 dBm from its harmonic balance
+  was 5.7 dB, against 7.2 dB from its own small-signal equations and from
+  the transistors at tt.
+- Cause: the cascode knee was taken as the DC drain current against drain
+  voltage, whose slope at vdd is the output conductance. The small-signal
+  output network already holds that conductance, so it was counted twice.
+- Fix: the slope at vdd is taken out of the knee. Both figures now agree
+  to within 0.01 dB at -40 dBm.
+
+Model high-gain compression 4 dB late
+-------------------------------------
+
+- Symptom: with the knee from the DC sweep alone, the model's high-gain
+  input P1dB at tt was -23.4 dBm against -27.5 dBm from the compression
+  bench. The transistors lose 0.4 dB already at -30 dBm.
+- Cause: near the knee the cascode's drain conductance at 1575.42 MHz is
+  up to ten times its DC slope (0.44 mS against 0.11 mS at 1.2 V, 2.9 mS
+  against 0.34 mS at 1.0 V), and the drain capacitance doubles, because
+  node x is then held by its capacitance and not by M1.
+- Fix: the model bench also sweeps the drain admittance at f0 against
+  drain bias, and the model adds its rise over the value at vdd as a
+  voltage-dependent current and charge. The model's P1dB is now -25.5 dBm
+  at tt. The last 2 dB are not traced.
+
+Model iteration stalling where the knee clips
+---------------------------------------------
+
+- Symptom: the model's harmonic balance did not settle in 400 rounds at
+  -10.5 dBm in low gain, although it did at the powers either side.
+- Cause: plain damped substitution. Where the knee share is clipped at
+  zero, one slow mode decayed by a fraction of a percent a round.
+- Fix: Anderson mixing over the last six rounds, still limited by count.
+  The model settles up to about -7 dBm in low gain and -12 dBm in high
+  gain at tt, which covers every figure that it prints. Above that a run
+  is refused with a "did not settle" error, never passed.

@@ -357,6 +357,7 @@ Model iteration stalling where the knee clips
 - Cause: plain damped substitution. Where the knee share is clipped at
   zero, one slow mode decayed by a fraction of a percent a round.
 - Fix: Anderson mixing over the last six rounds, still limited by count.
-  The model settles up to about -7 dBm in low gain and -12 dBm in high
-  gain at tt, which covers every figure that it prints. Above that a run
-  is refused with a "did not settle" error, never passed.
+  At tt, in 1 dB steps from -40 dBm, the model first fails to settle at
+  -7 dBm in low gain and at -19 dBm in high gain, above both P1dB figures
+  that it prints. Such a run is refused with a "did not settle" error,
+  never passed.

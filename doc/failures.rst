@@ -356,7 +356,8 @@ Model iteration stalling where the knee clips
   -10.5 dBm in low gain, although it did at the powers either side.
 - Cause: plain damped substitution. Where the knee share is clipped at
   zero, one slow mode decayed by a fraction of a percent a round.
-- Fix: Anderson mixing over the last six rounds, still limited by count.
+- Fix: Anderson mixing over the last six rounds, and Newton's method on
+  the spectra where that stalls, each limited by count.
   At tt, in 1 dB steps from -40 dBm, the model first fails to settle at
   -7 dBm in low gain and at -19 dBm in high gain, above both P1dB figures
   that it prints. Such a run is refused with a "did not settle" error,

@@ -407,6 +407,10 @@ class Transfer:
     def __call__(self, voltage):
         return self.series(np.clip(voltage, self.low, self.high))
 
+    def derivative(self, voltage):
+        inside = (voltage > self.low) & (voltage < self.high)
+        return np.where(inside, self.series.deriv()(np.clip(voltage, self.low, self.high)), 0.0)
+
 
 class Knee:
     """The cascode's drain against its voltage, from the DC sweep and the RF one.
@@ -447,19 +451,34 @@ class Knee:
         def rise(values):
             spline = CubicSpline(self.rf_voltage, np.asarray(values, dtype=float))
             integral = spline.antiderivative()
-            return lambda v: integral(v) - integral(vdd) - spline(vdd) * (v - vdd)
+            value = lambda v: integral(v) - integral(vdd) - spline(vdd) * (v - vdd)
+            slope = lambda v: spline(v) - spline(vdd)
+            return value, slope
 
-        self.current = rise(mode.rf_knee_conductance)
-        self.charge = rise(mode.rf_knee_capacitance)
+        self.current, self.conductance = rise(mode.rf_knee_conductance)
+        self.charge, self.capacitance = rise(mode.rf_knee_capacitance)
 
     def signal_share(self, drain_voltage):
         return np.maximum(self.share(np.clip(drain_voltage, self.low, self.high)), 0.0)
 
+    def signal_share_slope(self, drain_voltage):
+        inside = (drain_voltage > self.low) & (drain_voltage < self.high) & (self.signal_share(drain_voltage) > 0)
+        return np.where(inside, self.share.derivative()(np.clip(drain_voltage, self.low, self.high)), 0.0)
+
+    def rf_range(self, drain_voltage):
+        return np.clip(drain_voltage, self.rf_voltage[0], self.rf_voltage[-1])
+
     def extra_current(self, drain_voltage):
-        return self.current(np.clip(drain_voltage, self.rf_voltage[0], self.rf_voltage[-1]))
+        return self.current(self.rf_range(drain_voltage))
 
     def extra_charge(self, drain_voltage):
-        return self.charge(np.clip(drain_voltage, self.rf_voltage[0], self.rf_voltage[-1]))
+        return self.charge(self.rf_range(drain_voltage))
+
+    def extra_slopes(self, drain_voltage):
+        """Conductance and capacitance that the knee adds, zero outside the sweep."""
+        inside = (drain_voltage > self.rf_voltage[0]) & (drain_voltage < self.rf_voltage[-1])
+        voltage = self.rf_range(drain_voltage)
+        return np.where(inside, self.conductance(voltage), 0.0), np.where(inside, self.capacitance(voltage), 0.0)
 
 
 def dbm_to_emf(power_dbm):
@@ -471,8 +490,35 @@ def load_power_dbm(peak_voltage):
     return 10 * np.log10(np.abs(peak_voltage) ** 2 / (2 * Z0) / 1e-3)
 
 
-ROUNDS = 400
+MIXING_ROUNDS = 400
+ROUNDS = 40
+HALVINGS = 20
 TOLERANCE = 1e-10
+
+
+def newton(residual, jacobian, start, what):
+    """Zero of `residual` by Newton's method, with the step halved until the residual falls.
+
+    Rounds and halvings are limited by count. A spectrum that has not
+    settled is refused.
+    """
+    value = start
+    error = residual(value)
+    for _ in range(ROUNDS):
+        if np.max(np.abs(error)) <= TOLERANCE * max(np.max(np.abs(value)), 1e-12):
+            return value
+        step = np.linalg.solve(jacobian(value), -error.ravel()).reshape(value.shape)
+        scale = 1.0
+        for _ in range(HALVINGS):
+            trial = value + scale * step
+            trial_error = residual(trial)
+            if np.linalg.norm(trial_error) < np.linalg.norm(error):
+                break
+            scale /= 2
+        else:
+            raise MeasurementError(f"{what} did not settle: no step lowers the residual")
+        value, error = trial, trial_error
+    raise MeasurementError(f"{what} did not settle in {ROUNDS} rounds")
 
 
 def settle(update, start, what, depth=6, mixing=0.5):
@@ -481,12 +527,12 @@ def settle(update, start, what, depth=6, mixing=0.5):
     Plain substitution stalls where the knee clips, because one slow mode
     then decays by a fraction of a percent a round. The history is dropped
     whenever a round leaves a larger residual than the best so far by ten
-    times. A spectrum that has not settled after ROUNDS is refused.
+    times.
     """
     value = start
     values, residuals = [], []
     best = np.inf
-    for _ in range(ROUNDS):
+    for _ in range(MIXING_ROUNDS):
         updated = update(value)
         residual = (updated - value).ravel()
         size = np.max(np.abs(residual))
@@ -505,7 +551,15 @@ def settle(update, start, what, depth=6, mixing=0.5):
             weights = np.linalg.lstsq(residual_steps, residual, rcond=None)[0]
             step = step - (value_steps + mixing * residual_steps) @ weights
         value = step.reshape(value.shape)
-    raise MeasurementError(f"{what} did not settle in {ROUNDS} rounds")
+    raise MeasurementError(f"{what} did not settle in {MIXING_ROUNDS} rounds")
+
+
+def steady_state(error, jacobian, start, what):
+    """Anderson mixing first, as it is cheap, and Newton's method where it stalls."""
+    try:
+        return settle(lambda value: value - error(value), start, what)
+    except MeasurementError:
+        return newton(error, jacobian, start, what)
 
 
 class Tones:
@@ -517,6 +571,7 @@ class Tones:
     The linear network carries everything but M1's departure from its
     small-signal slope, which enters the gate loop as a current from node
     x. The cascode's knee then acts on the drain voltage's own samples.
+    Both are solved by Newton's method on the spectra.
     """
 
     SIZE = 16
@@ -550,6 +605,12 @@ class Tones:
         self.rfout_per_drain = np.where(self.dc, 0, drain_impedance[..., 1, 0] / drain_impedance[..., 0, 0])
         self.load_per_rfout = Z0 / (Z0 + parameters.board.at("output_bond", f))
 
+        # the two transforms as matrices on flattened grids, for the Jacobians
+        points = self.SIZE ** 2
+        basis = np.eye(points).reshape(points, self.SIZE, self.SIZE)
+        self.to_spectrum = np.fft.fft2(basis).reshape(points, points).T / points
+        self.to_samples = np.fft.ifft2(basis).reshape(points, points).T * points
+
     def samples(self, spectrum):
         return np.real(np.fft.ifft2(spectrum) * self.SIZE ** 2)
 
@@ -564,25 +625,40 @@ class Tones:
             emf[-m, -n] += amplitude / 2
         linear = self.from_emf * emf
         slope = self.transfer.slope
+        unit = np.eye(self.SIZE ** 2)
 
-        def gate_update(gate):
+        def gate_error(gate):
             samples = self.samples(gate)
             excess = self.transfer(samples) - self.transfer.bias - slope * samples
-            return linear + self.from_channel * self.spectrum(excess)
+            return gate - linear - self.from_channel * self.spectrum(excess)
 
-        gate = settle(gate_update, linear, "harmonic balance of M1")
+        def gate_jacobian(gate):
+            excess_slope = self.transfer.derivative(self.samples(gate)).ravel() - slope
+            return unit - (self.from_channel.ravel()[:, None] * self.to_spectrum
+                           * excess_slope[None, :]) @ self.to_samples
+
+        gate = steady_state(gate_error, gate_jacobian, linear, "harmonic balance of M1")
         node_x = self.spectrum(self.transfer(self.samples(gate)))
         drain_current = self.share * node_x
         drain_current[0, 0] = self.mode.share * node_x[0, 0]
         undisturbed = self.samples(drain_current)
+        vdd = self.parameters.vdd
 
-        def knee_update(delivered):
-            drain_voltage = self.parameters.vdd + self.samples(-self.drain_impedance * delivered)
+        def knee_error(delivered):
+            drain_voltage = vdd + self.samples(-self.drain_impedance * delivered)
             current = undisturbed * self.knee.signal_share(drain_voltage) + self.knee.extra_current(drain_voltage)
             charge = self.knee.extra_charge(drain_voltage)
-            return self.spectrum(current) + 1j * self.omega * self.spectrum(charge)
+            return delivered - self.spectrum(current) - 1j * self.omega * self.spectrum(charge)
 
-        delivered = settle(knee_update, drain_current, "the cascode knee")
+        def knee_jacobian(delivered):
+            drain_voltage = vdd + self.samples(-self.drain_impedance * delivered)
+            conductance, capacitance = self.knee.extra_slopes(drain_voltage)
+            conductance = (undisturbed * self.knee.signal_share_slope(drain_voltage) + conductance).ravel()
+            by_voltage = (self.to_spectrum * conductance[None, :]
+                          + 1j * self.omega.ravel()[:, None] * self.to_spectrum * capacitance.ravel()[None, :])
+            return unit + by_voltage @ self.to_samples * self.drain_impedance.ravel()[None, :]
+
+        delivered = steady_state(knee_error, knee_jacobian, drain_current, "the cascode knee")
         delivered[0, 0] = 0
         drain_voltage = -self.drain_impedance * delivered
         return drain_voltage * self.rfout_per_drain * self.load_per_rfout

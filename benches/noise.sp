@@ -30,10 +30,17 @@ rgain gainsrc gain 1k
 set wr_singlescale
 set wr_vecnames
 
-* The last argument keeps every generator's spectrum for the breakdown.
-noise v(rfout) vsrc lin 3 1565.42e6 1585.42e6 1
+* BAND
+* 20 MHz steps from 995.42 MHz put 1575.42 MHz on the 30th point.
+noise v(rfout) vsrc lin 61 995.42e6 2195.42e6
 setplot noise1
 wrdata noise.dat inoise_spectrum
+
+* CONTRIBUTORS
+* The last argument keeps every generator's spectrum for the breakdown. It
+* runs on three points only, because the spectra of the whole band fill megabytes.
+noise v(rfout) vsrc lin 3 1565.42e6 1585.42e6 1
+setplot noise3
 wrdata noise_sources.dat all
 .endc
 .end

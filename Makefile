@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
-.PHONY: all setup signoff test sim convergence crossings coil-srf-low package-long noise-breakdown budgets wideband clean
+.PHONY: all setup signoff test datasheet sim convergence crossings coil-srf-low package-long noise-breakdown budgets wideband clean
 
 all: setup
 
@@ -19,6 +19,14 @@ signoff: setup layout
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+# plots in doc/figures and the table of rows in doc/datasheet_rows.rst, from one sign-off run
+RUN_DIR ?= build/signoff/bairo
+datasheet: setup $(RUN_DIR)/spec/values.csv
+	env PYTHONPATH=python $(PYTHON) -m bairo.datasheet $(RUN_DIR)
+
+build/signoff/bairo/spec/values.csv:
+	$(MAKE) signoff
 
 # one bench at one corner while designing: make sim BENCH=sparam CORNER=tt
 BENCH ?= sparam

@@ -1,0 +1,465 @@
+import argparse
+import csv
+import io
+import json
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+from PIL import Image
+
+matplotlib.use("Agg")
+from matplotlib import pyplot
+
+from bairo import F0_HZ, MeasurementError
+from bairo import noise, post, rf, spectrum
+from bairo.ngspice_data import parse_number, read_lines, read_wrdata
+
+RUN_DIR = Path("build/signoff/bairo")
+LIMITS = Path("signoff/bairo.limits.toml")
+FIGURES = Path("doc/figures")
+ROWS = Path("doc/datasheet_rows.rst")
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Status")
+SAMPLE = re.compile(r"(\S+) sample (\d+)")
+MODEL_BENCH = "model"
+NOT_MEASURED = "not measured"
+MODES = {"hg": "high gain", "lg": "low gain"}
+TYPICAL = "tt"
+
+FIGURE_INCHES = (8, 5)
+FIGURE_DPI = 100
+FOOTER_POINTS = 7
+PALETTE_COLOURS = 64
+CORNER_COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:brown", "tab:gray", "tab:olive")
+
+
+# RUN AND LIMITS
+
+@dataclass
+class Limits:
+    corners: dict  # name to the corner table of the limits file
+    specs: list
+
+
+@dataclass
+class Value:
+    row: str
+    corner: str
+    sample: int  # 0 for a corner run
+    number: float
+    text: str
+
+
+@dataclass
+class TableRow:
+    limit: str
+    worst: str
+    unit: str
+    where: str
+    status: str
+
+
+def read_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{path}: cannot read the TOML ({error})") from error
+
+    corners = {}
+    for corner in data.get("corner", []):
+        if "name" not in corner or "temp" not in corner:
+            raise MeasurementError(f"{path}: a [[corner]] lacks its name or temp")
+        corners[corner["name"]] = corner
+    if not corners:
+        raise MeasurementError(f"{path}: no [[corner]] tables")
+
+    specs = data.get("spec", [])
+    for spec in specs:
+        figure = spec.get("figure", "")
+        if "name" not in spec or figure.count(".") != 1:
+            raise MeasurementError(f"{path}: [[spec]] '{spec.get('name', '?')}' needs a name and figure = \"BENCH.NAME\"")
+    if not specs:
+        raise MeasurementError(f"{path}: no [[spec]] tables")
+    return Limits(corners, specs)
+
+
+def bench_of(spec):
+    return spec["figure"].split(".")[0]
+
+
+def read_values(path, limits):
+    path = Path(path)
+    lines = read_lines(path)
+    names = {spec["name"] for spec in limits.specs}
+    header = next(csv.reader([lines[0]]))
+    if header != VALUES_HEADER:
+        raise MeasurementError(f"{path}:1: header is '{lines[0]}', expected '{','.join(VALUES_HEADER)}'")
+
+    values = []
+    for line_number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = next(csv.reader([line]))
+        if len(fields) != len(VALUES_HEADER):
+            raise MeasurementError(
+                f"{path}:{line_number}: {len(fields)} fields in '{line}', expected {len(VALUES_HEADER)}")
+        row, where, text = fields[0], fields[1], fields[2]
+        if row not in names:
+            raise MeasurementError(f"{path}:{line_number}: row '{row}' is not in the limits file")
+        number = parse_number(text.strip(), path, line_number)
+        match = SAMPLE.fullmatch(where)
+        corner, sample = (match.group(1), int(match.group(2))) if match else (where, 0)
+        if corner not in limits.corners:
+            raise MeasurementError(f"{path}:{line_number}: corner '{where}' is not in the limits file")
+        values.append(Value(row, corner, sample, number, text.strip()))
+    return values
+
+
+def check_coverage(values, limits, path):
+    """A row that has any value must have one at each corner or sample that it covers."""
+    for spec in limits.specs:
+        found = [value for value in values if value.row == spec["name"]]
+        if not found:
+            continue
+        if spec.get("samples"):
+            counted = {value.sample for value in found if value.sample}
+            if len(counted) != spec["samples"] or len(counted) != len(found):
+                raise MeasurementError(
+                    f"{path}: row {spec['name']} has {len(counted)} samples, the limits file asks for {spec['samples']}")
+            continue
+        covered = spec.get("corners", list(limits.corners))
+        for corner in covered:
+            if not any(value.corner == corner and not value.sample for value in found):
+                raise MeasurementError(f"{path}: row {spec['name']} has no value at corner {corner}")
+
+
+def read_table(path, limits):
+    """Limit, worst value and status of each row, as the sign-off wrote them in table.md."""
+    path = Path(path)
+    lines = [line.strip() for line in read_lines(path)]
+    rows = [(number, [cell.strip() for cell in line.strip("|").split("|")])
+            for number, line in enumerate(lines, start=1) if line.startswith("|")]
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: no table")
+    header = rows[0][1]
+    missing = [name for name in TABLE_COLUMNS if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}:{rows[0][0]}: no column {', '.join(missing)}")
+    column = {name: header.index(name) for name in TABLE_COLUMNS}
+
+    by_label = {spec.get("about", spec["name"]): spec["name"] for spec in limits.specs}
+    table = {}
+    for line_number, cells in rows[2:]:
+        if len(cells) != len(header):
+            raise MeasurementError(f"{path}:{line_number}: {len(cells)} cells, header has {len(header)}")
+        label = cells[column["Row"]]
+        if label not in by_label:
+            raise MeasurementError(f"{path}:{line_number}: row '{label}' is not in the limits file")
+        table[by_label[label]] = TableRow(*(cells[column[name]] for name in TABLE_COLUMNS[1:]))
+    for spec in limits.specs:
+        if spec["name"] not in table:
+            raise MeasurementError(f"{path}: no line for row {spec['name']}")
+    return table
+
+
+def run_label(run_dir):
+    report = Path(run_dir) / "report.json"
+    if not report.is_file():
+        return f"signoff sim run in {run_dir}"
+    try:
+        name = json.loads(report.read_text())["name"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{report}: cannot read the configuration name ({error})") from error
+    return f"signoff run signoff/{name}.toml"
+
+
+# WORST CORNERS
+
+def worst_corner(values, row, pick):
+    """Corner of the least (pick=min) or greatest (pick=max) value of a row; the earlier line of values.csv wins a tie."""
+    found = [value for value in values if value.row == row and not value.sample]
+    if not found:
+        raise MeasurementError(f"values.csv has no value of row {row}")
+    return pick(found, key=lambda value: value.number).corner
+
+
+def corner_pair(typical, worst):
+    return [typical] if worst == typical else [typical, worst]
+
+
+# BENCH DATA
+
+def bench_folder(run_dir, bench, corner):
+    folder = Path(run_dir) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no run of bench {bench} at corner {corner}")
+    return folder
+
+
+def read_networks(run_dir, corners):
+    networks = {}
+    for corner in corners:
+        folder = bench_folder(run_dir, "sparam", corner)
+        for mode in MODES:
+            network = rf.read_touchstone(folder / f"{mode}.s2p")
+            rf.grid_index(network.f)
+            networks[corner, mode] = network
+    return networks
+
+
+def read_noise_figure(run_dir, corner, temp_c):
+    data = read_wrdata(bench_folder(run_dir, "noise", corner) / "noise.dat")
+    frequency = post.frequency_scale(data)
+    rf.grid_index(frequency)
+    return frequency, noise.noise_figure_db(data.real("inoise_spectrum"), temp_c)
+
+
+def read_compression(run_dir, corners):
+    sweeps = {}
+    for corner in corners:
+        folder = bench_folder(run_dir, "compression", corner)
+        for mode in MODES:
+            input_dbm, gain_db = post.compression_sweep(
+                folder / f"{mode}_compression.dat", folder / f"{mode}_compression_steps.dat")
+            point = spectrum.compression_point(input_dbm, gain_db)
+            sweeps[corner, mode] = (input_dbm, gain_db, point)
+    return sweeps
+
+
+# PLOTS
+
+def new_figure(panels):
+    figure, axes = pyplot.subplots(1, panels, figsize=FIGURE_INCHES, dpi=FIGURE_DPI, squeeze=False)
+    return figure, list(axes[0])
+
+
+def mark_carrier(axis):
+    axis.axvline(F0_HZ / 1e9, color="0.5", linewidth=0.8, linestyle=":")
+
+
+def finish(figure, path, footer):
+    figure.text(0.01, 0.01, footer, fontsize=FOOTER_POINTS, color="0.3")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=FIGURE_DPI)
+    pyplot.close(figure)
+
+    # A palette of PALETTE_COLOURS keeps a plot of many curves under 100 kB.
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").quantize(colors=PALETTE_COLOURS)
+    image.save(path, format="PNG", optimize=True)
+
+
+def footer_text(label, bench, source, corners, carrier=True):
+    if len(corners) == 1:
+        where = f"corner {corners[0]}"
+    else:
+        where = "corners " + ", ".join(corners[:-1]) + " and " + corners[-1]
+    text = f"{label}, bench {bench}, {source}, {where}"
+    if carrier:
+        text += f"; dotted line at {F0_HZ / 1e6:.2f} MHz"
+    return text
+
+
+def plot_sparameters(networks, corners, path, footer):
+    figure, axes = new_figure(3)
+    styles = ["-", "--"]
+    colours = {"hg": "tab:blue", "lg": "tab:orange"}
+    for axis, (title, row, column) in zip(axes, (("S21", 1, 0), ("S11", 0, 0), ("S22", 1, 1))):
+        for corner, style in zip(corners, styles):
+            for mode, name in MODES.items():
+                network = networks[corner, mode]
+                axis.semilogx(network.f / 1e9, rf.db20(network.s[:, row, column]), style,
+                              color=colours[mode], linewidth=1.0, label=f"{name}, {corner}")
+        mark_carrier(axis)
+        axis.set_title(f"{title} (dB)", fontsize=10)
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].legend(fontsize=7)
+    finish(figure, path, footer)
+
+
+def plot_noise_figure(curves, path, footer):
+    figure, axes = new_figure(1)
+    axis = axes[0]
+    for corner, (frequency, figure_db) in curves.items():
+        axis.plot(frequency / 1e9, figure_db, linewidth=1.2, label=f"high gain, {corner}")
+    mark_carrier(axis)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("noise figure (dB)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    finish(figure, path, footer)
+
+
+def plot_stability(networks, corners, path, footer):
+    figure, axes = new_figure(2)
+    styles = {"hg": "-", "lg": "--"}
+    colours = dict(zip(corners, CORNER_COLOURS))
+    for corner in corners:
+        for mode, name in MODES.items():
+            network = networks[corner, mode]
+            frequency = network.f / 1e9
+            label = f"{name}, {corner}"
+            axes[0].loglog(frequency, rf.rollett_k(network.s), styles[mode],
+                           color=colours.get(corner), linewidth=0.9, label=label)
+            axes[1].semilogx(frequency, np.abs(rf.determinant(network.s)), styles[mode],
+                             color=colours.get(corner), linewidth=0.9, label=label)
+    axes[0].axhline(1.0, color="black", linewidth=0.8)
+    axes[1].axhline(1.0, color="black", linewidth=0.8)
+    axes[0].set_title("Rollett K", fontsize=10)
+    axes[1].set_title("abs(delta)", fontsize=10)
+    for axis in axes:
+        mark_carrier(axis)
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[1].set_ylim(0, 1.05)
+    axes[1].legend(fontsize=6, ncol=2, loc="lower left")
+    finish(figure, path, footer)
+
+
+def plot_compression(sweeps, corners, path, footer):
+    figure, axes = new_figure(1)
+    axis = axes[0]
+    styles = {"hg": "-", "lg": "--"}
+    colours = dict(zip(corners, CORNER_COLOURS))
+    for corner in corners:
+        for mode, name in MODES.items():
+            input_dbm, gain_db, point = sweeps[corner, mode]
+            axis.plot(input_dbm, gain_db, styles[mode], color=colours.get(corner), linewidth=1.0,
+                      marker=".", markersize=3, label=f"{name}, {corner}")
+            axis.plot([point], [np.interp(point, input_dbm, gain_db)], "o", color=colours.get(corner),
+                      markerfacecolor="none", markersize=6)
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("transducer gain (dB)")
+    axis.set_title("circles mark the input P1dB", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    finish(figure, path, footer)
+
+
+# TABLE
+
+def corner_cell(values):
+    if not values:
+        return ""
+    samples = [value for value in values if value.sample]
+    if samples:
+        least = min(samples, key=lambda value: value.number)
+        greatest = max(samples, key=lambda value: value.number)
+        return f"{least.text} to {greatest.text} ({len(samples)} samples)"
+    return ", ".join(value.text for value in values)
+
+
+def rows_text(limits, values, table, label):
+    corners = list(limits.corners)
+    header = ["row", "figure", "limit", "unit", *corners, "worst", "status", "source", "bench"]
+    lines = [
+        f".. Generated by make datasheet (python/bairo/datasheet.py) from {label}. Do not edit.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+    ]
+    body = [header]
+    for spec in limits.specs:
+        name = spec["name"]
+        own = [value for value in values if value.row == name]
+        line = table[name]
+        bench = bench_of(spec)
+        source = "model" if bench == MODEL_BENCH else "extracted core"
+        if own:
+            cells = [corner_cell([value for value in own if value.corner == corner]) for corner in corners]
+            worst = f"{line.worst} at {line.where}" if line.where else line.worst
+        else:
+            cells = [NOT_MEASURED] * len(corners)
+            worst = ""
+        body.append([name, spec.get("about", ""), line.limit, line.unit, *cells, worst, line.status, source, bench])
+    for cells in body:
+        lines.append(f"   * - {cells[0]}" if cells[0] else "   * -")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    lines += [
+        "",
+        "Every row that is not the model's is measured on the extracted core (the drawn leaf cell",
+        "bairo_core) with the output match bairo_match simulated from its schematic netlist, which is",
+        "why the sign-off's status says \"on the schematic\". A blank cell is a corner that the row",
+        "does not cover, and a cell with two values holds both figures that the bench prints under",
+        "one name (the function bench measures after each edge of the gain pin).",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# DATASHEET
+
+def build(run_dir, limits_path=LIMITS, figure_dir=FIGURES, rows=ROWS):
+    run_dir = Path(run_dir)
+    if not run_dir.is_dir():
+        raise MeasurementError(f"run folder {run_dir} does not exist")
+    limits = read_limits(limits_path)
+    values_path = run_dir / "spec" / "values.csv"
+    values = read_values(values_path, limits)
+    check_coverage(values, limits, values_path)
+    table = read_table(run_dir / "spec" / "table.md", limits)
+    for spec in limits.specs:
+        status = table[spec["name"]].status
+        if not status.startswith(NOT_MEASURED) and not any(value.row == spec["name"] for value in values):
+            raise MeasurementError(f"{values_path}: no value of row {spec['name']}, which table.md marks '{status}'")
+    label = run_label(run_dir)
+    corners = list(limits.corners)
+    if TYPICAL not in corners:
+        raise MeasurementError(f"{limits_path}: no corner {TYPICAL}")
+
+    # Read every file before drawing, so a bad input leaves no plot behind.
+    gain_corner = worst_corner(values, "hg_s21", min)
+    noise_corner = worst_corner(values, "hg_nf", max)
+    networks = read_networks(run_dir, corners)
+    noise_corners = corner_pair(TYPICAL, noise_corner)
+    curves = {corner: read_noise_figure(run_dir, corner, limits.corners[corner]["temp"])
+              for corner in noise_corners}
+    sweeps = read_compression(run_dir, corners)
+
+    figure_dir = Path(figure_dir)
+    figure_dir.mkdir(parents=True, exist_ok=True)
+    source = "extracted core"
+    gain_corners = corner_pair(TYPICAL, gain_corner)
+    plot_sparameters(networks, gain_corners, figure_dir / "sparameters.png",
+                     footer_text(label, "sparam", source, gain_corners))
+    plot_noise_figure(curves, figure_dir / "noise_figure.png", footer_text(label, "noise", source, noise_corners))
+    plot_stability(networks, corners, figure_dir / "stability.png", footer_text(label, "sparam", source, corners))
+    plot_compression(sweeps, corners, figure_dir / "compression.png",
+                     footer_text(label, "compression", source, corners, carrier=False))
+    Path(rows).write_text(rows_text(limits, values, table, label))
+    return {"label": label, "gain_corner": gain_corner, "noise_corner": noise_corner}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m bairo.datasheet",
+        description="Plots and the table of rows of the Bairo datasheet, from one sign-off run.")
+    parser.add_argument("run_dir", nargs="?", default=str(RUN_DIR), help=f"run folder (default {RUN_DIR})")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--figures", default=str(FIGURES), help="folder of the plots")
+    parser.add_argument("--rows", default=str(ROWS), help="reStructuredText table of the rows")
+    arguments = parser.parse_args(argv)
+
+    try:
+        chosen = build(arguments.run_dir, arguments.limits, arguments.figures, arguments.rows)
+    except (MeasurementError, OSError) as error:
+        print(f"bairo.datasheet: error: {error}", file=sys.stderr)
+        return 1
+    print(f"{chosen['label']}: least hg_s21 at {chosen['gain_corner']}, "
+          f"greatest hg_nf at {chosen['noise_corner']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

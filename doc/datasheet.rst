@@ -1,0 +1,230 @@
+Datasheet
+=========
+
+Bairo is a 1575.42 MHz GPS L1 low-noise amplifier for SKY130. It is a
+cascode common-source stage with inductive source degeneration and a
+current-steering gain step. The gain pin selects high gain for weak
+satellites or low gain, about 12.9 dB lower, for a strong nearby blocker.
+The input device, its bias and its match do not change with the mode, so
+the input stays matched across the step.
+
+The drawn core (``bairo_core``) holds the input device, the bias mirror,
+the cascode divider, the cascode split, the mode driver and the supply
+decoupling. The tapped-capacitor output match ``bairo_match`` stays a
+schematic outside the core, and the three coils are board parts.
+
+Block diagram
+-------------
+
+::
+
+                        +------------------------------- bairo_core ---------------------------------+
+   50 ohm   gate coil   |                                                                            |
+   source ----LLLL---- rfin --+-- DC block --+-- gate  M1 -- x --+-- M2, 2 units ----------------- drain --+-- load coil -- vdd
+            5.1 nH      |     |              |          |        |                                   |    |   15.3 nH
+                        |  snubber       bairo_bias     |        +-- M3, 6 units -- vdd              |    |
+                        |                 (mirror)      |                |                           |    +-- bairo_match -- rfout
+                        |                    |          +-- Cex to gate  g3 <-- bairo_mode <------- gain        (50 ohm)
+                        |                   iref        +-- damper                  |                |
+                        |                               |              vcas <-- bairo_vcas           |
+                        |   bairo_decap, vdd to vss     |                                            |
+                        +------------------------------ src -----------------------------------------+
+                                                        |
+                                              bond and via, 1.1 nH, to board ground
+
+In high gain g3 is held at vss, M3 is off and the whole signal current of
+M1 reaches the load. In low gain g3 is driven to vcas, the eight identical
+cascode units share the current by count and three quarters of the signal
+current is dumped into vdd. A 12 pF capacitor holds g3 at RF ground in low
+gain.
+
+The 0.103 mm2 core (447 x 229 um) is drawn by ``layout/bairo_core.py``:
+
+.. image:: ../layout/bairo_core.png
+   :alt: layout of the drawn core
+
+Pins and package
+----------------
+
+The die sits on the exposed paddle of a 16-terminal QFN, 3 x 3 x 0.85 mm
+with 0.5 mm pitch (JEDEC MO-220). The paddle is soldered to board ground.
+Every row below is measured through the package, with each bond wire
+modelled in the board fixture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - lead
+     - bonds
+     - direction
+     - function
+   * - rfin
+     - 2
+     - 1
+     - input
+     - RF input after the off-chip gate coil, DC-blocked on chip
+   * - src
+     - 3
+     - 1
+     - inout
+     - source of the input device, to a ground via beside the lead (0.1 nH)
+   * - iref
+     - 5
+     - 1
+     - input
+     - 200 uA reference current into the pin
+   * - gain
+     - 6
+     - 1
+     - input
+     - 1 selects high gain, 0 low gain (vdd-level CMOS)
+   * - rfout
+     - 10
+     - 1
+     - output
+     - 50 ohm output of the tapped-capacitor match, DC-blocked
+   * - drain
+     - 12
+     - 1
+     - inout
+     - cascode drain, to the load coil from vdd
+   * - vdd
+     - 13, 14
+     - 2, one to each lead
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - paddle
+     - 8 down-bonds
+     - ground
+     - returns of the cascode-gate bypass, mode capacitor, match shunt, bias and decoupling
+
+Leads 1, 4, 7 to 9, 11, 15 and 16 are not connected and go to board
+ground. Lead 11 keeps rfout and drain apart. The source degeneration is the
+1 nH src bond and its via, so no source coil is placed on the board.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply vdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - reference current into iref
+     - 200 uA
+   * - gain pin
+     - vdd-level CMOS, 1 for high gain
+   * - source and load
+     - 50 ohm
+   * - board parts
+     - gate coil 5.1 nH (Coilcraft 0402CS-5N1), load coil 15.3 nH
+
+The sign-off runs every row at these corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd (V)
+     - temperature (C)
+     - resistors
+     - capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+     - high
+   * - slow_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+     - high
+   * - fast_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+     - low
+
+The supply power and the transient high-gain row are held at tt alone. The
+gain step and the supply power are also run over ten fixed-seed mismatch
+samples at tt.
+
+Measured rows
+-------------
+
+Each row comes from a plain ngspice testbench in ``benches/`` that places
+the amplifier in the package fixture, and from the measurement code in
+``python/bairo/post.py``. The sparam bench sweeps 0.1 to 10 GHz with port
+sources and reads S21 and S11 at 1575.42 MHz and K and abs(delta) over the
+sweep. The noise bench drives the input from a plain source behind a noisy
+50 ohm resistor, since the port sources make no noise, and refers the
+noise figure to a source at 290 K. The compression bench steps the
+available input power in a transient and places P1dB 1 dB below the gain
+of the first step. The supply bench averages the vdd current, reference
+included, and the function bench toggles the gain pin under a -40 dBm tone.
+
+The table is written by ``make datasheet`` from the run named in its first
+line. The limits are the specification's, and the worst value and status
+are the sign-off's own. Sample rows show the range of their samples in the
+tt column.
+
+.. include:: datasheet_rows.rst
+
+Plots
+-----
+
+Every plot is made by ``make datasheet`` and names its run, bench and
+corners in its footer. A dotted line marks 1575.42 MHz on the frequency
+plots.
+
+.. figure:: figures/sparameters.png
+   :alt: S21, S11 and S22 in both modes
+
+   S21, S11 and S22 in both modes from the sparam bench of the run, at tt
+   and at the corner of least high-gain S21.
+
+.. figure:: figures/noise_figure.png
+   :alt: high-gain noise figure against frequency
+
+   High-gain noise figure over the band of the noise bench of the run, at
+   tt and at the corner of greatest noise figure.
+
+.. figure:: figures/stability.png
+   :alt: Rollett K and abs(delta) in both modes at every corner
+
+   Rollett K and abs(delta) from 0.1 to 10 GHz in both modes at every
+   corner, from the sparam bench of the run.
+
+.. figure:: figures/compression.png
+   :alt: transducer gain against available input power
+
+   Transducer gain against available input power in both modes at every
+   corner, from the compression bench of the run, with the input P1dB
+   circled.
+
+Model
+-----
+
+The model rows come from the ``model`` bench, which fits a Python model of
+gain, noise figure and compression in both modes to the extracted core at
+the same corner. model_s21 is the difference between the model's and the
+transistors' high-gain S21, and the stretch row lg_iip3 is the low-gain
+input IP3 of the model. The model's own S21, noise figure and P1dB come from
+the same bench. Their values are left to the generated table, which lists
+the model rows as not measured until that bench runs in the sign-off.

@@ -133,6 +133,8 @@ Every row of the specification that has a bench is met at every corner.
 | function bench, gain step (dB) | 10 to 14 | 12.87 | 12.97 | 12.06 | 13.08 |
 | stack current (mA) | printed | 7.21 | 6.72 | 6.96 | 7.31 |
 | source-return peak current at -16 dBm over bias | printed | 0.73 | 0.80 | 0.66 | 0.82 |
+| model against transistors, high-gain S21 (dB) | at most 0.5 | 0.139 | 0.284 | 0.184 | 0.001 |
+| low-gain input IP3 on the model (dBm) | stretch, at least -4 | -0.2 | 1.4 | 1.4 | -0.5 |
 
 Over ten fixed-seed mismatch samples at tt, the gain step stays within 12.82
 to 12.92 dB and the supply power within 13.39 to 14.54 mW. The sign-off's
@@ -151,11 +153,15 @@ only Magic's overlap capacitance for the two well junctions. Adding what it
 leaves out (`make junction-effect`) moves S21, K and the noise figure at tt
 as the design review's R8 row says.
 
-Not built yet: the Python model and its rows (model_s21 and the stretch
-low-gain IIP3), the circuit fault that moves a figure of the model, the
-two-tone and blocker records and the datasheet. `signoff/pending` lists
-each with its reason. The design contains no synthesised logic: the gain
-pin drives the transistor-level inverters of `bairo_mode`.
+The datasheet, `doc/datasheet.rst`, holds every row at every corner with
+its limit and the source of its figure, and the main curves. `make
+datasheet` makes its table and plots from the last `signoff run`. The model,
+its fit and its agreement with the transistors are in `doc/model.rst`.
+
+Bairo has no synthesised logic. The gain pin drives the transistor-level
+inverters of `bairo_mode` inside the core, which every bench simulates, so
+the specification's logic items (a self-checking bench, the Icarus reset
+test, the OpenROAD flow and a logic fault) do not apply.
 
 ## Sign-off
 
@@ -175,8 +181,9 @@ make test       # the measurement code's tests
 `signoff/bairo_core.toml` judges the drawn core: DRC in KLayout and Magic,
 LVS in netgen, the C-only extraction, the core alone in the fixture, and a
 planted layout fault. `signoff/bairo.toml` simulates the extracted core with
-the schematic output match at every corner, with mismatch and a planted
-circuit fault.
+the schematic output match at every corner, with mismatch, the model bench
+and two planted circuit faults: a steering split drawn 1:1, which fails the
+gain step, and Cex tied to node x, which fails the model's agreement.
 
 While designing, `make sim BENCH=sparam CORNER=tt` runs one bench at one
 corner. The recorded runs below are outside CI.
@@ -192,6 +199,8 @@ corner. The recorded runs below are outside CI.
 | `make budgets` | headroom of M1 and the main units, M1's swing and the g3 ground, on the schematic |
 | `make layout-report` | capacitance on src and x, and the drawn well areas |
 | `make junction`, `make junction-effect` | the kit's junction at the drawn wells, and S21, K and noise figure at tt with what the extraction leaves out |
+| `make records` | two-tone IIP3 and blocker desense on the model at every corner |
+| `make datasheet` | the datasheet's table of rows and its plots, from the last `signoff run` (runs `make signoff` first if there is none) |
 
 ## Layout of the tree
 
@@ -200,8 +209,8 @@ corner. The recorded runs below are outside CI.
 | spice/ | one block a file, hand-written subcircuits |
 | layout/ | the klayout.db script of the core, its device list for Magic, and the generated picture |
 | benches/ | ngspice testbenches and the board fixture |
-| python/bairo/ | measurement code run after each bench |
+| python/bairo/ | measurement code run after each bench, the model and its fit |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | records/ | configurations and a script for the recorded runs outside CI |
 | tests/ | pytest tests, self-made cases and the planted faults |
-| doc/ | design review, design failures notes and the records outside CI |
+| doc/ | datasheet, the model, design review, design failures notes and the records outside CI |

@@ -223,8 +223,10 @@ Model
 
 The model rows come from the ``model`` bench, which fits a Python model of
 gain, noise figure and compression in both modes to the extracted core at
-the same corner. model_s21 is the difference between the model's and the
+the same corner, and simulates the transistor S21 of the whole amplifier
+in the same run. model_s21 is the difference between the model's and the
 transistors' high-gain S21, and the stretch row lg_iip3 is the low-gain
-input IP3 of the model. The model's own S21, noise figure and P1dB come from
-the same bench. Their values are left to the generated table, which lists
-the model rows as not measured until that bench runs in the sign-off.
+input IP3 of the model from a two-tone harmonic balance. The model's own
+S21, noise figure and P1dB in both modes, and their agreement with the
+transistor benches, are in the note on the model (``doc/model.rst``).
+The two-tone and blocker records on the model are in ``doc/records.rst``.

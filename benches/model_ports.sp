@@ -7,11 +7,14 @@ bairo model ports
 * CORE, PORTS RFIN SRC DRAIN
 * Each port is a voltage source, so the port currents give the Y-parameters
 * with the other ports shorted. The src and drain sources also hold the DC
-* bias that the coils give in the amplifier.
+* bias that the coils give in the amplifier. The load coil's resistance
+* drops about 0.1 V in high gain, so the drain is held at the pad voltage
+* that the amplifier bench finds in each mode (drain_hg, drain_lg), which
+* the model command puts above this deck.
 xcore rfin src drain iref gain vdd 0 bairo_core
 vrfin rfin 0 dc 0 ac 0
 vsrc src 0 dc 0 ac 0
-vdrain drain 0 dc {vdd} ac 0
+vdrain drain 0 dc {drain_hg} ac 0
 hsense drain_noise 0 vdrain 1
 
 * MATCH, PORTS DRAIN RFOUT
@@ -49,7 +52,8 @@ vgain gainsrc 0 {vdd}
 rgain gainsrc gain 1k
 
 * drain bias for the control block
-.csparam supply = {vdd}
+.csparam drain_hg = {drain_hg}
+.csparam drain_lg = {drain_lg}
 
 .control
 set wr_singlescale
@@ -127,11 +131,12 @@ while step <= 27
   setplot const
   let step = step + 1
 end
-alter vdrain dc = supply
+alter vdrain dc = drain_hg
 alter @vdrain[acmag] = 0
 
 * LOW GAIN
 alter vgain dc = 0
+alter vdrain dc = drain_lg
 alter @vrfin[acmag] = 1
 ac lin $points $start $stop
 wrdata lg_rfin.dat i(vrfin) i(vsrc) i(vdrain)

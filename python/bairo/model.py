@@ -42,6 +42,7 @@ class Mode:
     output_conductance: float      # S, at the drain pin
     output_capacitance: float      # F
     drain_noise: float             # A^2/Hz, drain pin, rfin and src shorted
+    drain_bias: float              # V, drain pad, below vdd by the load coil's drop
     transfer_voltage: list = field(default_factory=list)  # V, change of gate-source voltage
     transfer_current: list = field(default_factory=list)  # A, M1's current through the stack
     knee_voltage: list = field(default_factory=list)      # V, drain pin
@@ -415,9 +416,9 @@ class Transfer:
 class Knee:
     """The cascode's drain against its voltage, from the DC sweep and the RF one.
 
-    The DC sweep gives the drain current as a share of its value at vdd,
-    which scales the signal current that M1 pushes through the cascode.
-    Its slope at vdd is the output conductance, which the small-signal
+    The DC sweep gives the drain current as a share of its value at the
+    drain bias, which scales the signal current that M1 pushes through the
+    cascode. Its slope there is the output conductance, which the small-signal
     output network already holds, so it is taken out. Where the drain pin
     would source current (low gain, drain below about 0.6 V) the share is
     held at zero.
@@ -425,34 +426,34 @@ class Knee:
     The RF sweep gives the drain admittance at f0 at each drain bias. Near
     the knee it rises well above the DC slope, because at 1575.42 MHz node
     x is held by its capacitance rather than by M1. Its rise over the value
-    at vdd is integrated into a current and a charge that depend on the
-    drain voltage alone. Cubic splines keep both smooth enough for third
-    order products.
+    at the drain bias is integrated into a current and a charge that depend
+    on the drain voltage alone. Cubic splines keep both smooth enough for
+    third-order products.
     """
 
-    SPAN = 0.1  # V each side of vdd for the slope
+    SPAN = 0.1  # V each side of the drain bias for the slope
 
-    def __init__(self, mode, vdd):
+    def __init__(self, mode, bias):
         voltage = np.asarray(mode.knee_voltage, dtype=float)
         current = np.asarray(mode.knee_current, dtype=float)
-        near = np.abs(voltage - vdd) <= self.SPAN + 1e-9
+        near = np.abs(voltage - bias) <= self.SPAN + 1e-9
         if np.any(np.diff(voltage) <= 0) or np.count_nonzero(near) < 3:
-            raise MeasurementError("knee sweep must rise through vdd in steps of at most 0.05 V")
-        ratio = current / np.interp(vdd, voltage, current)
-        slope = np.polyfit(voltage[near] - vdd, ratio[near], 1)[0]
-        self.share = CubicSpline(voltage, ratio - slope * (voltage - vdd))
+            raise MeasurementError("knee sweep must rise through the drain bias in steps of at most 0.05 V")
+        ratio = current / np.interp(bias, voltage, current)
+        slope = np.polyfit(voltage[near] - bias, ratio[near], 1)[0]
+        self.share = CubicSpline(voltage, ratio - slope * (voltage - bias))
         self.low, self.high = voltage[0], voltage[-1]
 
         self.rf_voltage = np.asarray(mode.rf_knee_voltage, dtype=float)
         if (self.rf_voltage.size < 5 or np.any(np.diff(self.rf_voltage) <= 0)
-                or not self.rf_voltage[0] <= vdd <= self.rf_voltage[-1]):
-            raise MeasurementError("RF knee sweep must rise through vdd")
+                or not self.rf_voltage[0] <= bias <= self.rf_voltage[-1]):
+            raise MeasurementError("RF knee sweep must rise through the drain bias")
 
         def rise(values):
             spline = CubicSpline(self.rf_voltage, np.asarray(values, dtype=float))
             integral = spline.antiderivative()
-            value = lambda v: integral(v) - integral(vdd) - spline(vdd) * (v - vdd)
-            slope = lambda v: spline(v) - spline(vdd)
+            value = lambda v: integral(v) - integral(bias) - spline(bias) * (v - bias)
+            slope = lambda v: spline(v) - spline(bias)
             return value, slope
 
         self.current, self.conductance = rise(mode.rf_knee_conductance)
@@ -580,7 +581,7 @@ class Tones:
         self.parameters = parameters
         self.mode = parameters.mode(mode_name)
         self.transfer = Transfer(self.mode.transfer_voltage, self.mode.transfer_current)
-        self.knee = Knee(self.mode, parameters.vdd)
+        self.knee = Knee(self.mode, self.mode.drain_bias)
         order = np.fft.fftfreq(self.SIZE, 1 / self.SIZE)
         self.first, self.second = np.meshgrid(order, order, indexing="ij")
         self.frequency = self.first * first_hz + self.second * second_hz
@@ -642,16 +643,16 @@ class Tones:
         drain_current = self.share * node_x
         drain_current[0, 0] = self.mode.share * node_x[0, 0]
         undisturbed = self.samples(drain_current)
-        vdd = self.parameters.vdd
+        bias = self.mode.drain_bias
 
         def knee_error(delivered):
-            drain_voltage = vdd + self.samples(-self.drain_impedance * delivered)
+            drain_voltage = bias + self.samples(-self.drain_impedance * delivered)
             current = undisturbed * self.knee.signal_share(drain_voltage) + self.knee.extra_current(drain_voltage)
             charge = self.knee.extra_charge(drain_voltage)
             return delivered - self.spectrum(current) - 1j * self.omega * self.spectrum(charge)
 
         def knee_jacobian(delivered):
-            drain_voltage = vdd + self.samples(-self.drain_impedance * delivered)
+            drain_voltage = bias + self.samples(-self.drain_impedance * delivered)
             conductance, capacitance = self.knee.extra_slopes(drain_voltage)
             conductance = (undisturbed * self.knee.signal_share_slope(drain_voltage) + conductance).ravel()
             by_voltage = (self.to_spectrum * conductance[None, :]

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from bairo import MeasurementError, model, model_fit, rf
+from bairo.ngspice_data import parse_number, read_lines
 
-DECKS = ("model_ports", "model_amplifier")
 
 # The kit's models need the same settings that signoff gives its own runs.
 SPICEINIT = """set ng_nomodcheck
@@ -25,15 +25,15 @@ def environment(name):
     return value
 
 
-def write_deck(name, root, run_dir, header, netlist):
-    """The bench deck with the corner's header and the netlist under test above it."""
+def write_deck(name, root, run_dir, header, netlist, parameters=""):
+    """The bench deck with the corner's header, the netlist under test and any parameters above it."""
     source = root / "benches" / f"{name}.sp"
     lines = source.read_text().splitlines()
     if not lines:
         raise MeasurementError(f"{source}: deck is empty")
     body = "\n".join(lines[1:]).replace("$ROOT", str(root))
     deck = run_dir / f"{name}.sp"
-    deck.write_text(f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n")
+    deck.write_text(f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{parameters}{body}\n")
     return deck
 
 
@@ -47,6 +47,20 @@ def run_ngspice(deck):
     if result.returncode != 0 or errors:
         first = errors[0] if errors else f"exit status {result.returncode}"
         raise MeasurementError(f"{deck.name}: ngspice failed ({first}), see {log}")
+
+
+def drain_biases(run_dir):
+    """Drain pad voltage of the amplifier in each mode, as the amplifier deck echoed it."""
+    path = run_dir / "drain_bias.dat"
+    biases = {}
+    for line_number, line in enumerate(read_lines(path), start=1):
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in model.MODES or fields[0] in biases:
+            raise MeasurementError(f"{path}:{line_number}: expected one 'MODE VOLTS' line a mode")
+        biases[fields[0]] = parse_number(fields[1], path, line_number)
+    if set(biases) != set(model.MODES):
+        raise MeasurementError(f"{path}: drain bias missing for {sorted(set(model.MODES) - set(biases))}")
+    return biases
 
 
 def transistor_s21(run_dir):
@@ -79,10 +93,12 @@ def main():
     # The RF knee sweeps append line by line, so no earlier file may remain.
     for old in run_dir.glob("*.dat"):
         old.unlink()
-    for name in DECKS:
-        run_ngspice(write_deck(name, root, run_dir, header, netlist))
+    run_ngspice(write_deck("model_amplifier", root, run_dir, header, netlist))
+    biases = drain_biases(run_dir)
+    drain_parameters = "".join(f".param drain_{mode} = {bias:.6g}\n" for mode, bias in biases.items())
+    run_ngspice(write_deck("model_ports", root, run_dir, header, netlist, drain_parameters))
 
-    parameters = model_fit.fit(run_dir, corner, temperature, vdd)
+    parameters = model_fit.fit(run_dir, corner, temperature, vdd, biases)
     model.save(parameters, run_dir / "model_parameters.json")
     # Read back, so that every figure comes from the file that the records use.
     parameters = model.load(run_dir / "model_parameters.json")

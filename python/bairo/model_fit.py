@@ -47,7 +47,7 @@ def series_rc(admittance, w, what):
     return impedance.real, -1 / (w * impedance.imag)
 
 
-def fit_mode(run_dir, mode_name, transfer_hg):
+def fit_mode(run_dir, mode_name, transfer_hg, drain_bias):
     run_dir = Path(run_dir)
     grid, y = admittance_matrix(run_dir, mode_name)
     index = rf.grid_index(grid)
@@ -91,6 +91,7 @@ def fit_mode(run_dir, mode_name, transfer_hg):
         output_conductance=float(y0[2, 2].real),
         output_capacitance=float(y0[2, 2].imag / w),
         drain_noise=float(drain_noise),
+        drain_bias=float(drain_bias),
         transfer_voltage=[float(v) for v in voltage],
         transfer_current=[float(i) for i in current],
         knee_voltage=[float(v) for v in knee.scale],
@@ -190,13 +191,13 @@ def fit_board(run_dir):
     )
 
 
-def fit(run_dir, corner, temperature_c, vdd):
+def fit(run_dir, corner, temperature_c, vdd, drain_biases):
     transfer = hg_transfer(run_dir)
     return Parameters(
         corner=corner,
         temperature_c=temperature_c,
         vdd=vdd,
-        modes={mode: fit_mode(run_dir, mode, transfer) for mode in MODES},
+        modes={mode: fit_mode(run_dir, mode, transfer, drain_biases[mode]) for mode in MODES},
         match=fit_match(run_dir),
         board=fit_board(run_dir),
     )

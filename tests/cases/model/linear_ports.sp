@@ -1,0 +1,115 @@
+linear stand-ins measured at their ports in the files of the model bench
+.include values.spice
+.include linear_core.spice
+.include linear_match.spice
+.include linear_fixture.spice
+.param lowgain = 0
+
+* CORE, PORTS RFIN SRC DRAIN
+xcore rfin src drain linear_core share={lowgain ? share_lg : share_hg}
++ output_g={lowgain ? output_g_lg : output_g_hg} output_c={lowgain ? output_c_lg : output_c_hg}
+vrfin rfin 0 dc 0 ac 0
+vsrc src 0 dc 0 ac 0
+vdrain drain 0 dc {vdd} ac 0
+hsense drain_noise 0 vdrain 1
+
+* MATCH, PORTS DRAIN RFOUT
+xmatch match_drain match_rfout 0 linear_match
+vmatch_drain match_drain 0 dc 0 ac 0
+vmatch_rfout match_rfout 0 dc 0 ac 0
+
+* BOARD
+xboard board_in 0 board_rfout board_vdd board_rfin board_src board_drain board_pad_rfout board_vss
++ linear_fixture
+vboard_in board_in 0 dc 0 ac 0
+vboard_rfin board_rfin 0 dc 0 ac 0
+vboard_src board_src 0 dc 0 ac 0
+vboard_drain board_drain 0 dc 0 ac 0
+vboard_vdd board_vdd 0 dc 0 ac 0
+vboard_rfout board_rfout 0 dc 0 ac 0
+vboard_pad_rfout board_pad_rfout 0 dc 0 ac 0
+vboard_vss board_vss 0 dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* 1575.42 MHz on grid point 141, as in the model bench
+set points = 945
+set start = "94.5252e6"
+set stop = "10009.1684e6"
+
+* PASSIVE PARTS, DRIVEN WITH THE CORE'S RFIN AND SRC PORTS
+alter @vrfin[acmag] = 1
+alter @vmatch_drain[acmag] = 1
+alter @vboard_in[acmag] = 1
+alter @vboard_src[acmag] = 1
+alter @vboard_drain[acmag] = 1
+alter @vboard_rfout[acmag] = 1
+ac lin $points $start $stop
+wrdata hg_rfin.dat i(vrfin) i(vsrc) i(vdrain)
+wrdata match_drain.dat i(vmatch_drain) i(vmatch_rfout)
+wrdata board_paths.dat i(vboard_in) i(vboard_src) i(vboard_drain) i(vboard_rfout)
+alter @vrfin[acmag] = 0
+alter @vmatch_drain[acmag] = 0
+alter @vboard_in[acmag] = 0
+alter @vboard_src[acmag] = 0
+alter @vboard_drain[acmag] = 0
+alter @vboard_rfout[acmag] = 0
+
+alter @vsrc[acmag] = 1
+alter @vmatch_rfout[acmag] = 1
+alter @vboard_vss[acmag] = 1
+ac lin $points $start $stop
+wrdata hg_src.dat i(vrfin) i(vsrc) i(vdrain)
+wrdata match_rfout.dat i(vmatch_drain) i(vmatch_rfout)
+wrdata board_vss.dat i(vboard_vss) i(vboard_rfin)
+alter @vsrc[acmag] = 0
+alter @vmatch_rfout[acmag] = 0
+alter @vboard_vss[acmag] = 0
+
+alter @vdrain[acmag] = 1
+ac lin $points $start $stop
+wrdata hg_drain.dat i(vrfin) i(vsrc) i(vdrain)
+alter @vdrain[acmag] = 0
+
+* DRAIN NOISE, RFIN AND SRC SHORTED
+alter @vrfin[acmag] = 1
+noise v(drain_noise) vrfin lin 3 1574.42e6 1576.42e6
+setplot previous
+wrdata hg_noise.dat onoise_spectrum
+setplot const
+
+* M1 TRANSFER AND THE KNEE
+dc vsrc -0.4 0.4 0.01
+wrdata hg_transfer.dat i(vsrc) i(vdrain)
+dc vdrain 0 2.7 0.02
+wrdata hg_knee.dat i(vdrain)
+
+* LOW GAIN
+* The mode is a parameter here, so the circuit is parsed again.
+alterparam lowgain = 1
+reset
+alter @vrfin[acmag] = 1
+ac lin $points $start $stop
+wrdata lg_rfin.dat i(vrfin) i(vsrc) i(vdrain)
+alter @vrfin[acmag] = 0
+alter @vsrc[acmag] = 1
+ac lin $points $start $stop
+wrdata lg_src.dat i(vrfin) i(vsrc) i(vdrain)
+alter @vsrc[acmag] = 0
+alter @vdrain[acmag] = 1
+ac lin $points $start $stop
+wrdata lg_drain.dat i(vrfin) i(vsrc) i(vdrain)
+alter @vdrain[acmag] = 0
+alter @vrfin[acmag] = 1
+noise v(drain_noise) vrfin lin 3 1574.42e6 1576.42e6
+setplot previous
+wrdata lg_noise.dat onoise_spectrum
+setplot const
+dc vsrc -0.4 0.4 0.01
+wrdata lg_transfer.dat i(vsrc) i(vdrain)
+dc vdrain 0 2.7 0.02
+wrdata lg_knee.dat i(vdrain)
+.endc
+.end

@@ -58,6 +58,7 @@ ELEMENTS = {
 }
 TRANSFER_VOLTAGE = np.linspace(-0.4, 0.4, 81)
 KNEE_VOLTAGE = np.linspace(0.0, 2.7, 136)
+RF_KNEE_VOLTAGE = np.linspace(0.0, 2.7, 28)
 BOARD_FREQUENCY = np.linspace(94.5252e6, 10009.1684e6, 945)
 
 # AGREEMENT
@@ -116,6 +117,10 @@ def known_parameters(temperature_c, elements=ELEMENTS, transfer=None):
             transfer_current=[float(i) for i in transfer],
             knee_voltage=[float(v) for v in KNEE_VOLTAGE],
             knee_current=[5e-3] * KNEE_VOLTAGE.size,
+            drain_bias=elements["vdd"],
+            rf_knee_voltage=[float(v) for v in RF_KNEE_VOLTAGE],
+            rf_knee_conductance=[elements[f"output_g_{name}"]] * RF_KNEE_VOLTAGE.size,
+            rf_knee_capacitance=[elements[f"output_c_{name}"]] * RF_KNEE_VOLTAGE.size,
         )
     match = model.Match(
         series_capacitance=elements["series_c"],
@@ -174,7 +179,8 @@ def stand_in(tmp_path_factory):
             elements = {**ELEMENTS, **changes}
             simulate(folder, temperature_c, elements)
             runs[key] = {
-                "fitted": model_fit.fit(folder, "linear", temperature_c, elements["vdd"]),
+                "fitted": model_fit.fit(folder, "linear", temperature_c, elements["vdd"],
+                                       {mode: elements["vdd"] for mode in model.MODES}),
                 "known": known_parameters(temperature_c, elements),
                 "spice": simulated_figures(folder, temperature_c),
             }
@@ -185,7 +191,7 @@ def stand_in(tmp_path_factory):
 
 # FIT
 
-MODE_FIELDS = [name for name in model.Mode.__dataclass_fields__ if not name.startswith(("transfer", "knee"))]
+MODE_FIELDS = [name for name in model.Mode.__dataclass_fields__ if not name.startswith(("transfer", "knee", "rf_knee"))]
 
 
 @pytest.mark.parametrize("mode", model.MODES)
@@ -260,9 +266,6 @@ def test_s21_with_a_lossy_output_bond(stand_in, mode):
 
 
 # The low gain leaves the bond's noise visible at the output, high gain hides it.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "noise_factor carries the output bond's noise EMF to the load only through the rfout pad "
-    "voltage, as a Norton current, and leaves out the EMF's own drop across the 50 ohm load"))
 def test_noise_figure_with_a_lossy_output_bond(stand_in):
     run = stand_in(27.0, bond_r=LOSSY_BOND)
     simulated = run["spice"]["lg"]["nf_db"]
@@ -313,7 +316,7 @@ def doubled(name):
 
 
 SMALL_SIGNAL_TERMS = (
-    [f"mode.{name}" for name in MODE_FIELDS if name != "gm_dc"]
+    [f"mode.{name}" for name in MODE_FIELDS if name not in ("gm_dc", "drain_bias")]
     + [f"match.{name}" for name in model.Match.__dataclass_fields__]
     + ["board.pad_capacitance"]
     + [f"board.{path}:{part}" for path in ("gate", "source", "load", "output_bond") for part in ("real", "imag")
@@ -440,20 +443,15 @@ def set_value(record, path, value):
         record[key] = value
 
 
-UNCHECKED = pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
-    "model.load checks finite values only in modes and match, so a NaN or infinity in board, "
-    "temperature_c or vdd is loaded and shows up later as a NaN figure or not at all"))
-
-
 @pytest.mark.parametrize("path", [
     "modes.hg.transconductance",
     "modes.lg.transfer_current.3",
     "match.shunt_resistance",
-    pytest.param("board.gate.141.0", marks=UNCHECKED),
-    pytest.param("board.pad_capacitance", marks=UNCHECKED),
-    pytest.param("board.frequency.944", marks=UNCHECKED),
-    pytest.param("temperature_c", marks=UNCHECKED),
-    pytest.param("vdd", marks=UNCHECKED),
+    "board.gate.141.0",
+    "board.pad_capacitance",
+    "board.frequency.944",
+    "temperature_c",
+    "vdd",
 ])
 @pytest.mark.parametrize("value", [math.nan, math.inf])
 def test_value_that_is_not_finite(tmp_path, parameter_record, path, value):

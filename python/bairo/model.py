@@ -153,7 +153,14 @@ def load(path):
         )
     except (KeyError, TypeError, ValueError) as error:
         raise MeasurementError(f"{path}: model parameter file is incomplete or garbled ({error!r})") from None
-    if np.any(np.diff(parameters.board.frequency) <= 0):
+    board = parameters.board
+    for name, values in (("temperature_c", parameters.temperature_c), ("vdd", parameters.vdd),
+                         ("board.frequency", board.frequency), ("board.pad_capacitance", board.pad_capacitance),
+                         *((f"board.{name}", getattr(board, name))
+                           for name in ("gate", "source", "load", "output_bond"))):
+        if not np.all(np.isfinite(np.asarray(values, dtype=complex))):
+            raise MeasurementError(f"{path}: {name}: not a finite number")
+    if np.any(np.diff(board.frequency) <= 0):
         raise MeasurementError(f"{path}: board frequencies do not rise")
     return parameters
 
@@ -372,7 +379,9 @@ def noise_factor(parameters, mode_name, frequency=F0_HZ):
     series, drain, shunt_out = match_admittances(parameters.match, frequency)
     added.append(abs(at_load(0.0, rfout_extra=1.0)) ** 2 * thermal * shunt_out.real)
     bond = parameters.board.at("output_bond", frequency)
-    added.append(abs(at_load(0.0, rfout_extra=1.0 / (Z0 + bond))) ** 2 * thermal * bond.real)
+    # The bond's EMF drops across the load directly as well as through the pad.
+    bond_emf = at_load(0.0, rfout_extra=1.0 / (Z0 + bond)) - Z0 / (Z0 + bond)
+    added.append(abs(bond_emf) ** 2 * thermal * bond.real)
     return 1 + sum(added) / source
 
 

@@ -30,6 +30,8 @@ vboard_rfout board_rfout 0 dc 0 ac 0
 vboard_pad_rfout board_pad_rfout 0 dc 0 ac 0
 vboard_vss board_vss 0 dc 0 ac 0
 
+.csparam supply = {vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -85,6 +87,24 @@ dc vsrc -0.4 0.4 0.01
 wrdata hg_transfer.dat i(vsrc) i(vdrain)
 dc vdrain 0 2.7 0.02
 wrdata hg_knee.dat i(vdrain)
+alter @vrfin[acmag] = 0
+alter @vdrain[acmag] = 1
+setplot const
+let step = 0
+while step <= 27
+  let drain_bias = 0.1*step
+  alter vdrain dc = drain_bias
+  ac lin 1 1575.42e6 1575.42e6
+  let admittance = -i(vdrain)
+  let conductance = real(admittance)
+  let capacitance = imag(admittance)/(2*pi*1575.42e6)
+  echo "$&drain_bias $&conductance $&capacitance" >> hg_knee_rf.dat
+  destroy
+  setplot const
+  let step = step + 1
+end
+alter vdrain dc = supply
+alter @vdrain[acmag] = 0
 
 * LOW GAIN
 * The mode is a parameter here, so the circuit is parsed again.
@@ -111,5 +131,23 @@ dc vsrc -0.4 0.4 0.01
 wrdata lg_transfer.dat i(vsrc) i(vdrain)
 dc vdrain 0 2.7 0.02
 wrdata lg_knee.dat i(vdrain)
+alter @vrfin[acmag] = 0
+alter @vdrain[acmag] = 1
+setplot const
+let step = 0
+while step <= 27
+  let drain_bias = 0.1*step
+  alter vdrain dc = drain_bias
+  ac lin 1 1575.42e6 1575.42e6
+  let admittance = -i(vdrain)
+  let conductance = real(admittance)
+  let capacitance = imag(admittance)/(2*pi*1575.42e6)
+  echo "$&drain_bias $&conductance $&capacitance" >> lg_knee_rf.dat
+  destroy
+  setplot const
+  let step = step + 1
+end
+alter vdrain dc = supply
+alter @vdrain[acmag] = 0
 .endc
 .end

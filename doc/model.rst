@@ -83,61 +83,76 @@ the sparam, noise and compression benches of the same run.
      - slow_hot
      - fast_cold
    * - high-gain S21, model (dB)
-     - 19.98
-     - 18.90
-     - 16.99
-     - 21.27
+     - 19.85
+     - 18.78
+     - 16.76
+     - 21.25
    * - high-gain S21, transistors (dB)
      - 20.12
      - 19.18
      - 17.17
      - 21.27
    * - model_s21: difference (dB, at most 0.5)
-     - 0.139
-     - 0.284
-     - 0.184
-     - 0.001
+     - 0.270
+     - 0.400
+     - 0.409
+     - 0.021
    * - low-gain S21, model and transistors (dB)
-     - 7.22, 7.22
-     - 6.22, 6.18
-     - 5.11, 5.08
-     - 8.21, 8.19
+     - 7.18, 7.22
+     - 6.18, 6.18
+     - 5.06, 5.08
+     - 8.18, 8.19
    * - high-gain NF, model and noise bench (dB)
      - 2.32, 2.24
      - 1.86, 1.78
-     - 3.26, 3.13
+     - 3.27, 3.13
      - 1.52, 1.48
    * - low-gain input P1dB, model and compression bench (dBm)
-     - -11.9, -12.5
-     - -10.0, -11.0
-     - -9.8, -10.8
-     - -12.5, -13.0
+     - -12.1, -12.5
+     - -10.2, -11.0
+     - -10.0, -10.8
+     - -12.7, -13.0
    * - high-gain input P1dB, model and compression bench (dBm)
-     - -25.5, -27.5
-     - -23.8, -25.8
-     - -23.3, -25.6
-     - -25.3, -26.6
+     - -26.8, -27.5
+     - -25.0, -25.8
+     - -24.7, -25.6
+     - -26.5, -26.6
    * - low-gain input IP3, model (dBm, stretch: at least -4)
-     - -0.2
-     - 1.4
-     - 1.4
-     - -0.5
+     - -0.4
+     - 1.3
+     - 1.3
+     - -0.7
 
-The model is unilateral, and it leaves out the bond impedance of the vss
-and vdd pads. Its high-gain S21 lies within 0.28 dB of the transistors',
-and the share of each omission in that was not measured. Its noise figure
-reads 0.04 to 0.13 dB high. Its low-gain P1dB lies 0.5 to 1.0 dB above
-the compression bench's. In high gain it lies 1.3 to 2.3 dB above, because
-the transistors lose 0.4 dB already at -30 dBm, and that gap is not
-traced. Its harmonic balance stops settling above about -19 dBm in high
-gain and -7 dBm in low gain at tt. Such a run is refused, never passed.
+The model reads high-gain S21 0.02 to 0.41 dB low. It leaves out the vss
+and vdd bonds and the core's reverse terms. At slow_hot the difference was
+traced to the vss down-bonds by one rerun of the amplifier deck with the
+vss pad shorted to board ground, which is not kept in the tree, so the
+other corners' share of each omission is not known. Its noise
+figure reads 0.04 to 0.14 dB high. Its P1dB lies 0.3 to 0.8 dB above the
+compression bench's in low gain and 0.1 to 1.0 dB above in high gain. The
+drain sits at the pad voltage of the amplifier in each mode, which in high
+gain is about 0.11 V below vdd because of the load coil's resistance, and
+the model's high-gain P1dB moves by 1.4 dB with it. Its harmonic balance
+stops settling above about -19 dBm in high gain and -7 dBm in low gain at
+tt. Such a run is refused, never passed.
+
+One case of the unit test is a listed miss, kept as an expected failure:
+noise that the cascode puts on node x. The model sends the whole fitted
+drain noise through M1's loop, but the cascode's share reaches the drain
+without it, so with the stand-in's cascode noise the model reads 2.30 dB
+against 2.55 dB from ngspice in high gain. Splitting the two would need a
+second drain-noise reading with a known impedance on src.
 
 The planted fault ``tests/faults/cex_to_x.patch`` ties Cex from the gate to
 node x in both the schematic and the layout. LVS still matches, and the
 fitted branches follow the new core, but the equations cannot hold the
-path from x back to the gate. At tt the model's high-gain S21 then misses
-the transistors' by 0.71 dB, so model_s21 fails. The same slip also takes
+path from x back to the gate. The model's high-gain S21 then misses the transistors' by up to 0.64 dB
+(at fast_cold), above 0.5 dB at two of the four corners, so model_s21
+fails. The same slip also takes
 the low-gain step and S11 just out of their rows at tt.
 
-The unit test ``tests/test_model.py`` checks the equations against a small
-linear network simulated in ngspice.
+The unit test ``tests/test_model.py`` checks the equations and the fit
+against a small linear network simulated in ngspice: S21 within 0.009 dB,
+S11 within 0.001 and the noise figure within 0.005 dB, in both modes and at
+27 C and 85 C, and the two-tone IIP3 of a cubic transfer within 0.2 dB of
+its closed form.

@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
-.PHONY: all setup signoff test datasheet sim convergence crossings coil-srf-low package-long noise-breakdown budgets wideband clean
+.PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long noise-breakdown budgets wideband clean
 
 all: setup
 
@@ -73,6 +73,10 @@ wideband: setup
 noise-breakdown: setup
 	$(SIGNOFF) sim records/schematic.toml noise_breakdown --schematic --corner slow_hot --samples 0 \
 	  --out build/noise-breakdown
+
+# the model bench on the schematic core, beside the extracted one that CI runs
+model-schematic: setup
+	$(SIGNOFF) sim $(CONFIG) model --schematic --samples 0 -j 4 --out build/model-schematic
 
 # headroom, M1 swing and g3 ground on the schematic, from device probes
 budgets: setup

@@ -48,9 +48,14 @@ on the extracted core unless they say otherwise.
      - high
      - Once the core is drawn it is the only leaf cell, so a model fitted
        to schematic block simulations cannot track the extracted S21.
-     - The model is to be fitted to port Y-parameters and DC sweeps of
-       ``bairo_core`` itself, at the corner under test.
-     - Pending: the model bench and ``model_s21`` are not built yet.
+     - The ``model`` bench fits the model to port Y-parameters, drain noise
+       and DC sweeps of ``bairo_core`` itself, at the corner under test,
+       and simulates the transistor S21 in the same run.
+     - ``model.hg_s21_error_db`` at every corner in ``signoff run`` on the
+       extracted core: 0.27, 0.40, 0.41 and 0.02 dB at tt, slow_cold,
+       slow_hot and fast_cold. ``make model-schematic`` on the schematic:
+       0.12, 0.31, 0.34 and 0.08 dB. ``tests/test_model.py`` checks the
+       equations against a linear network simulated in ngspice.
    * - R3
      - high
      - With g3 loaded only by its driver and a small capacitor, the

@@ -133,8 +133,8 @@ Every row of the specification that has a bench is met at every corner.
 | function bench, gain step (dB) | 10 to 14 | 12.87 | 12.97 | 12.06 | 13.08 |
 | stack current (mA) | printed | 7.21 | 6.72 | 6.96 | 7.31 |
 | source-return peak current at -16 dBm over bias | printed | 0.73 | 0.80 | 0.66 | 0.82 |
-| model against transistors, high-gain S21 (dB) | at most 0.5 | 0.139 | 0.284 | 0.184 | 0.001 |
-| low-gain input IP3 on the model (dBm) | stretch, at least -4 | -0.2 | 1.4 | 1.4 | -0.5 |
+| model against transistors, high-gain S21 (dB) | at most 0.5 | 0.270 | 0.400 | 0.409 | 0.021 |
+| low-gain input IP3 on the model (dBm) | stretch, at least -4 | -0.4 | 1.3 | 1.3 | -0.7 |
 
 Over ten fixed-seed mismatch samples at tt, the gain step stays within 12.82
 to 12.92 dB and the supply power within 13.39 to 14.54 mW. The sign-off's
@@ -200,6 +200,7 @@ corner. The recorded runs below are outside CI.
 | `make layout-report` | capacitance on src and x, and the drawn well areas |
 | `make junction`, `make junction-effect` | the kit's junction at the drawn wells, and S21, K and noise figure at tt with what the extraction leaves out |
 | `make records` | two-tone IIP3 and blocker desense on the model at every corner |
+| `make model-schematic` | the model bench on the schematic core |
 | `make datasheet` | the datasheet's table of rows and its plots, from the last `signoff run` (runs `make signoff` first if there is none) |
 
 ## Layout of the tree

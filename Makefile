@@ -2,7 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
-.PHONY: all setup signoff test sim convergence crossings coil-srf-low package-long noise-breakdown budgets wideband clean
+.PHONY: all setup signoff test sim convergence crossings coil-srf-low package-long noise-breakdown budgets wideband \
+  records records-transistor clean
 
 all: setup
 
@@ -69,6 +70,23 @@ noise-breakdown: setup
 # headroom, M1 swing and g3 ground on the schematic, from device probes
 budgets: setup
 	$(SIGNOFF) sim records/schematic.toml budgets --schematic --samples 0 -j 4 --out build/budgets
+
+# two-tone and blocker records on the model at every corner, run alone for its -j 4
+records: setup layout
+	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j 4 --out build/records/model
+	env PYTHONPATH=python $(PYTHON) -m bairo.records model build/records/model
+
+# blocker desense and two-tone IIP3 on the transistors at tt in low gain, beside the model: trap, gear,
+# half the step and reltol 1e-6, about 45 minutes
+TRANSISTOR_RUN = $(SIGNOFF) sim records/transistor_checks.toml desense two_tone --corner tt --samples 0 -j 2
+records-transistor: setup layout
+	rm -rf build/records/transistor
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/records/transistor/model
+	$(TRANSISTOR_RUN) --at tran_gear=0 --at tran_half=0 --at tran_tight=0 --out build/records/transistor/trap
+	$(TRANSISTOR_RUN) --at tran_gear=1 --at tran_half=0 --at tran_tight=0 --out build/records/transistor/gear
+	$(TRANSISTOR_RUN) --at tran_gear=0 --at tran_half=1 --at tran_tight=0 --out build/records/transistor/half
+	$(TRANSISTOR_RUN) --at tran_gear=0 --at tran_half=0 --at tran_tight=1 --out build/records/transistor/tight
+	env PYTHONPATH=python $(PYTHON) -m bairo.records transistor build/records/transistor
 
 clean:
 	rm -rf build

@@ -398,3 +398,79 @@ Ten fixed-seed samples at tt (``signoff sim signoff/bairo.toml sparam
 supply --corner tt --samples 10``) gave the same figures as the mismatch
 rows of ``signoff run``: gain step 12.82 to 12.92 dB, high-gain S21 20.05
 to 20.16 dB, supply power 13.39 to 14.54 mW.
+
+Two-tone and blocker records on the model
+-----------------------------------------
+
+``make records`` runs the model bench of ``signoff/bairo.toml`` at every
+corner (``signoff sim signoff/bairo.toml model --samples 0 -j 4 --out
+build/records/model``), and ``python/bairo/records.py`` then works on each
+corner's ``model_parameters.json``. The model is fitted to the extracted
+core at each corner: the core's port Y-parameters in each mode, M1's
+transfer and the cascode knee from DC sweeps, and the board and match as
+the benches hold them. Its harmonic balance carries only M1's transfer and
+the knee, so it leaves out the reverse terms of the core, the nonlinearity
+of every capacitance and any movement of the bias nodes, and it holds the
+transfer's end values beyond the DC sweep (see the docstrings of
+``python/bairo/model.py``).
+
+The two-tone record drives two equal tones 1 MHz apart about 1575.42 MHz
+and takes IIP3 as Pin + (P1 - P3)/2 from the lower product, 2 f1 - f2. The
+IM3 output power is also found 5 dB lower, and the slope between the two
+levels must lie within 3 +- 0.1. In high gain the level is -45 dBm a tone,
+because at -40 dBm the IM3 slope there is already near 3.2.
+
+The blocker record holds a -60 dBm wanted tone at 1575.42 MHz and raises a
+CW blocker from -40 dBm in 1 dB steps, then in 0.1 dB steps across the last
+one, until the wanted gain has fallen 1 dB. The table gives the blocker's
+available power at that point, interpolated linearly in dB. A sweep that
+reaches +10 dBm first says so, and a level at which the harmonic balance
+does not settle ends the sweep and is written in the table.
+
+.. include:: records_model.rst
+
+.. figure:: figures/records_desense.png
+
+   Desense of the wanted gain on the model at tt, from ``make records``
+   (run folder ``build/records/model``).
+
+Transistor check
+~~~~~~~~~~~~~~~~
+
+``make records-transistor`` checks one point of each record on the
+transistors, at tt in low gain, with ``records/transistor_checks.toml``.
+Both benches drive the extracted core with the schematic match in the
+package fixture, with the source and load of the compression bench, and fit
+sinusoids at the known frequencies by least squares (``fit_tones`` in
+``python/bairo/spectrum.py``, checked on a cubic amplifier in
+``tests/test_records.py``).
+
+- ``benches/desense.sp`` holds a -40 dBm wanted tone at 1575.42 MHz and
+  steps a 1.85 GHz blocker from -40 dBm, then from -14 to -7 dBm in 1 dB
+  steps of 160 ns. The fit takes the last 100 ns of each step, ending 1 ns
+  short of the next, and carries
+  the blocker's harmonics and every product up to second order in the
+  wanted tone.
+- ``benches/two_tone.sp`` drives 1574.92 and 1575.92 MHz at -30 and then
+  -25 dBm a tone. Each level is fitted over one whole 1 us period of the
+  beat, with every product up to fifth order.
+
+The target runs both benches four times: trapezoidal at 64 points a period
+of the highest tone, gear, half the step, and reltol 1e-6 in place of
+ngspice's default of 1e-3. The last variant is there because the figures
+rest on lines 30 to 60 dB below the largest tone. Hand runs of the same
+benches at reltol 1e-5 and 1e-6, not kept as targets, moved the IIP3 at
+-35 dBm a tone by up to 0.5 dB and the desense of a -50 dBm wanted tone by
+up to 0.07 dB, so the levels were raised to those above. The model's
+figures beside them are taken at the same levels, from the model bench run
+by the same target at tt.
+
+.. include:: records_transistor.rst
+
+On the transistors the wanted gain falls 1 dB at a blocker of -10.65 dBm,
+1.7 dB below the model's -8.96 dBm, and the IIP3 is -0.90 dBm at -30 dBm a
+tone, 1.8 dB below the model. The IM3 slope agrees (3.11 on both), so the
+model's third-order term is about 1.8 dB too small in low gain at tt, and
+its records read that much optimistic there. The desense at -7 dBm, 3.6 dB
+into the blocker's compression, moved by 0.17 dB with gear and does not
+count.

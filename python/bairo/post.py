@@ -268,6 +268,135 @@ def function(run_dir):
     ]
 
 
+# BLOCKER DESENSE
+
+DESENSE_ORDER = 6  # blocker harmonics and blocker orders of the products carried in the fit
+DESENSE_MEASURE_S = 100e-9  # fitted at the end of each dwell
+# The fit stops short of the next dwell, because linearize takes the last
+# sample of a dwell partly from the first simulated point of the next.
+DESENSE_GUARD_S = 1e-9
+
+
+def desense_tones(wanted_hz, blocker_hz, order=DESENSE_ORDER):
+    """Wanted tone, blocker and their products up to second order in the wanted tone."""
+    lines = set()
+    for wanted in range(3):
+        for blocker in range(-order, order + 1):
+            frequency = abs(wanted * wanted_hz + blocker * blocker_hz)
+            if frequency > 0:
+                lines.add(round(frequency))
+    lines = sorted(lines)
+    return np.array(lines, dtype=float), lines.index(round(wanted_hz)), lines.index(round(blocker_hz))
+
+
+def read_tone_line(path, count):
+    rows = read_number_rows(path, count)
+    if len(rows) != 1:
+        raise MeasurementError(f"{path}: expected one line, found {len(rows)}")
+    return rows[0]
+
+
+def check_level(path, number, listed_dbm, emf_phasor):
+    available_dbm = spectrum.dbm(spectrum.available_power(emf_phasor))
+    if abs(available_dbm - listed_dbm) > PIN_TOLERANCE_DB:
+        raise MeasurementError(
+            f"{path}: step {number} lists {listed_dbm:.4f} dBm but the source EMF "
+            f"carries {available_dbm:.4f} dBm available")
+
+
+def desense_sweep(run_dir):
+    """Blocker levels (dBm) and the wanted tone's transducer gain (dB) in each dwell."""
+    wanted_hz, blocker_hz, wanted_dbm = read_tone_line(run_dir / "desense_tones.dat", 3)
+    data = read_wrdata(run_dir / "desense.dat")
+    time = time_scale(data)
+    load = data.real("v(rfout_load)")
+    emf = data.real("v(source_emf)")
+    steps_path = run_dir / "desense_steps.dat"
+    steps = read_steps(steps_path)
+    if len(steps) < 2:
+        raise MeasurementError(f"{steps_path}: a desense sweep needs the reference and at least one step")
+    tones, wanted, blocker = desense_tones(wanted_hz, blocker_hz)
+
+    blocker_dbm = []
+    gain_db = []
+    for number, step in enumerate(steps, start=1):
+        stop = step.stop - DESENSE_GUARD_S
+        start = max(step.start, stop - DESENSE_MEASURE_S)
+        emf_phasors = spectrum.fit_tones(time, emf, tones, start, stop)
+        load_phasors = spectrum.fit_tones(time, load, tones, start, stop)
+        check_level(steps_path, number, step.pin_dbm, emf_phasors[blocker])
+        check_level(steps_path, number, wanted_dbm, emf_phasors[wanted])
+        blocker_dbm.append(step.pin_dbm)
+        gain_db.append(spectrum.transducer_gain_db(load_phasors[wanted], emf_phasors[wanted]))
+    return np.array(blocker_dbm), np.array(gain_db)
+
+
+def desense(run_dir):
+    blocker_dbm, gain_db = desense_sweep(run_dir)
+    figures = [("lg_gain_db", gain, DB) for gain in gain_db]
+    point = spectrum.drop_point(blocker_dbm, gain_db)
+    if point is not None:
+        figures.append(("lg_desense_1db_dbm", point, DB))
+    return figures
+
+
+# TWO TONES
+
+TWO_TONE_ORDER = 5  # highest order of the products carried in the fit
+
+
+def two_tone_lines(lower_hz, upper_hz, order=TWO_TONE_ORDER):
+    lines = set()
+    for first in range(-order, order + 1):
+        for second in range(-order, order + 1):
+            frequency = abs(first * lower_hz + second * upper_hz)
+            if abs(first) + abs(second) <= order and frequency > 0:
+                lines.add(round(frequency))
+    lines = sorted(lines)
+    return np.array(lines, dtype=float), {line: index for index, line in enumerate(lines)}
+
+
+def two_tone_levels(run_dir):
+    """Each window's level a tone (dBm), the lower tone's gain (dB), and the output power (dBm)
+    of the lower tone and of 2 f1 - f2."""
+    lower_hz, upper_hz = read_tone_line(run_dir / "two_tone_tones.dat", 2)
+    if not upper_hz > lower_hz:
+        raise MeasurementError(f"{run_dir / 'two_tone_tones.dat'}: the second tone must be the upper one")
+    data = read_wrdata(run_dir / "two_tone.dat")
+    time = time_scale(data)
+    load = data.real("v(rfout_load)")
+    emf = data.real("v(source_emf)")
+    windows_path = run_dir / "two_tone_windows.dat"
+    windows = read_steps(windows_path)
+    lines, index = two_tone_lines(lower_hz, upper_hz)
+    lower = index[round(lower_hz)]
+    upper = index[round(upper_hz)]
+    third = index[round(2 * lower_hz - upper_hz)]
+
+    rows = []
+    for number, window in enumerate(windows, start=1):
+        emf_phasors = spectrum.fit_tones(time, emf, lines, window.start, window.stop)
+        load_phasors = spectrum.fit_tones(time, load, lines, window.start, window.stop)
+        check_level(windows_path, number, window.pin_dbm, emf_phasors[lower])
+        check_level(windows_path, number, window.pin_dbm, emf_phasors[upper])
+        rows.append((window.pin_dbm,
+                     spectrum.transducer_gain_db(load_phasors[lower], emf_phasors[lower]),
+                     spectrum.dbm(spectrum.load_power(load_phasors[lower])),
+                     spectrum.dbm(spectrum.load_power(load_phasors[third]))))
+    return rows
+
+
+def two_tone(run_dir):
+    """Low-gain IIP3 from 2 f1 - f2 at each level, as Pin + (P1 - P3)/2, and the slope of P3."""
+    rows = two_tone_levels(run_dir)
+    figures = [("lg_gain_db", gain, DB) for _, gain, _, _ in rows]
+    figures += [("lg_iip3_dbm", level + (first - third) / 2, DB) for level, _, first, third in rows]
+    if len(rows) > 1:
+        (level_low, _, _, third_low), (level_high, _, _, third_high) = rows[0], rows[-1]
+        figures.append(("lg_im3_slope", (third_high - third_low) / (level_high - level_low), RATIO))
+    return figures
+
+
 # COMMAND LINE
 
 BENCHES = {
@@ -278,6 +407,8 @@ BENCHES = {
     "compression": compression,
     "supply": supply,
     "function": function,
+    "desense": desense,
+    "two_tone": two_tone,
 }
 
 

@@ -130,3 +130,58 @@ def compression_point(input_dbm, gain_db, drop_db=1.0):
     before = after - 1
     fraction = (target - gain_db[before]) / (gain_db[after] - gain_db[before])
     return float(input_dbm[before] + fraction * (input_dbm[after] - input_dbm[before]))
+
+
+
+def drop_point(level_dbm, gain_db, drop_db=1.0):
+    """Level at which the gain has fallen `drop_db` below the first point, or None if it never does.
+
+    The same interpolation as compression_point, for sweeps such as a
+    blocker's, where not reaching the drop within the sweep is a result.
+    """
+    gain_db = np.asarray(gain_db, dtype=float)
+    if gain_db.ndim == 1 and gain_db.size >= 2 and np.all(gain_db > gain_db[0] - drop_db):
+        return None
+    return compression_point(level_dbm, gain_db, drop_db)
+
+# TONES OF UNRELATED FREQUENCIES
+
+def fit_tones(time, values, frequencies, start, stop):
+    """Peak phasors at `frequencies` by least squares over start <= t < stop, phase referred to t = 0.
+
+    Tones whose common period is far longer than any window cannot be cut
+    to whole periods, so each is fitted as a cosine and a sine together with
+    a constant and a straight line. The line takes up the slow settling of
+    the bias after a level step. Tones closer than one bin of the window
+    (one over its length) to each other or to zero are refused, because
+    their fit would trade amplitude between them.
+    Components left out of `frequencies` leak into the result, so every
+    product that carries power must be listed.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if np.any(frequencies <= 0):
+        raise MeasurementError("fitted tones must have positive frequencies")
+    if time.size < 2 or start < time[0] or stop > time[-1] + (time[-1] - time[0]) / (time.size - 1):
+        raise MeasurementError(
+            f"window {start:.6g} s to {stop:.6g} s is outside the data ({time[0]:.6g} s to {time[-1]:.6g} s)")
+    inside = (time >= start) & (time < stop)
+    span = stop - start
+    ordered = np.concatenate(([0.0], np.sort(frequencies)))
+    closest = np.min(np.diff(ordered))
+    if closest * span < 1 - 1e-6:
+        raise MeasurementError(
+            f"tones {closest / 1e6:.4g} MHz apart cannot be told apart in {span * 1e9:.4g} ns")
+    if 2 * ordered[-1] * (time[1] - time[0]) >= 1:
+        raise MeasurementError(f"tone at {ordered[-1] / 1e9:.4g} GHz is above half the sample rate")
+
+    centre = 0.5 * (start + stop)
+    offset = time[inside] - centre
+    phase = 2 * np.pi * np.outer(offset, frequencies)
+    basis = np.column_stack([np.ones_like(offset), offset / span, np.cos(phase), np.sin(phase)])
+    solution = np.linalg.lstsq(basis, values[inside], rcond=None)[0]
+    count = frequencies.size
+    cosine = solution[2:2 + count]
+    sine = solution[2 + count:]
+    return (cosine - 1j * sine) * np.exp(-2j * np.pi * frequencies * centre)

@@ -152,8 +152,8 @@ leaves out (`make junction-effect`) moves S21, K and the noise figure at tt
 as the design review's R8 row says.
 
 Not built yet: the Python model and its rows (model_s21 and the stretch
-low-gain IIP3), the circuit fault that moves a figure of the model, the
-two-tone and blocker records and the datasheet. `signoff/pending` lists
+low-gain IIP3), the circuit fault that moves a figure of the model and the
+datasheet. `signoff/pending` lists
 each with its reason. The design contains no synthesised logic: the gain
 pin drives the transistor-level inverters of `bairo_mode`.
 
@@ -192,6 +192,8 @@ corner. The recorded runs below are outside CI.
 | `make budgets` | headroom of M1 and the main units, M1's swing and the g3 ground, on the schematic |
 | `make layout-report` | capacitance on src and x, and the drawn well areas |
 | `make junction`, `make junction-effect` | the kit's junction at the drawn wells, and S21, K and noise figure at tt with what the extraction leaves out |
+| `make records` | IIP3 and blocker desense on the model at every corner |
+| `make records-transistor` | one desense and one two-tone point on the transistors at tt in low gain, beside the model (about 45 minutes) |
 
 ## Layout of the tree
 

@@ -448,9 +448,8 @@ sinusoids at the known frequencies by least squares (``fit_tones`` in
 - ``benches/desense.sp`` holds a -40 dBm wanted tone at 1575.42 MHz and
   steps a 1.85 GHz blocker from -40 dBm, then from -14 to -7 dBm in 1 dB
   steps of 160 ns. The fit takes the last 100 ns of each step, ending 1 ns
-  short of the next, and carries
-  the blocker's harmonics and every product up to second order in the
-  wanted tone.
+  short of the next, and carries the blocker's harmonics and every product
+  up to second order in the wanted tone.
 - ``benches/two_tone.sp`` drives 1574.92 and 1575.92 MHz at -30 and then
   -25 dBm a tone. Each level is fitted over one whole 1 us period of the
   beat, with every product up to fifth order.

@@ -200,6 +200,7 @@ corner. The recorded runs below are outside CI.
 | `make layout-report` | capacitance on src and x, and the drawn well areas |
 | `make junction`, `make junction-effect` | the kit's junction at the drawn wells, and S21, K and noise figure at tt with what the extraction leaves out |
 | `make records` | two-tone IIP3 and blocker desense on the model at every corner |
+| `make records-transistor` | one desense and one two-tone point on the transistors at tt in low gain, beside the model (about 55 minutes) |
 | `make model-schematic` | the model bench on the schematic core |
 | `make datasheet` | the datasheet's table of rows and its plots, from the last `signoff run` (runs `make signoff` first if there is none) |
 

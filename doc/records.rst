@@ -409,10 +409,11 @@ corner's ``model_parameters.json``. The model is fitted to the extracted
 core at each corner: the core's port Y-parameters in each mode, M1's
 transfer and the cascode knee from DC sweeps, and the board and match as
 the benches hold them. Its harmonic balance carries only M1's transfer and
-the knee, so it leaves out the reverse terms of the core, the nonlinearity
-of every capacitance and any movement of the bias nodes, and it holds the
-transfer's end values beyond the DC sweep (see the docstrings of
-``python/bairo/model.py``).
+the cascode's knee (the DC share and the drain's conductance and
+capacitance at RF against drain bias), so it leaves out the reverse terms
+of the core, the nonlinearity of every other capacitance and any movement
+of the bias nodes, and it holds the transfer's end values beyond the DC
+sweep (see the docstrings of ``python/bairo/model.py``).
 
 The two-tone record drives two equal tones 1 MHz apart about 1575.42 MHz
 and takes IIP3 as Pin + (P1 - P3)/2 from the lower product, 2 f1 - f2. The
@@ -457,19 +458,22 @@ sinusoids at the known frequencies by least squares (``fit_tones`` in
 The target runs both benches four times: trapezoidal at 64 points a period
 of the highest tone, gear, half the step, and reltol 1e-6 in place of
 ngspice's default of 1e-3. The last variant is there because the figures
-rest on lines 30 to 60 dB below the largest tone. Hand runs of the same
-benches at reltol 1e-5 and 1e-6, not kept as targets, moved the IIP3 at
--35 dBm a tone by up to 0.5 dB and the desense of a -50 dBm wanted tone by
-up to 0.07 dB, so the levels were raised to those above. The model's
+rest on lines 30 to 60 dB below the largest tone. At lower levels (-35 dBm
+a tone, and a -50 dBm wanted tone) hand runs, not kept in the tree, moved
+with reltol, so the levels were raised to those above. The model's
 figures beside them are taken at the same levels, from the model bench run
 by the same target at tt.
 
 .. include:: records_transistor.rst
 
 On the transistors the wanted gain falls 1 dB at a blocker of -10.65 dBm,
-1.7 dB below the model's -8.96 dBm, and the IIP3 is -0.90 dBm at -30 dBm a
-tone, 1.8 dB below the model. The IM3 slope agrees (3.11 on both), so the
-model's third-order term is about 1.8 dB too small in low gain at tt, and
-its records read that much optimistic there. The desense at -7 dBm, 3.6 dB
-into the blocker's compression, moved by 0.17 dB with gear and does not
-count.
+0.9 dB below the model's -9.74 dBm, and the IIP3 is -0.90 dBm at -30 dBm a
+tone, 0.4 dB below the model's -0.53 dBm. The IM3 slope agrees (3.11 and
+3.10), so the model's records read about 0.4 to 0.9 dB optimistic in low
+gain at tt. The desense at -7 dBm, 3.6 dB into the blocker's compression,
+moved by 0.17 dB with gear and does not count.
+
+The transistor runs of this table were made from benches, netlists and
+layout identical to this tree's. The model's column was made afterwards by
+the target's own model bench and final step, after the model's last change
+(the drain held at its pad voltage), without repeating the transistor runs.

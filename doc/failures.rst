@@ -362,3 +362,16 @@ Model iteration stalling where the knee clips
   -7 dBm in low gain and at -19 dBm in high gain, above both P1dB figures
   that it prints. Such a run is refused with a "did not settle" error,
   never passed.
+
+Two-tone lines moving with the solver's tolerance
+-------------------------------------------------
+
+- Symptom: on the transistors, the low-gain IIP3 at -35 dBm a tone moved by
+  up to 0.5 dB between ngspice's default reltol and 1e-6, although trap,
+  gear and half the step agreed.
+- Cause: the third-order products sit 60 dB or more below the tones, where
+  the default relative tolerance of 1e-3 limits the accuracy of each step.
+- Fix: the transistor check runs at -30 and -25 dBm a tone, with a -40 dBm
+  wanted tone for desense, and reruns every bench at reltol 1e-6 beside
+  trap, gear and half the step. Every counted figure moves by at most
+  0.09 dB across the four.

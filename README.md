@@ -141,7 +141,8 @@ to 12.92 dB and the supply power within 13.39 to 14.54 mW. The sign-off's
 own table labels these rows "met on the schematic", and its notes name
 bairo_match as simulated from its SPICE netlist; the core in every run is
 the extraction. The whole of CI, `.ci/run` on a clean
-clone with 8 cores, took 10.5 minutes. The compression bench takes about
+clone with 8 cores, took 13.0 minutes. The model bench takes about 15 s a
+corner. The compression bench takes about
 8 minutes a corner on the extracted core, over the 90 s of the
 architecture's budget.
 

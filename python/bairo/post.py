@@ -44,6 +44,11 @@ def time_scale(data):
     return data.scale
 
 
+def load_and_source(data):
+    """Time, load voltage and source EMF of a transient bench's record."""
+    return time_scale(data), data.real("v(rfout_load)"), data.real("v(source_emf)")
+
+
 # S-PARAMETERS
 
 def sparam(run_dir):
@@ -140,9 +145,7 @@ def compression_sweep(data_path, steps_path):
     listed pin_dbm, which must agree with the EMF within PIN_TOLERANCE_DB.
     """
     data = read_wrdata(data_path)
-    time = time_scale(data)
-    load = data.real("v(rfout_load)")
-    emf = data.real("v(source_emf)")
+    time, load, emf = load_and_source(data)
     steps = read_steps(steps_path)
     if len(steps) < 2:
         raise MeasurementError(f"{steps_path}: a compression sweep needs at least two steps")
@@ -241,9 +244,7 @@ def window_gain_db(time, load, emf, start, stop):
 
 def function(run_dir):
     data = read_wrdata(run_dir / "function.dat")
-    time = time_scale(data)
-    load = data.real("v(rfout_load)")
-    emf = data.real("v(source_emf)")
+    time, load, emf = load_and_source(data)
     stack = data.real("i(vstack)")
     edges = read_edges(run_dir / "function_edges.dat")
 
@@ -308,9 +309,7 @@ def desense_sweep(run_dir):
     """Blocker levels (dBm) and the wanted tone's transducer gain (dB) in each dwell."""
     wanted_hz, blocker_hz, wanted_dbm = read_tone_line(run_dir / "desense_tones.dat", 3)
     data = read_wrdata(run_dir / "desense.dat")
-    time = time_scale(data)
-    load = data.real("v(rfout_load)")
-    emf = data.real("v(source_emf)")
+    time, load, emf = load_and_source(data)
     steps_path = run_dir / "desense_steps.dat"
     steps = read_steps(steps_path)
     if len(steps) < 2:
@@ -363,9 +362,7 @@ def two_tone_levels(run_dir):
     if not upper_hz > lower_hz:
         raise MeasurementError(f"{run_dir / 'two_tone_tones.dat'}: the second tone must be the upper one")
     data = read_wrdata(run_dir / "two_tone.dat")
-    time = time_scale(data)
-    load = data.real("v(rfout_load)")
-    emf = data.real("v(source_emf)")
+    time, load, emf = load_and_source(data)
     windows_path = run_dir / "two_tone_windows.dat"
     windows = read_steps(windows_path)
     lines, index = two_tone_lines(lower_hz, upper_hz)

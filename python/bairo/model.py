@@ -7,6 +7,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from bairo import BOLTZMANN, F0_HZ, KELVIN_OFFSET, T0, Z0, MeasurementError
+from bairo.spectrum import compression_point
 
 # Sources of the equations
 # [Razavi] B. Razavi, RF Microelectronics, 2nd ed.
@@ -214,14 +215,13 @@ class Input:
     input_impedance: np.ndarray     # into rfin, past the pad
 
 
-def input_network(parameters, mode, frequency, transconductance_scale=1.0):
+def input_network(parameters, mode, frequency):
     """Gate loop of the inductively degenerated stage.
 
     Into rfin the core shows Zin = 1/Yg + Zs (1 + Gm/Yg), with Yg the gate
     branch and Zs the src node. With Yg = jwCt and Zs = jwLs this is the
     familiar jw Ls + 1/(jwCt) + gm Ls/Ct, whose real part matches 50 ohm
     ([Razavi] section 5.3.4, Cascode CS Stage with Inductive Degeneration).
-    `transconductance_scale` is the describing function of M1 under drive.
     """
     board = parameters.board
     w = omega(frequency)
@@ -232,7 +232,7 @@ def input_network(parameters, mode, frequency, transconductance_scale=1.0):
 
     source_node = 1 / (source_shunt(mode, frequency) + 1 / board.at("source", frequency))
     gate = gate_admittance(mode, frequency)
-    gm = transconductance_scale * transconductance(mode, frequency)
+    gm = transconductance(mode, frequency)
     input_impedance = 1 / gate + source_node * (1 + gm / gate)
     return Input(thevenin_gain, thevenin_impedance, source_node, thevenin_impedance + input_impedance,
                  source_side, pad, input_impedance)
@@ -265,7 +265,7 @@ def output_network(parameters, mode, frequency):
     The tapped capacitors show the 50 ohm load as (1 + C2/C1)^2 times larger
     at the drain ([Razavi] section 2.6.3, Basic Matching Networks), and the
     load coil with its Q resonates what the drain node holds.
-    Returns the node admittance matrix and the load branch.
+    Returns the node admittance matrix.
     """
     board = parameters.board
     series, drain, shunt = match_admittances(parameters.match, frequency)
@@ -274,7 +274,7 @@ def output_network(parameters, mode, frequency):
     drain_node = output_admittance(mode, frequency) + load + drain + series
     rfout_node = shunt + termination + series
     matrix = np.array([[drain_node, -series], [-series, rfout_node]])
-    return np.moveaxis(matrix, (0, 1), (-2, -1)), termination
+    return np.moveaxis(matrix, (0, 1), (-2, -1))
 
 
 def output_voltages(parameters, mode, frequency, drain_current, rfout_current=0.0):
@@ -283,7 +283,7 @@ def output_voltages(parameters, mode, frequency, drain_current, rfout_current=0.
     The current drawn by the cascode leaves the drain node, so it enters the
     node equations with a minus sign.
     """
-    matrix, termination = output_network(parameters, mode, frequency)
+    matrix = output_network(parameters, mode, frequency)
     currents = np.stack(np.broadcast_arrays(-np.asarray(drain_current, dtype=complex),
                                             np.asarray(rfout_current, dtype=complex)), axis=-1)
     voltages = np.linalg.solve(matrix, currents[..., None])[..., 0]
@@ -297,10 +297,10 @@ def load_voltage(parameters, frequency, rfout_pad):
 
 # SMALL SIGNAL
 
-def channel_transfer(parameters, mode, frequency, transconductance_scale=1.0):
+def channel_transfer(parameters, mode, frequency):
     """Current into node x per unit current from M1's channel, with the loop closed."""
-    network = input_network(parameters, mode, frequency, transconductance_scale)
-    gm = transconductance_scale * transconductance(mode, frequency)
+    network = input_network(parameters, mode, frequency)
+    gm = transconductance(mode, frequency)
     gate = gate_admittance(mode, frequency)
     return 1 + gm / gate * gate_current(network, emf=0.0, channel_current=1.0)
 
@@ -319,10 +319,6 @@ def s11(parameters, mode_name, frequency=F0_HZ):
     pad = 1 / (network.pad_admittance + 1 / network.input_impedance)
     impedance = parameters.board.at("gate", frequency) + pad
     return (impedance - Z0) / (impedance + Z0)
-
-
-def db20(value):
-    return 20 * np.log10(np.abs(value))
 
 
 # NOISE
@@ -592,24 +588,22 @@ class Tones:
         self.transfer = Transfer(self.mode.transfer_voltage, self.mode.transfer_current)
         self.knee = Knee(self.mode, self.mode.drain_bias)
         order = np.fft.fftfreq(self.SIZE, 1 / self.SIZE)
-        self.first, self.second = np.meshgrid(order, order, indexing="ij")
-        self.frequency = self.first * first_hz + self.second * second_hz
+        first, second = np.meshgrid(order, order, indexing="ij")
+        self.frequency = first * first_hz + second * second_hz
         f = np.where(self.frequency == 0, 1.0, self.frequency)
         self.dc = self.frequency == 0
         self.omega = omega(self.frequency)
 
         mode = self.mode
         network = input_network(parameters, mode, f)
-        gm_per_gate = transconductance(mode, f) / gate_admittance(mode, f)
         # Voltage across M1's gate and source per voltage across the gate branch.
         self.gate_ratio = transconductance(mode, f) / self.transfer.slope
         self.from_emf = np.where(self.dc, 0, gate_current(network) / gate_admittance(mode, f) * self.gate_ratio)
         self.from_channel = np.where(
             self.dc, 0, gate_current(network, emf=0.0, channel_current=1.0) / gate_admittance(mode, f)
             * self.gate_ratio)
-        self.gm_per_gate = gm_per_gate
         self.share = np.where(self.dc, mode.share, share(mode, f))
-        matrix, _ = output_network(parameters, mode, f)
+        matrix = output_network(parameters, mode, f)
         drain_impedance = np.linalg.inv(matrix)
         self.drain_impedance = np.where(self.dc, 0, drain_impedance[..., 0, 0])
         self.rfout_per_drain = np.where(self.dc, 0, drain_impedance[..., 1, 0] / drain_impedance[..., 0, 0])
@@ -674,20 +668,8 @@ class Tones:
         return drain_voltage * self.rfout_per_drain * self.load_per_rfout
 
 
-def compression_curve(parameters, mode_name, input_dbm, frequency=F0_HZ):
-    """Transducer gain in dB at each available input power, one tone."""
-    tones = Tones(parameters, mode_name, frequency, 2 * frequency + 1e6)
-    gains = []
-    for power in input_dbm:
-        emf = dbm_to_emf(power)
-        load = tones.solve(emf, 0.0)[1, 0] * 2
-        gains.append(load_power_dbm(load) - power)
-    return np.array(gains)
-
-
 def input_p1db_dbm(parameters, mode_name, start_dbm=-40.0, stop_dbm=10.0, step_db=0.5):
     """Available input power at 1 dB of compression, and the sweep up to it."""
-    from bairo.spectrum import compression_point
     tones = Tones(parameters, mode_name, F0_HZ, 2 * F0_HZ + 1e6)
     powers, gains = [], []
     for power in np.arange(start_dbm, stop_dbm + step_db / 2, step_db):

@@ -70,7 +70,7 @@ def transistor_s21(run_dir):
 def figures(parameters, transistor):
     rows = []
     for mode in model.MODES:
-        s21 = float(model.db20(model.s21(parameters, mode)))
+        s21 = float(rf.db20(model.s21(parameters, mode)))
         rows.append((f"model_{mode}_s21_db", s21))
         rows.append((f"transistor_{mode}_s21_db", transistor[mode]))
         rows.append((f"model_{mode}_nf_db", model.noise_figure_db(parameters, mode)))

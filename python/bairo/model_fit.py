@@ -5,14 +5,15 @@ import numpy as np
 from bairo import MeasurementError, rf
 from bairo.model import MODES, Board, Match, Mode, Parameters, Transfer, omega
 from bairo.ngspice_data import read_number_rows, read_wrdata
+from bairo.post import frequency_scale
 
 PORTS = ("rfin", "src", "drain")
 PORT_CURRENTS = ("i(vrfin)", "i(vsrc)", "i(vdrain)")
 
 
-def frequency_grid(data):
-    if data.scale_name != "frequency":
-        raise MeasurementError(f"{data.path}: scale is '{data.scale_name}', expected frequency")
+def sweep_scale(data):
+    if data.scale_name != "v-sweep":
+        raise MeasurementError(f"{data.path}: scale is '{data.scale_name}', expected v-sweep")
     return data.scale
 
 
@@ -26,7 +27,7 @@ def admittance_matrix(run_dir, mode):
     grid = None
     for port in PORTS:
         data = read_wrdata(Path(run_dir) / f"{mode}_{port}.dat")
-        frequency = frequency_grid(data)
+        frequency = frequency_scale(data)
         if grid is not None and not np.array_equal(frequency, grid):
             raise MeasurementError(f"{data.path}: frequency grid differs from the {PORTS[0]} run")
         grid = frequency
@@ -47,7 +48,7 @@ def series_rc(admittance, w, what):
     return impedance.real, -1 / (w * impedance.imag)
 
 
-def fit_mode(run_dir, mode_name, transfer_hg, drain_bias):
+def fit_mode(run_dir, mode_name, hg_sweep, drain_bias):
     run_dir = Path(run_dir)
     grid, y = admittance_matrix(run_dir, mode_name)
     index = rf.grid_index(grid)
@@ -69,12 +70,13 @@ def fit_mode(run_dir, mode_name, transfer_hg, drain_bias):
     rfin_resistance, rfin_capacitance = series_rc(rfin_shunt, w, f"{mode_name} rfin shunt")
 
     noise = read_wrdata(run_dir / f"{mode_name}_noise.dat")
-    drain_noise = at_f0(frequency_grid(noise), noise.real("onoise_spectrum")) ** 2
+    drain_noise = at_f0(frequency_scale(noise), noise.real("onoise_spectrum")) ** 2
 
-    voltage, current = transfer_hg if mode_name == "hg" else stack_transfer(run_dir, mode_name, transfer_hg)
+    if mode_name == "hg":
+        voltage, current = hg_transfer(hg_sweep)
+    else:
+        voltage, current = stack_transfer(run_dir, mode_name, hg_sweep)
     knee = read_wrdata(run_dir / f"{mode_name}_knee.dat")
-    if knee.scale_name != "v-sweep":
-        raise MeasurementError(f"{knee.path}: scale is '{knee.scale_name}', expected v-sweep")
     rf_knee = read_number_rows(run_dir / f"{mode_name}_knee_rf.dat", 3)
     return Mode(
         gate_capacitance=float(gate.imag / w),
@@ -94,7 +96,7 @@ def fit_mode(run_dir, mode_name, transfer_hg, drain_bias):
         drain_bias=float(drain_bias),
         transfer_voltage=[float(v) for v in voltage],
         transfer_current=[float(i) for i in current],
-        knee_voltage=[float(v) for v in knee.scale],
+        knee_voltage=[float(v) for v in sweep_scale(knee)],
         knee_current=[float(-i) for i in knee.real("i(vdrain)")],
         rf_knee_voltage=[float(v) for v in rf_knee[:, 0]],
         rf_knee_conductance=[float(g) for g in rf_knee[:, 1]],
@@ -104,30 +106,28 @@ def fit_mode(run_dir, mode_name, transfer_hg, drain_bias):
 
 def read_transfer(run_dir, mode_name):
     data = read_wrdata(Path(run_dir) / f"{mode_name}_transfer.dat")
-    if data.scale_name != "v-sweep":
-        raise MeasurementError(f"{data.path}: scale is '{data.scale_name}', expected v-sweep")
-    return data.scale, data.real("i(vsrc)"), -data.real("i(vdrain)")
+    return sweep_scale(data), data.real("i(vsrc)"), -data.real("i(vdrain)")
 
 
-def hg_transfer(run_dir):
+def hg_transfer(hg_sweep):
     """M1's current against the rise of its gate-source voltage, in high gain.
 
     The src pin is swept, so the gate-source voltage rises by -v(src). In
     high gain the whole stack current reaches the drain pin.
     """
-    source_voltage, _, drain = read_transfer(run_dir, "hg")
+    source_voltage, _, drain = hg_sweep
     order = np.argsort(-source_voltage)
     return -source_voltage[order], drain[order]
 
 
-def stack_transfer(run_dir, mode_name, transfer_hg):
+def stack_transfer(run_dir, mode_name, hg_sweep):
     """M1's current in another mode: the src pin current less the damper's.
 
     The damper's current is the high-gain src current less the drain
     current, at the same src voltage.
     """
     source_voltage, source, _ = read_transfer(run_dir, mode_name)
-    hg_voltage, hg_source, hg_drain = read_transfer(run_dir, "hg")
+    hg_voltage, hg_source, hg_drain = hg_sweep
     if not np.array_equal(source_voltage, hg_voltage):
         raise MeasurementError(f"{mode_name} and hg transfer sweeps differ")
     stack = source - (hg_source - hg_drain)
@@ -139,8 +139,8 @@ def fit_match(run_dir):
     run_dir = Path(run_dir)
     drain = read_wrdata(run_dir / "match_drain.dat")
     rfout = read_wrdata(run_dir / "match_rfout.dat")
-    grid = frequency_grid(drain)
-    if not np.array_equal(grid, frequency_grid(rfout)):
+    grid = frequency_scale(drain)
+    if not np.array_equal(grid, frequency_scale(rfout)):
         raise MeasurementError(f"{rfout.path}: frequency grid differs from {drain.path}")
     names = ("i(vmatch_drain)", "i(vmatch_rfout)")
     y = np.array([[-drain.vector(names[0]), -rfout.vector(names[0])],
@@ -172,9 +172,9 @@ def fit_match(run_dir):
 def fit_board(run_dir):
     run_dir = Path(run_dir)
     paths = read_wrdata(run_dir / "board_paths.dat")
-    grid = frequency_grid(paths)
+    grid = frequency_scale(paths)
     ground = read_wrdata(run_dir / "board_vss.dat")
-    if not np.array_equal(grid, frequency_grid(ground)):
+    if not np.array_equal(grid, frequency_scale(ground)):
         raise MeasurementError(f"{ground.path}: frequency grid differs from {paths.path}")
     index = rf.grid_index(grid)
 
@@ -192,12 +192,12 @@ def fit_board(run_dir):
 
 
 def fit(run_dir, corner, temperature_c, vdd, drain_biases):
-    transfer = hg_transfer(run_dir)
+    hg_sweep = read_transfer(run_dir, "hg")
     return Parameters(
         corner=corner,
         temperature_c=temperature_c,
         vdd=vdd,
-        modes={mode: fit_mode(run_dir, mode, transfer, drain_biases[mode]) for mode in MODES},
+        modes={mode: fit_mode(run_dir, mode, hg_sweep, drain_biases[mode]) for mode in MODES},
         match=fit_match(run_dir),
         board=fit_board(run_dir),
     )

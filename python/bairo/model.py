@@ -352,19 +352,20 @@ def noise_factor(parameters, mode_name, frequency=F0_HZ):
     def from_emf(emf):
         return at_load(gm_per_gate * gate_current(network, emf=emf))
 
-    source = abs(from_emf(1.0)) ** 2 * 4 * BOLTZMANN * T0 * Z0
+    per_emf = abs(from_emf(1.0)) ** 2
+    source = per_emf * 4 * BOLTZMANN * T0 * Z0
 
     added = []
     gate_path = board.at("gate", frequency)
-    added.append(abs(from_emf(1.0)) ** 2 * thermal * gate_path.real)
+    added.append(per_emf * thermal * gate_path.real)
     # A current into the rfin pad acts as an EMF of that current times the source side.
     shunt = rfin_shunt(mode, frequency)
     added.append(abs(from_emf(network.source_side)) ** 2 * thermal * shunt.real)
 
+    # The damper's and the source coil's noise both enter src from ground.
     source_coil = board.at("source", frequency)
-    for conductance, current_per_unit in ((source_shunt(mode, frequency).real, 1.0),
-                                          ((1 / source_coil).real, 1.0)):
-        x_current = gm_per_gate * gate_current(network, emf=0.0, source_current=current_per_unit)
+    x_current = gm_per_gate * gate_current(network, emf=0.0, source_current=1.0)
+    for conductance in (source_shunt(mode, frequency).real, (1 / source_coil).real):
         added.append(abs(at_load(x_current)) ** 2 * thermal * conductance)
 
     channel = mode.drain_noise / abs(drain_share) ** 2
@@ -372,9 +373,9 @@ def noise_factor(parameters, mode_name, frequency=F0_HZ):
 
     load = board.at("load", frequency)
     added.append(abs(at_load(0.0, drain_extra=1.0)) ** 2 * thermal * (1 / load).real)
-    series, drain, shunt_out = match_admittances(parameters.match, frequency)
+    shunt_out = match_admittances(parameters.match, frequency)[2]
     added.append(abs(at_load(0.0, rfout_extra=1.0)) ** 2 * thermal * shunt_out.real)
-    bond = parameters.board.at("output_bond", frequency)
+    bond = board.at("output_bond", frequency)
     # The bond's EMF drops across the load directly as well as through the pad.
     bond_emf = at_load(0.0, rfout_extra=1.0 / (Z0 + bond)) - Z0 / (Z0 + bond)
     added.append(abs(bond_emf) ** 2 * thermal * bond.real)

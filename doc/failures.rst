@@ -344,10 +344,14 @@ Model high-gain compression 4 dB late
   up to ten times its DC slope (0.44 mS against 0.11 mS at 1.2 V, 2.9 mS
   against 0.34 mS at 1.0 V), and the drain capacitance doubles, because
   node x is then held by its capacitance and not by M1.
+  The model also held the drain at vdd, although the load coil's
+  resistance drops about 0.11 V in high gain, which moved its P1dB by
+  1.4 dB.
 - Fix: the model bench also sweeps the drain admittance at f0 against
-  drain bias, and the model adds its rise over the value at vdd as a
-  voltage-dependent current and charge. The model's P1dB is now -25.5 dBm
-  at tt. The last 2 dB are not traced.
+  drain bias, and the model adds its rise over the value at the bias as a
+  voltage-dependent current and charge. The drain is held at the pad
+  voltage that the amplifier deck finds in each mode. The model's P1dB is
+  now -26.8 dBm at tt. The last 0.7 dB is not traced.
 
 Model iteration stalling where the knee clips
 ---------------------------------------------
@@ -358,10 +362,10 @@ Model iteration stalling where the knee clips
   zero, one slow mode decayed by a fraction of a percent a round.
 - Fix: Anderson mixing over the last six rounds, and Newton's method on
   the spectra where that stalls, each limited by count.
-  At tt, in 1 dB steps from -40 dBm, the model first fails to settle at
-  -7 dBm in low gain and at -19 dBm in high gain, above both P1dB figures
-  that it prints. Such a run is refused with a "did not settle" error,
-  never passed.
+  The model settles past both P1dB figures that it prints, and every
+  point of ``make records``. Deeper in compression a run can still fail to
+  settle, and it is then refused with a "did not settle" error, never
+  passed.
 
 Two-tone lines moving with the solver's tolerance
 -------------------------------------------------

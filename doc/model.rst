@@ -133,8 +133,9 @@ compression bench's in low gain and 0.1 to 1.0 dB above in high gain. The
 drain sits at the pad voltage of the amplifier in each mode, which in high
 gain is about 0.11 V below vdd because of the load coil's resistance, and
 the model's high-gain P1dB moves by 1.4 dB with it. Its harmonic balance
-stops settling above about -19 dBm in high gain and -7 dBm in low gain at
-tt. Such a run is refused, never passed.
+settles past both P1dB figures and at every point of ``make records``.
+Deeper in compression a run can fail to settle, and it is then refused,
+never passed.
 
 One case of the unit test is a listed miss, kept as an expected failure:
 noise that the cascode puts on node x. The model sends the whole fitted

@@ -1,22 +1,21 @@
 * tapped-capacitor output match to 50 ohm
-.subckt bairo_match drain rfout vss
+.subckt bairo_match drain rfout rfgnd
 
 * C1 0.56 pF and C2 1.79 pF: 50 ohm seen as about 1.2 kohm at the drain
 xc1 rfout drain sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 xc2 rfout shunt sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 
 * C2 RETURN, 3 x 100 ohm
-* About 34 ohm in series with C2. The output current of C2 shares the vss
-* down-bonds with the cascode-gate bypass, so without this loss the
-* high-gain output resistance turns negative near 4 to 5 GHz and K falls
-* below 0. Costs about 1.5 dB of S21.
-xrs1 shunt vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2 shunt vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs3 shunt vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* About 34 ohm in series with C2. The return pad's bonds resonate with C2
+* above the band, and without this loss the high-gain output resistance
+* turns negative there and K falls below 0. Costs about 1.5 dB of S21.
+xrs1 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs2 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs3 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * output load, about 2.1 kohm
 * Keeps abs(delta) near 0.94 at 100 MHz, where the DC-blocked output is
 * otherwise lossless, for about 0.1 dB of S21.
-xrl rfout vss vss sky130_fd_pr__res_high_po w=2.85 l=17
+xrl rfout rfgnd rfgnd sky130_fd_pr__res_high_po w=2.85 l=17
 
 .ends bairo_match

@@ -3,10 +3,11 @@ bairo desense
 .include $ROOT/spice/bairo_lna.spice
 .include $ROOT/benches/fixture.spice
 
-xlna pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss bairo_lna
-xfix in srcret rfout_load iref gain vdd 0
-+ pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss
+xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna
+xfix in srcret rfout_load iref gain en vdd 0
++ pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
++ via_paddle={via_paddle} via_rfgnd={via_rfgnd}
 vstack srcret 0 0
 
 * SRF AND BOND FACTORS
@@ -32,6 +33,8 @@ iref vdd iref 200u
 rref vdd iref 1meg
 vgain gainsrc 0 0
 rgain gainsrc gain 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * INTEGRATION
 * Trapezoidal at 64 points a period of the blocker, the highest tone. The

@@ -1,9 +1,6 @@
 import math
 
-BONDS = 8
-LENGTH_MM = 0.5
 PITCH_MM = 0.1
-SELF_NH = 1.0 * LENGTH_MM
 
 
 # parallel straight filaments of equal length (F. W. Grover, Inductance
@@ -13,7 +10,9 @@ def mutual_nh(length, distance):
     return 0.2 * length * (math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
 
 
-for first in range(1, BONDS + 1):
-    for second in range(first + 1, BONDS + 1):
-        coupling = mutual_nh(LENGTH_MM, PITCH_MM * (second - first)) / SELF_NH
-        print(f"kvss{first}{second} lvss{first} lvss{second} {coupling:.3f}")
+# name, bonds, length in mm; the self inductance is 1 nH/mm
+for name, bonds, length in (("vss", 8, 0.5), ("rfgnd", 2, 1.0)):
+    for first in range(1, bonds + 1):
+        for second in range(first + 1, bonds + 1):
+            coupling = mutual_nh(length, PITCH_MM * (second - first)) / length
+            print(f"k{name}{first}{second} l{name}{first} l{name}{second} {coupling:.3f}")

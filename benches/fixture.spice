@@ -2,9 +2,9 @@
 * Each coil is an ideal inductor with a fixed series resistor for its Q at
 * 1575.42 MHz, so its Q rises with frequency. Keep it so: this is the
 * pessimistic case for the stability rows.
-.subckt bairo_fixture in srcret rfout iref gain vdd gnd
-+ pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss
-+ lg=5.1n srf=4.8g srf_scale=1 ls=0.1n ld=15.3n bond_scale=1
+.subckt bairo_fixture in srcret rfout iref gain en vdd board
++ pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
++ lg=5.1n srf=4.8g srf_scale=1 ls=0.1n ld=15.3n bond_scale=1 via_paddle=0 via_rfgnd=0.1n
 
 * GATE COIL, Q 30
 * Coilcraft 0402CS-5N1, SRF typ 4.8 GHz (Chip Inductors 0402CS Series,
@@ -32,18 +32,36 @@ rls source_coil srcret {9.898656e9*(ls + 1n*bond_scale)/10}
 lld vdd load_coil {ld}
 rld load_coil lead_drain {9.898656e9*ld/10}
 
+* BOARD VIAS
+* The paddle's vias and the via beside the rfgnd lead. The paddle is taken
+* as board ground unless a recorded run sets via_paddle. Never name a node
+* here gnd: ngspice takes it as node 0 even inside a subcircuit, and the via
+* below it would be shorted.
+lvia_paddle paddle board {via_paddle}
+lvia_rfgnd lead_rfgnd board {via_rfgnd}
+
 * BOND WIRES
 * One instance a bond. Each die pad but src bonds to its own lead with 1.0 mm of
 * wire (vdd to two leads), and vss down-bonds eight times to the paddle with
-* 0.5 mm each. The down-bonds also return the match shunt, so fewer of
-* them couple the output back into the cascode gate.
+* 0.5 mm each.
 xbond_rfin lead_rfin pad_rfin bairo_bond length={1e-3*bond_scale}
 xbond_drain lead_drain pad_drain bairo_bond length={1e-3*bond_scale}
 xbond_rfout rfout pad_rfout bairo_bond length={1e-3*bond_scale}
 xbond_iref iref pad_iref bairo_bond length={1e-3*bond_scale}
 xbond_gain gain pad_gain bairo_bond length={1e-3*bond_scale}
+xbond_en en pad_en bairo_bond length={1e-3*bond_scale}
 xbond_vdd1 vdd pad_vdd bairo_bond length={1e-3*bond_scale}
 xbond_vdd2 vdd pad_vdd bairo_bond length={1e-3*bond_scale}
+
+* RFGND BONDS
+* The match's return pad bonds to lead 9 with two 1 mm wires side by side
+* at 0.1 mm pitch, coupled like the down-bonds below, about 0.71 nH in all.
+* The krfgnd line is typed out by benches/downbond_coupling.py.
+lrfgnd1 lead_rfgnd rfgnd_wire1 {1n*bond_scale}
+rrfgnd1 rfgnd_wire1 pad_rfgnd {20m*bond_scale}
+lrfgnd2 lead_rfgnd rfgnd_wire2 {1n*bond_scale}
+rrfgnd2 rfgnd_wire2 pad_rfgnd {20m*bond_scale}
+krfgnd12 lrfgnd1 lrfgnd2 0.419
 
 * VSS DOWN-BONDS
 * Eight 0.5 mm bonds side by side at 0.1 mm pitch. Each pair couples by
@@ -51,21 +69,21 @@ xbond_vdd2 vdd pad_vdd bairo_bond length={1e-3*bond_scale}
 * Inductance Calculations, chapter on parallel straight filaments of equal
 * length), which raises the eight from 62 pH to about 140 pH. The kvss
 * lines are typed out by benches/downbond_coupling.py.
-lvss1 gnd vss_wire1 {0.5n*bond_scale}
+lvss1 paddle vss_wire1 {0.5n*bond_scale}
 rvss1 vss_wire1 pad_vss {10m*bond_scale}
-lvss2 gnd vss_wire2 {0.5n*bond_scale}
+lvss2 paddle vss_wire2 {0.5n*bond_scale}
 rvss2 vss_wire2 pad_vss {10m*bond_scale}
-lvss3 gnd vss_wire3 {0.5n*bond_scale}
+lvss3 paddle vss_wire3 {0.5n*bond_scale}
 rvss3 vss_wire3 pad_vss {10m*bond_scale}
-lvss4 gnd vss_wire4 {0.5n*bond_scale}
+lvss4 paddle vss_wire4 {0.5n*bond_scale}
 rvss4 vss_wire4 pad_vss {10m*bond_scale}
-lvss5 gnd vss_wire5 {0.5n*bond_scale}
+lvss5 paddle vss_wire5 {0.5n*bond_scale}
 rvss5 vss_wire5 pad_vss {10m*bond_scale}
-lvss6 gnd vss_wire6 {0.5n*bond_scale}
+lvss6 paddle vss_wire6 {0.5n*bond_scale}
 rvss6 vss_wire6 pad_vss {10m*bond_scale}
-lvss7 gnd vss_wire7 {0.5n*bond_scale}
+lvss7 paddle vss_wire7 {0.5n*bond_scale}
 rvss7 vss_wire7 pad_vss {10m*bond_scale}
-lvss8 gnd vss_wire8 {0.5n*bond_scale}
+lvss8 paddle vss_wire8 {0.5n*bond_scale}
 rvss8 vss_wire8 pad_vss {10m*bond_scale}
 kvss12 lvss1 lvss2 0.299
 kvss13 lvss1 lvss3 0.194

@@ -3,15 +3,16 @@ bairo function
 .include $ROOT/spice/bairo_lna.spice
 .include $ROOT/benches/fixture.spice
 
-xlna pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss bairo_lna
-xfix in srcret rfout_load iref gain vdd 0
-+ pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss
+xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna
+xfix in srcret rfout_load iref gain en vdd 0
++ pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
++ via_paddle={via_paddle} via_rfgnd={via_rfgnd}
 vstack srcret 0 0
 
-* SRF AND BOND FACTORS
-* 1 for the typical coil and package, changed only by the recorded runs
-.param srf_scale = 1 bond_scale = 1
+* SRF, BOND AND VIA FACTORS
+* the typical coil, package and board, changed only by the recorded runs
+.param srf_scale = 1 bond_scale = 1 via_paddle = 0 via_rfgnd = 0.1n
 
 * TERMINATIONS
 * -40 dBm available: 6.325 mV EMF behind 50 ohm
@@ -26,6 +27,8 @@ iref vdd iref 200u
 rref vdd iref 1meg
 vgain gainsrc 0 pwl(0 {vdd} 0.15u {vdd} 0.1505u 0 0.75u 0 0.7505u {vdd})
 rgain gainsrc gain 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * INTEGRATION
 * Trapezoidal at 64 points a period. Gear damps the tone by 0.2 dB at 32

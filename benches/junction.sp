@@ -3,9 +3,9 @@ bairo junction
 .include $ROOT/spice/bairo_lna.spice
 .include $ROOT/benches/fixture.spice
 
-xlna pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss bairo_lna
-xfix in 0 rfout iref gain vdd 0
-+ pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss
+xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna
+xfix in 0 rfout iref gain en vdd 0
++ pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture
 
 * TERMINATIONS
@@ -18,6 +18,8 @@ iref vdd iref 200u
 rref vdd iref 1meg
 vgain gainsrc 0 {vdd}
 rgain gainsrc gain 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * DRAWN WELLS
 * p-well areas (um2) and perimeters (um) of M1 and the split as printed by

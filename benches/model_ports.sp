@@ -27,9 +27,9 @@ vmatch_rfout match_rfout 0 dc 0 ac 0
 * rfin bond, source coil, load coil and drain bond, rfout bond, and the vss
 * down-bonds. The pad capacitance shows in the rfin pad current when the vss
 * pad is driven.
-xboard board_in 0 board_rfout board_iref board_gain board_vdd 0
-+ board_rfin board_src board_drain board_pad_rfout board_pad_iref board_pad_gain board_pad_vdd board_vss
-+ bairo_fixture
+xboard board_in 0 board_rfout board_iref board_gain board_en board_vdd 0
++ board_rfin board_src board_drain board_pad_rfout board_rfgnd board_pad_iref board_pad_gain board_pad_en
++ board_pad_vdd board_vss bairo_fixture
 vboard_in board_in 0 dc 0 ac 0
 vboard_rfin board_rfin 0 dc 0 ac 0
 vboard_src board_src 0 dc 0 ac 0
@@ -38,10 +38,13 @@ vboard_vdd board_vdd 0 dc 0 ac 0
 vboard_rfout board_rfout 0 dc 0 ac 0
 vboard_pad_rfout board_pad_rfout 0 dc 0 ac 0
 vboard_vss board_vss 0 dc 0 ac 0
+vboard_rfgnd board_rfgnd 0 dc 0 ac 0
 rboard_iref board_iref 0 1meg
 rboard_gain board_gain 0 1meg
 rboard_pad_iref board_pad_iref 0 1meg
 rboard_pad_gain board_pad_gain 0 1meg
+rboard_en board_en 0 1meg
+rboard_pad_en board_pad_en 0 1meg
 rboard_pad_vdd board_pad_vdd 0 1meg
 
 * SUPPLY, REFERENCE AND GAIN PIN
@@ -50,6 +53,8 @@ iref vdd iref 200u
 rref vdd iref 1meg
 vgain gainsrc 0 {vdd}
 rgain gainsrc gain 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * drain bias for the control block
 .csparam drain_hg = {drain_hg}

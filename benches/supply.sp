@@ -3,14 +3,15 @@ bairo supply
 .include $ROOT/spice/bairo_lna.spice
 .include $ROOT/benches/fixture.spice
 
-xlna pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss bairo_lna
-xfix in 0 rfout iref gain vdd 0
-+ pad_rfin pad_src pad_drain pad_rfout pad_iref pad_gain pad_vdd pad_vss
+xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna
+xfix in 0 rfout iref gain en vdd 0
++ pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
++ via_paddle={via_paddle} via_rfgnd={via_rfgnd}
 
-* SRF AND BOND FACTORS
-* 1 for the typical coil and package, changed only by the recorded runs
-.param srf_scale = 1 bond_scale = 1
+* SRF, BOND AND VIA FACTORS
+* the typical coil, package and board, changed only by the recorded runs
+.param srf_scale = 1 bond_scale = 1 via_paddle = 0 via_rfgnd = 0.1n
 
 * TERMINATIONS
 rsrc in 0 50
@@ -23,6 +24,8 @@ iref vdd iref 200u
 rref vdd iref 1meg
 vgain gainsrc 0 {vdd}
 rgain gainsrc gain 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * INTEGRATION
 * Trapezoidal at the listed step. The convergence record reruns the bench

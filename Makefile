@@ -109,7 +109,7 @@ LAYOUT := build/layout
 
 .PHONY: layout layout-png layout-report junction junction-effect
 
-layout: $(LAYOUT)/bairo_core.gds
+layout: $(LAYOUT)/bairo_core.gds $(LAYOUT)/bairo_match.gds
 
 $(LAYOUT)/devices/done: layout/bairo_core.py layout/devices.tcl
 	$(PYTHON_EXE) layout/bairo_core.py devices $(LAYOUT)/devices
@@ -118,9 +118,18 @@ $(LAYOUT)/devices/done: layout/bairo_core.py layout/devices.tcl
 $(LAYOUT)/bairo_core.gds: $(LAYOUT)/devices/done layout/bairo_core.py
 	$(PYTHON_EXE) layout/bairo_core.py $(LAYOUT)/devices $@
 
-# layout/bairo_core.png is generated here and committed
+# the match's devices follow its schematic
+$(LAYOUT)/match_devices/done: layout/bairo_match.py layout/devices.tcl spice/bairo_match.spice
+	$(PYTHON_EXE) layout/bairo_match.py devices $(LAYOUT)/match_devices
+	touch $@
+
+$(LAYOUT)/bairo_match.gds: $(LAYOUT)/match_devices/done layout/bairo_match.py layout/bairo_core.py
+	$(PYTHON_EXE) layout/bairo_match.py $(LAYOUT)/match_devices $@
+
+# layout/bairo_core.png and layout/bairo_match.png are generated here and committed
 layout-png: layout
 	$(PYTHON_EXE) layout/bairo_core.py png $(LAYOUT)/bairo_core.gds layout/bairo_core.png
+	$(PYTHON_EXE) layout/bairo_match.py png $(LAYOUT)/bairo_match.gds layout/bairo_match.png
 
 # capacitance on src and x, and the well junctions as drawn
 layout-report: layout

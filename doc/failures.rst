@@ -250,7 +250,8 @@ Layout: generated devices and Magic's rules
   Magic reads the 0.5 um resistor back with 0.34 um of body, under its
   0.35 um rule.
 - Fix: one Magic process a device, and the decoupling resistors are
-  0.51 um long (0.6% more resistance).
+  0.51 um long (0.6% more resistance). The return bars of the drawn output
+  match met the same rule and are 0.51 um long too.
 
 Drain-source coupling of the cascode units
 ------------------------------------------

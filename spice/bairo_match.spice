@@ -9,9 +9,10 @@ xc2 rfout shunt sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 * About 34 ohm in series with C2. The return pad's bonds resonate with C2
 * above the band, and without this loss the high-gain output resistance
 * turns negative there and K falls below 0. Costs about 1.5 dB of S21.
-xrs1 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs3 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.5
+* 0.51 um long, because Magic reads a 0.5 um body back as 0.34 um.
+xrs1 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs2 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs3 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * output load, about 2.1 kohm
 * Keeps abs(delta) near 0.94 at 100 MHz, where the DC-blocked output is

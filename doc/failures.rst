@@ -275,7 +275,9 @@ Magic counts a MIM's edge twice
   plates than the kit model gives.
 - Cause: the kit model has its own perimeter term, and Magic adds fringe
   capacitance between the plates as well.
-- Fix: none. It adds about 4.5% to Cex in the extraction.
+- Fix: none. It adds about 4.5% to Cex in the extraction. In the drawn
+  output match it adds 24.7 fF across C1 and 78.0 fF across C2, which
+  cost 0.45 dB of high-gain S21 at tt.
 
 Low-gain compression not converged on the extracted core
 --------------------------------------------------------
@@ -380,3 +382,20 @@ Two-tone lines moving with the solver's tolerance
   wanted tone for desense, and reruns every bench at reltol 1e-6 beside
   trap, gear and half the step. Every counted figure moves by at most
   0.09 dB across the four.
+
+Bottom plate of C1 on the drain
+-------------------------------
+
+- Symptom: the output match as first drawn, with C1's bottom plate on the
+  drain and C2's on the return side, gave 18.88 dB of high-gain S21 at tt
+  and 15.65 dB at slow_hot with the extracted core, against 19.51 and
+  16.44 dB with the schematic match.
+- Cause: a bottom plate has about five times the top plate's capacitance
+  to the substrate (7.4 against 1.7 fF on C1). On the drain it adds to the
+  tank of the frozen load coil, which the slow corners already pull low.
+- Fix: C1's bottom plate is on rfout. High-gain S21 rose by 0.15 to
+  0.19 dB at tt, slow_cold and slow_hot and fell by 0.02 dB at fast_cold.
+  C2's bottom plate stays on the return side, since on rfout it cost
+  0.01 dB more at tt. The two orientations were compared with the
+  extracted capacitances put into the schematic match, in tuning
+  configurations that are not part of the project.

@@ -5,12 +5,12 @@ import sys
 
 import klayout.db as db
 
-from bairo_core import MIM_LARGEST, Drawing, extent, grow, layer_boxes, picture, resistor, shift, snap, turn, union
+from bairo_core import MIM_LARGEST, Drawing, extent, grow, layer_boxes, picture, resistor, shift, snap, union
 
 SCHEMATIC = "spice/bairo_match.spice"
 PORTS = ["drain", "rfout", "rfgnd"]
 RESISTOR_SPACE = 1.24  # rpm spacing of 0.84 plus the 0.2 um that rpm reaches past the poly
-PLATE_CLEARANCE = 1.5  # from a MIM's metal 3 to the load's metal 3 and cuts
+PLATE_CLEARANCE = 1.5  # either side of the load, in the gap between the plates
 RETURN_GAP = 1.0  # between C2's plate and the heads of its return bars
 BAND = 3.0  # width of the rfgnd strap and of the drain strap outside C1
 RING_MARGIN = 1.5
@@ -49,11 +49,11 @@ def read_schematic(path=SCHEMATIC):
     resistors = [d for d in devices if d["model"] == "sky130_fd_pr__res_high_po"]
     if len(capacitors) + len(resistors) != len(devices):
         raise SystemExit(f"{path}: only cap_mim_m3_1 and res_high_po are drawn")
-    # A MIM's top plate is its first net. The floor plan puts both top plates on rfout.
-    c1 = [c for c in capacitors if c["nets"] == ["rfout", "drain"]]
+    # A MIM's top plate is its first net. The floor plan puts C1's top plate on the drain and C2's on rfout.
+    c1 = [c for c in capacitors if c["nets"] == ["drain", "rfout"]]
     c2 = [c for c in capacitors if c["nets"][0] == "rfout" and c["nets"][1] not in PORTS]
     if len(c1) != 1 or len(c2) != 1 or len(capacitors) != 2:
-        raise SystemExit(f"{path}: expected C1 from rfout (top) to drain and C2 from rfout (top) to an inner node")
+        raise SystemExit(f"{path}: expected C1 from the drain (top) to rfout and C2 from rfout (top) to an inner node")
     c1, c2 = c1[0], c2[0]
     inner = c2["nets"][1]
     bars = [r for r in resistors if sorted(r["nets"][:2]) == sorted([inner, "rfgnd"])]
@@ -97,21 +97,19 @@ def build(devices_folder, out_gds):
     d = Drawing(layout, top)
 
     # CAPACITORS
-    # The bottom plate (metal 3) carries most of the plate's capacitance to the substrate. C2's bottom plate
-    # is on the return side, where that capacitance sits behind the bars' 34 ohm to rfgnd. C1's is on the drain,
-    # where it only adds to the load coil's tank, rather than on rfout, where it would move the tap. The
-    # generator brings the bottom plate up to a metal 4 strip on its +x side, so C1 is turned by half a turn
-    # to keep that strip off the rfout bridge between the two top plates.
+    # A bottom plate has about five times its top plate's capacitance to the substrate, so C1's is on rfout
+    # rather than on the drain's tank, and C2's is on the return side behind the bars. Each generated unit has
+    # its bottom plate in metal 3, brought up to a metal 4 strip on its east side: C1's strip faces C2's top
+    # plate across the gap, and C2's faces away from it.
     load = devices["load"]
     load_pads = sorted(layer_boxes(layout, load, "m1"), key=lambda b: b[1])
     load_poly = extent(layout, load, "poly")
     gap = (load_poly[2] - load_poly[0]) + 2 * PLATE_CLEARANCE + 1.0
 
-    c1_plate = turn(extent(layout, devices["c1"], "m3"), 2)
-    c1_metal4 = sorted(layer_boxes(layout, devices["c1"], "m4"), key=lambda b: b[2] - b[0])
-    c1_strip, c1_top = turn(c1_metal4[0], 2), turn(c1_metal4[-1], 2)
+    c1_plate = extent(layout, devices["c1"], "m3")
+    c1_strip, c1_top = sorted(layer_boxes(layout, devices["c1"], "m4"), key=lambda b: b[2] - b[0])
     c1_x, c1_y = snap(-c1_plate[2]), snap(-c1_plate[1])
-    d.place(devices["c1"], c1_x, c1_y, 2)
+    d.place(devices["c1"], c1_x, c1_y)
     c1_plate, c1_top, c1_strip = (shift(box, c1_x, c1_y) for box in (c1_plate, c1_top, c1_strip))
 
     c2_plate = extent(layout, devices["c2"], "m3")
@@ -133,10 +131,12 @@ def build(devices_folder, out_gds):
     load_low, load_high = shift(load_pads[0], load_x, load_y), shift(load_pads[1], load_x, load_y)
     d.stack(load_high, "m1", "m4")
 
-    # rfout bridge between the top plates, over the load's upper head and out through the top
+    # rfout bridge from C1's bottom plate, in metal 3 and metal 4, over the load's upper head to C2's top plate
     right_of_load = load_x + load_poly[2]
-    bridge = (c1_top[2] - 2.0, c1_top[1], c2_top[0] + 2.0, c1_top[3])
+    bridge = (c1_strip[0], c1_top[1], c2_top[0] + 2.0, c1_top[3])
     d.box("m4", *bridge)
+    d.box("m3", c1_plate[2] - 1.0, bridge[1], load_high[2], bridge[3])
+    d.cuts("via3", (c1_plate[2] + 0.3, bridge[1], load_high[0] - 0.3, bridge[3]), 0.2, 0.45, 0.1)
 
     # C2 RETURN
     # The bars stand in one row under C2, upper heads on C2's plate in metal 3 and lower heads on the rfgnd strap.
@@ -168,11 +168,9 @@ def build(devices_folder, out_gds):
         d.box("m1", head[0], strap[1], head[2], head[3])
     d.label("m4", "rfgnd", strap)
 
-    # drain strap from the west edge onto C1's plate and its metal 4 strip
-    drain = (ring[0] - 1.0, c1_plate[1], c1_plate[0], c1_plate[3])
-    d.box("m3", drain[0], drain[1], c1_plate[0] + 1.0, drain[3])
-    d.box("m4", drain[0], drain[1], c1_strip[2], drain[3])
-    d.cuts("via3", (drain[0], drain[1], c1_plate[0] - 0.3, drain[3]), 0.2, 0.45, 0.1)
+    # drain strap from the west edge onto C1's top plate
+    drain = (ring[0] - 1.0, c1_top[1], c1_top[0] + 2.0, c1_top[3])
+    d.box("m4", *drain)
     d.label("m4", "drain", (drain[0], drain[1], ring[0] + 0.6, drain[3]))
 
     # rfout out through the north edge

@@ -2,7 +2,10 @@
 .subckt bairo_match drain rfout rfgnd
 
 * C1 0.56 pF and C2 1.79 pF: 50 ohm seen as about 1.2 kohm at the drain
-xc1 rfout drain sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+* C1's bottom plate, with its 7 fF to the substrate, is on rfout. On the
+* drain it detuned the load tank and cost 0.15 to 0.19 dB of high-gain S21
+* at tt and the slow corners. C2's is on the return side.
+xc1 drain rfout sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 xc2 rfout shunt sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 
 * C2 RETURN, 3 x 100 ohm

@@ -16,6 +16,7 @@ build/.setup: pyproject.toml
 
 signoff: setup layout
 	$(SIGNOFF) run signoff/bairo_core.toml
+	$(SIGNOFF) run signoff/bairo_match.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: setup
@@ -131,10 +132,12 @@ layout-png: layout
 	$(PYTHON_EXE) layout/bairo_core.py png $(LAYOUT)/bairo_core.gds layout/bairo_core.png
 	$(PYTHON_EXE) layout/bairo_match.py png $(LAYOUT)/bairo_match.gds layout/bairo_match.png
 
-# capacitance on src and x, and the well junctions as drawn
+# capacitance on src and x, the well junctions as drawn, and the match's wiring capacitance
 layout-report: layout
 	$(SIGNOFF) extract signoff/bairo_core.toml
 	$(PYTHON_EXE) layout/bairo_core.py report $(LAYOUT)/bairo_core.gds build/extracted/bairo_core.spice
+	$(SIGNOFF) extract signoff/bairo_match.toml
+	$(PYTHON_EXE) layout/bairo_match.py report build/extracted/bairo_match.spice
 
 # kit junction of each drawn well at its high-gain bias, at tt
 junction: setup layout

@@ -10,8 +10,8 @@ the input stays matched across the step.
 
 The drawn core (``bairo_core``) holds the input device, the bias mirror,
 the cascode divider, the cascode split, the mode driver and the supply
-decoupling. The tapped-capacitor output match ``bairo_match`` stays a
-schematic outside the core, and the three coils are board parts.
+decoupling. The tapped-capacitor output match ``bairo_match`` is drawn
+apart from the core, and the three coils are board parts.
 
 Block diagram
 -------------

@@ -389,9 +389,8 @@ def rows_text(limits, values, table, label):
         lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
     lines += [
         "",
-        "Every row that is not the model's is measured on the extracted core (the drawn leaf cell",
-        "bairo_core) with the output match bairo_match simulated from its schematic netlist, which is",
-        "why the sign-off's status says \"on the schematic\". A blank cell is a corner that the row",
+        "Every row that is not the model's is measured on the extracted core and the extracted output",
+        "match (the drawn leaf cells bairo_core and bairo_match). A blank cell is a corner that the row",
         "does not cover, and a cell with two values holds both figures that the bench prints under",
         "one name (the function bench measures after each edge of the gain pin).",
     ]

@@ -45,5 +45,11 @@ wrdata noise.dat inoise_spectrum
 noise v(rfout) vsrc lin 3 1565.42e6 1585.42e6 1
 setplot noise3
 wrdata noise_sources.dat all
+
+* GNSS BAND
+* 1559 to 1610 MHz at 1 MHz, edges included
+noise v(rfout) vsrc lin 52 1559e6 1610e6
+setplot noise5
+wrdata noise_band.dat inoise_spectrum
 .endc
 .end

@@ -35,7 +35,8 @@ ren ensrc en 1k
 .control
 let Rbase = 50
 
-* 1575.42 MHz sits on grid point 141 of a 10.5028 MHz grid
+* 1575.42 MHz sits on grid point 141 of a 10.5028 MHz grid. The band from
+* BeiDou B1 to GLONASS G1 is swept again at 1 MHz, edges included.
 set points = 945
 set stop = "10009.1684e6"
 if sweep_wide > 0
@@ -44,8 +45,12 @@ if sweep_wide > 0
 end
 sp lin $points 94.5252e6 $stop
 wrs2p hg.s2p
+sp lin 52 1559e6 1610e6
+wrs2p hg_band.s2p
 alter vgain dc = 0
 sp lin $points 94.5252e6 $stop
 wrs2p lg.s2p
+sp lin 52 1559e6 1610e6
+wrs2p lg_band.s2p
 .endc
 .end

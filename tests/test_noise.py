@@ -112,16 +112,30 @@ def write_sources(folder, powers=POWERS, output_power=None, frequencies=(F0_HZ,)
     write_wrdata(folder / "noise_sources.dat", "frequency", list(frequencies), vectors)
 
 
+BAND = np.linspace(1559e6, 1610e6, 52)
+
+
+def write_band(folder, density, frequencies=BAND):
+    density = np.broadcast_to(np.asarray(density, dtype=float), np.shape(frequencies))
+    write_wrdata(folder / "noise_band.dat", "frequency", frequencies, [("inoise_spectrum", density)])
+
+
 def write_noise(folder, frequencies, density):
     write_wrdata(folder / "noise.dat", "frequency", frequencies, [("inoise_spectrum", density)])
     write_sources(folder, frequencies=frequencies)
+    write_band(folder, source_density(27.0))
+
+
+def excess_density(factor, temp_c=27.0):
+    """Input noise density of a noise factor `factor` at circuit temperature temp_c."""
+    return math.sqrt(source_density(temp_c) ** 2 + (factor - 1) * 4 * BOLTZMANN * 290 * RS)
 
 
 def test_shares_of_known_generators(tmp_path):
     write_noise(tmp_path, [F0_HZ], [source_density(27.0)])
     result = figures(run_post("noise_breakdown", tmp_path, SIGNOFF_TEMP=27))
     assert result[0] == ("hg_nf_db", pytest.approx(0.0, abs=1e-4))
-    assert result[1:] == [(name, pytest.approx(share, abs=1e-4)) for name, share in SHARES]
+    assert result[5:] == [(name, pytest.approx(share, abs=1e-4)) for name, share in SHARES]
 
 
 def test_shares_are_taken_at_f0(tmp_path):
@@ -133,9 +147,42 @@ def test_shares_are_taken_at_f0(tmp_path):
 
 # POST FAILURES
 
-def test_noise_bench_prints_the_figure_alone(tmp_path):
+def test_noise_bench_prints_its_figures_alone(tmp_path):
     write_noise(tmp_path, [F0_HZ], [source_density(27.0)])
-    assert [name for name, _ in figures(run_post("noise", tmp_path, SIGNOFF_TEMP=27))] == ["hg_nf_db"]
+    assert [name for name, _ in figures(run_post("noise", tmp_path, SIGNOFF_TEMP=27))] == [
+        "hg_nf_db", "band_hg_nf_db", "band_hg_nf_mhz", "hg_nf_min_db", "hg_nf_min_mhz"]
+
+
+# BAND AND MINIMUM
+
+@pytest.mark.parametrize("worst", [0, 51])
+def test_band_worst_is_found_at_either_edge(tmp_path, worst):
+    write_noise(tmp_path, [F0_HZ], [excess_density(2.0)])
+    density = [excess_density(3.0 if number == worst else 1.5) for number in range(52)]
+    write_band(tmp_path, density)
+    result = dict(figures(run_post("noise", tmp_path, SIGNOFF_TEMP=27)))
+    assert result["hg_nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+    assert result["band_hg_nf_db"] == pytest.approx(10 * math.log10(3), abs=1e-4)
+    assert result["band_hg_nf_mhz"] == pytest.approx(BAND[worst] / 1e6, abs=0.01)
+
+
+def test_band_worst_may_be_the_carrier(tmp_path):
+    # the band grid misses 1575.42 MHz, so the carrier's own point is judged too
+    write_noise(tmp_path, [F0_HZ], [excess_density(4.0)])
+    write_band(tmp_path, excess_density(2.0))
+    result = dict(figures(run_post("noise", tmp_path, SIGNOFF_TEMP=27)))
+    assert result["band_hg_nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-4)
+    assert result["band_hg_nf_mhz"] == pytest.approx(1575.42, abs=0.01)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_noise_minimum_and_its_frequency(tmp_path, order):
+    frequencies = [1.2e9, 1.3e9, F0_HZ, 1.8e9]
+    factors = [2.5, 1.6, 2.0, 2.2] if order == "rising" else [2.2, 2.0, 2.1, 1.6]
+    write_noise(tmp_path, frequencies, [excess_density(factor) for factor in factors])
+    result = dict(figures(run_post("noise", tmp_path, SIGNOFF_TEMP=27)))
+    assert result["hg_nf_min_db"] == pytest.approx(10 * math.log10(1.6), abs=1e-4)
+    assert result["hg_nf_min_mhz"] == pytest.approx(1300.0 if order == "rising" else 1800.0, abs=0.01)
 
 
 def test_post_reads_f0_among_other_frequencies(tmp_path):
@@ -148,6 +195,7 @@ def test_post_reads_f0_among_other_frequencies(tmp_path):
 @pytest.mark.parametrize("case", [
     "missing", "garbled", "off grid", "no temperature", "complex",
     "no breakdown", "garbled breakdown", "breakdown short of the output", "scale not repeated",
+    "no band", "band short of an edge", "band too coarse",
 ])
 def test_post_refuses(tmp_path, case):
     environment = {"SIGNOFF_TEMP": 27}
@@ -176,6 +224,12 @@ def test_post_refuses(tmp_path, case):
         header = text[0].split()
         text[0] = " ".join([header[0], "freq_copy"] + header[2:])
         sources.write_text("\n".join(text) + "\n")
+    elif case == "no band":
+        (tmp_path / "noise_band.dat").unlink()
+    elif case == "band short of an edge":
+        write_band(tmp_path, 1e-9, np.linspace(1559e6, 1605e6, 47))
+    elif case == "band too coarse":
+        write_band(tmp_path, 1e-9, np.array([1559e6, 1565e6, 1575e6, 1585e6, 1595e6, 1605e6, 1610e6]))
     bench = "noise_breakdown" if "breakdown" in case or case == "scale not repeated" else "noise"
     result = run_post(bench, tmp_path, **environment)
     assert result.returncode != 0

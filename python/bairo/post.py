@@ -21,6 +21,7 @@ SUPPLY_MIN_END_S = 1.1e-6
 DB = "%.4f"
 SHARE = "%.4f"
 MV = "%.1f"
+MHZ = "%.2f"
 RATIO = "%.4f"
 SIX_DIGITS = "%.6g"
 
@@ -51,17 +52,41 @@ def load_and_source(data):
 
 # S-PARAMETERS
 
+def band_responses(run_dir, mode, network):
+    """S21 and S11 (dB) over the band sweep with 1575.42 MHz added, and their frequencies."""
+    band = rf.read_touchstone(run_dir / f"{mode}_band.s2p")
+    frequencies = rf.check_band_grid(band.f)
+    index = rf.grid_index(network.f)
+    frequencies = np.append(frequencies, network.f[index])
+    s = np.concatenate([band.s, network.s[index:index + 1]])
+    return frequencies, rf.db20(s[:, 1, 0]), rf.db20(s[:, 0, 0])
+
+
 def sparam(run_dir):
     s21 = {}
     s11 = {}
     k_min = {}
     delta_max = {}
+    band = {}
     for mode in MODES:
         network = rf.read_touchstone(run_dir / f"{mode}.s2p")
         s21[mode] = rf.s_db_at(network, 1, 0)
         s11[mode] = rf.s_db_at(network, 0, 0)
         k_min[mode] = rf.least_k(network)
         delta_max[mode] = rf.largest_delta(network)
+        band[mode] = band_responses(run_dir, mode, network)
+
+    # BAND
+    frequencies = band["hg"][0]
+    if not np.array_equal(frequencies, band["lg"][0]):
+        raise MeasurementError("the band sweeps of the two modes have different grids")
+    mhz = frequencies / 1e6
+    band_s21 = rf.worst_point(mhz, band["hg"][1], np.argmin)
+    hg_s11 = rf.worst_point(mhz, band["hg"][2], np.argmax)
+    lg_s11 = rf.worst_point(mhz, band["lg"][2], np.argmax)
+    step = band["hg"][1] - band["lg"][1]
+    step_low = rf.worst_point(mhz, step, np.argmin)
+    step_high = rf.worst_point(mhz, step, np.argmax)
     return [
         ("hg_s21_db", s21["hg"], DB),
         ("lg_s21_db", s21["lg"], DB),
@@ -72,6 +97,17 @@ def sparam(run_dir):
         ("lg_k_min", k_min["lg"], SIX_DIGITS),
         ("hg_delta_max", delta_max["hg"], SIX_DIGITS),
         ("lg_delta_max", delta_max["lg"], SIX_DIGITS),
+        ("band_hg_s21_db", band_s21[0], DB),
+        ("band_hg_s21_mhz", band_s21[1], MHZ),
+        ("band_hg_s11_db", hg_s11[0], DB),
+        ("band_hg_s11_mhz", hg_s11[1], MHZ),
+        ("band_lg_s11_db", lg_s11[0], DB),
+        ("band_lg_s11_mhz", lg_s11[1], MHZ),
+        # both ends of the step over the band, each judged against the row
+        ("band_step_db", step_low[0], DB),
+        ("band_step_low_mhz", step_low[1], MHZ),
+        ("band_step_db", step_high[0], DB),
+        ("band_step_high_mhz", step_high[1], MHZ),
     ]
 
 
@@ -86,9 +122,23 @@ def frequency_scale(data):
 def noise_bench(run_dir):
     circuit_temp_c = environment_number("SIGNOFF_TEMP")
     data = read_wrdata(run_dir / "noise.dat")
-    density = data.real("inoise_spectrum")
-    index = rf.grid_index(frequency_scale(data))
-    return [("hg_nf_db", float(noise.noise_figure_db(density[index], circuit_temp_c)), DB)]
+    frequencies = frequency_scale(data)
+    figure = noise.noise_figure_db(data.real("inoise_spectrum"), circuit_temp_c)
+    index = rf.grid_index(frequencies)
+    lowest = rf.worst_point(frequencies / 1e6, figure, np.argmin)
+
+    # BAND
+    band = read_wrdata(run_dir / "noise_band.dat")
+    band_frequencies = np.append(rf.check_band_grid(frequency_scale(band)), frequencies[index])
+    band_figure = np.append(noise.noise_figure_db(band.real("inoise_spectrum"), circuit_temp_c), figure[index])
+    worst = rf.worst_point(band_frequencies / 1e6, band_figure, np.argmax)
+    return [
+        ("hg_nf_db", float(figure[index]), DB),
+        ("band_hg_nf_db", worst[0], DB),
+        ("band_hg_nf_mhz", worst[1], MHZ),
+        ("hg_nf_min_db", lowest[0], DB),
+        ("hg_nf_min_mhz", lowest[1], MHZ),
+    ]
 
 
 def noise_breakdown(run_dir):

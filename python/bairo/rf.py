@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from bairo import F0_HZ, F0_TOLERANCE_HZ, Z0, MeasurementError
+from bairo import BAND_HZ, BAND_STEP_HZ, F0_HZ, F0_TOLERANCE_HZ, Z0, MeasurementError
 from bairo.ngspice_data import parse_number, read_lines
 
 FREQUENCY_UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
@@ -89,6 +89,28 @@ def grid_index(frequencies, target=F0_HZ, tolerance=F0_TOLERANCE_HZ):
             f"{target / 1e6:.6f} MHz is not on the frequency grid "
             f"(nearest point {frequencies[index] / 1e6:.6f} MHz)")
     return index
+
+
+def check_band_grid(frequencies, band=BAND_HZ, step=BAND_STEP_HZ, tolerance=F0_TOLERANCE_HZ):
+    """A band sweep must start and end on the band's edges, with no step over `step`."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size < 2:
+        raise MeasurementError(f"band sweep has {frequencies.size} point, expected both edges")
+    low, high = frequencies[0], frequencies[-1]
+    if abs(low - band[0]) > tolerance or abs(high - band[1]) > tolerance:
+        raise MeasurementError(
+            f"band sweep runs from {low / 1e6:.6f} to {high / 1e6:.6f} MHz, "
+            f"expected {band[0] / 1e6:.6f} to {band[1] / 1e6:.6f} MHz")
+    widest = float(np.max(np.diff(frequencies)))
+    if widest > step + tolerance:
+        raise MeasurementError(f"band sweep steps {widest / 1e6:.3f} MHz, more than {step / 1e6:g} MHz")
+    return frequencies
+
+
+def worst_point(frequencies, values, pick):
+    """Value and frequency of the least (pick = np.argmin) or largest (np.argmax) point."""
+    index = int(pick(values))
+    return float(values[index]), float(frequencies[index])
 
 
 def db20(value):

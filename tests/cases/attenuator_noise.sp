@@ -23,5 +23,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise.dat inoise_spectrum
 wrdata noise_sources.dat all
+noise v(rfout) vsource lin 52 1559e6 1610e6
+setplot previous
+wrdata noise_band.dat inoise_spectrum
 .endc
 .end

@@ -8,8 +8,12 @@ rseries rfin rfout 50
 let Rbase = 50
 sp lin 945 94.5252e6 10009.1684e6
 wrs2p hg.s2p
+sp lin 52 1559e6 1610e6
+wrs2p hg_band.s2p
 alter rseries 100
 sp lin 945 94.5252e6 10009.1684e6
 wrs2p lg.s2p
+sp lin 52 1559e6 1610e6
+wrs2p lg_band.s2p
 .endc
 .end

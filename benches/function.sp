@@ -50,10 +50,10 @@ set tstep = "9.91799p"
 if tran_half > 0
   set tstep = "4.958995p"
 end
-save v(rfout_load) v(source_emf) i(vstack) v(gain)
+save v(rfout_load) v(source_emf) i(vstack) v(gain) v(xlna.xcore.vcas)
 tran $tstep 1.35u 0 $tstep
-linearize v(rfout_load) v(source_emf) i(vstack)
-wrdata function.dat v(rfout_load) v(source_emf) i(vstack)
+linearize v(rfout_load) v(source_emf) i(vstack) v(xlna.xcore.vcas)
+wrdata function.dat v(rfout_load) v(source_emf) i(vstack) v(xlna.xcore.vcas)
 echo "150e-9 750e-9 100e-9" > function_edges.dat
 .endc
 .end

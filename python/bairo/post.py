@@ -16,6 +16,8 @@ MEASURE_FRACTION = 0.5  # last part of each compression dwell used for the DFT
 PIN_TOLERANCE_DB = 0.1
 PEAK_CURRENT_PIN_DBM = -16.0  # the low-gain P1dB limit
 SUPPLY_START_S = 1e-6
+VCAS_WINDOW_S = 10 / F0_HZ  # ten periods of the tone average the ripple out of vcas
+VCAS_NODE = "v(xlna.xcore.vcas)"
 SUPPLY_MIN_END_S = 1.1e-6
 
 DB = "%.4f"
@@ -310,12 +312,23 @@ def function(run_dir):
     gain_low = window_gain_db(time, load, emf, *low)
     gain_high_second = window_gain_db(time, load, emf, *high_second)
     stack_current = spectrum.mean_in_window(time, stack, *high_first)
+
+    # VCAS AFTER EACH EDGE
+    # The transient starts from the high-gain operating point, and vcas carries
+    # no DC load in either mode, so its value at the start is the final value
+    # after both edges.
+    vcas = data.real(VCAS_NODE)
+    final = spectrum.mean_in_window(time, vcas, time[0], time[0] + VCAS_WINDOW_S)
+    settled = [spectrum.mean_in_window(time, vcas, edge + SETTLE_S, edge + SETTLE_S + VCAS_WINDOW_S)
+               for edge in (edges.falling, edges.rising)]
     return [
         ("hg_gain_db", gain_high_first, DB),
         ("hg_gain_db", gain_high_second, DB),
         ("lg_step_db", gain_high_first - gain_low, DB),
         ("lg_step_db", gain_high_second - gain_low, DB),
         ("stack_ma", stack_current * 1e3, DB),
+        ("vcas_settle_mv", abs(settled[0] - final) * 1e3, DB),
+        ("vcas_settle_mv", abs(settled[1] - final) * 1e3, DB),
     ]
 
 

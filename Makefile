@@ -107,7 +107,7 @@ clean:
 PYTHON_EXE ?= python3
 LAYOUT := build/layout
 
-.PHONY: layout layout-png layout-report junction junction-effect
+.PHONY: layout layout-png layout-report junction junction-effect antenna
 
 layout: $(LAYOUT)/bairo_core.gds
 
@@ -134,3 +134,10 @@ junction: setup layout
 # S21, K and noise figure at tt with the well junctions that the extraction leaves out
 junction-effect: setup layout
 	bash records/junction_effect.sh tt
+
+# Magic's antenna check on the drawn cells, once it has caught the made-up case in tests/cases/antenna
+antenna: setup layout
+	mkdir -p build/antenna
+	$(PYTHON_EXE) tests/cases/antenna/antenna_case.py build/antenna/antenna_case.gds
+	env PYTHONPATH=python $(PYTHON) -m bairo.antenna --case build/antenna/antenna_case.gds antenna_case \
+	  --cell $(LAYOUT)/bairo_core.gds bairo_core

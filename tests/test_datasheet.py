@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from bairo import BOLTZMANN, F0_HZ, KELVIN_OFFSET, T0, MeasurementError, datasheet
+from bairo import BOLTZMANN, F0_HZ, KELVIN_OFFSET, T0, MeasurementError, datasheet, rf
 from bench_files import CASES, STEP_S, emf_amplitude, tone, write_touchstone, write_wrdata
 
 CASE = CASES / "datasheet"
@@ -66,9 +66,14 @@ def make_run(root, values=None):
     return root
 
 
+def case_limits():
+    return datasheet.read_project_rows(CASE / "project.toml", datasheet.read_limits(CASE / "limits.toml"))
+
+
 def run_main(run_dir, tmp_path):
-    return datasheet.main([str(run_dir), "--limits", str(CASE / "limits.toml"),
-                           "--figures", str(tmp_path / "figures"), "--rows", str(tmp_path / "rows.rst")])
+    return datasheet.main([str(run_dir), "--limits", str(CASE / "limits.toml"), "--project", str(CASE / "project.toml"),
+                           "--figures", str(tmp_path / "figures"), "--rows", str(tmp_path / "rows.rst"),
+                           "--touchstone", str(tmp_path / "touchstone")])
 
 
 def values_text(*replaced):
@@ -100,7 +105,7 @@ def test_datasheet_of_a_complete_run(tmp_path):
 
 
 def test_rows_of_the_table(tmp_path):
-    limits = datasheet.read_limits(CASE / "limits.toml")
+    limits = case_limits()
     values = datasheet.read_values(CASE / "values.csv", limits)
     table = datasheet.read_table(CASE / "table.md", limits)
     text = datasheet.rows_text(limits, values, table, "a run")
@@ -132,7 +137,7 @@ def test_report_name_gives_the_label(tmp_path):
     ("17.25", "20.5", "tt", "slow_hot"),
 ])
 def test_worst_corner_in_both_orders(tmp_path, tt_value, hot_value, least, greatest):
-    limits = datasheet.read_limits(CASE / "limits.toml")
+    limits = case_limits()
     path = tmp_path / "values.csv"
     path.write_text(values_text(("hg_s21,tt,20.5", f"hg_s21,tt,{tt_value}"),
                                 ("hg_s21,slow_hot,17.25", f"hg_s21,slow_hot,{hot_value}")))
@@ -149,7 +154,8 @@ def test_noise_plot_follows_the_noisiest_corner(tmp_path, tt_factor, hot_factor,
     run_dir = make_run(tmp_path / "run", values)
     write_noise(run_dir / "spec" / "noise" / "tt", CORNERS["tt"], tt_factor)
     write_noise(run_dir / "spec" / "noise" / "slow_hot", CORNERS["slow_hot"], hot_factor)
-    chosen = datasheet.build(run_dir, CASE / "limits.toml", tmp_path / "figures", tmp_path / "rows.rst")
+    chosen = datasheet.build(run_dir, CASE / "limits.toml", tmp_path / "figures", tmp_path / "rows.rst",
+                             CASE / "project.toml", tmp_path / "touchstone")
     assert chosen["noise_corner"] == noisiest
     assert chosen["gain_corner"] == "slow_hot"
 
@@ -223,7 +229,7 @@ def test_missing_run_folder_fails(tmp_path, capsys):
 
 
 def test_table_row_outside_the_limits_fails(tmp_path):
-    limits = datasheet.read_limits(CASE / "limits.toml")
+    limits = case_limits()
     table = tmp_path / "table.md"
     table.write_text((CASE / "table.md").read_text().replace("high-gain supply power", "supply power"))
     with pytest.raises(MeasurementError, match="table.md:5: row 'supply power' is not in the limits file"):
@@ -236,3 +242,51 @@ def test_footer_names_run_bench_and_corners():
         "dotted line at 1575.42 MHz")
     assert datasheet.footer_text("a run", "compression", "extracted core", ["tt"], carrier=False) == (
         "a run, bench compression, extracted core, corner tt")
+
+
+# PROJECT ROWS AND TOUCHSTONE FILES
+
+def test_project_rows_are_marked_with_their_condition(tmp_path):
+    limits = case_limits()
+    values = datasheet.read_values(CASE / "values.csv", limits)
+    table = datasheet.read_table(CASE / "table.md", limits)
+    body = datasheet.rows_text(limits, values, table, "a run").split("   * - ")
+    hot = next(block for block in body if block.startswith("pd_hot"))
+    cells = [line.removeprefix("     -").strip() for line in hot.splitlines()[1:]]
+    assert cells[3:5] == ["", "0.5 (temp=100)"]
+    assert cells[-1] == "project"
+    gain = next(block for block in body if block.startswith("hg_s21"))
+    assert gain.splitlines()[-1].strip() == "- specification"
+
+
+def test_project_row_may_not_shadow_a_locked_row(tmp_path):
+    path = tmp_path / "project.toml"
+    path.write_text('[[spec]]\nname = "hg_s21"\nfigure = "sparam.hg_s21_db"\nmin = 20\n')
+    with pytest.raises(MeasurementError, match="already a row"):
+        datasheet.read_project_rows(path, datasheet.read_limits(CASE / "limits.toml"))
+
+
+@pytest.mark.parametrize("where", ["tt temp", "tt temp=hot", "fast_hot temp=85"])
+def test_garbled_condition_is_refused(tmp_path, where):
+    path = tmp_path / "values.csv"
+    path.write_text(values_text(("pd_hot,slow_hot temp=100", f"pd_hot,{where}")))
+    with pytest.raises(MeasurementError, match="is not in the limits file"):
+        datasheet.read_values(path, case_limits())
+
+
+def test_touchstone_files_of_both_modes_at_each_corner(tmp_path):
+    run_dir = make_run(tmp_path / "run")
+    written = datasheet.write_touchstone_files(run_dir, list(CORNERS), tmp_path / "touchstone", "a run")
+    assert sorted(path.name for path in written) == [
+        "bairo_hg_slow_hot.s2p", "bairo_hg_tt.s2p", "bairo_lg_slow_hot.s2p", "bairo_lg_tt.s2p"]
+    text = (tmp_path / "touchstone" / "bairo_lg_tt.s2p").read_text()
+    assert text.startswith("! Bairo, low gain, corner tt, from a run, bench sparam\n")
+    network = rf.read_touchstone(tmp_path / "touchstone" / "bairo_lg_tt.s2p")
+    assert abs(network.s[1, 1, 0]) == pytest.approx(GAIN["tt"] * 0.25)
+
+
+def test_touchstone_of_a_missing_corner_is_refused(tmp_path):
+    run_dir = make_run(tmp_path / "run")
+    shutil.rmtree(run_dir / "spec" / "sparam" / "tt")
+    with pytest.raises(MeasurementError, match="no run of bench sparam at corner tt"):
+        datasheet.write_touchstone_files(run_dir, list(CORNERS), tmp_path / "touchstone", "a run")

@@ -251,7 +251,7 @@ def test_project_rows_are_marked_with_their_condition(tmp_path):
     values = datasheet.read_values(CASE / "values.csv", limits)
     table = datasheet.read_table(CASE / "table.md", limits)
     body = datasheet.rows_text(limits, values, table, "a run").split("   * - ")
-    hot = next(block for block in body if block.startswith("pd_hot"))
+    hot = next(block for block in body if block.startswith("pd_hot")).split("\n\n")[0]
     cells = [line.removeprefix("     -").strip() for line in hot.splitlines()[1:]]
     assert cells[3:5] == ["", "0.5 (temp=100)"]
     assert cells[-1] == "project"

@@ -477,3 +477,23 @@ The transistor runs of this table were made from benches, netlists and
 layout identical to this tree's. The model's column was made afterwards by
 the target's own model bench and final step, after the model's last change
 (the drain held at its pad voltage), without repeating the transistor runs.
+
+Antennas
+--------
+
+``signoff`` does not check antennas, so ``make antenna`` runs Magic's own
+check (``antennacheck``, with the rules of the kit's Magic technology file)
+on the drawn cells, and CI runs it after the sign-off. It first runs the same
+script on a made-up cell, ``tests/cases/antenna/antenna_case.py``: a
+0.5 um x 0.15 um nfet whose gate contact carries 2.5 um x 200 um of local
+interconnect and reaches no diffusion. The check must report it, or the
+target fails without looking at the drawn cells.
+
+- The made-up cell gives one violation on the local interconnect plane,
+  an effective ratio of 2882 against a limit of 400.
+- The same cell drawn without the poly contact gives none, because poly
+  under local interconnect is not connected to it. A gate that only runs
+  into the local interconnect, as in the first case tried here, is therefore
+  no test of the check.
+- Drawing the cell without its n implant still gives the violation.
+- bairo_core: no violation.

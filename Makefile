@@ -152,4 +152,4 @@ antenna: setup layout
 	mkdir -p build/antenna
 	$(PYTHON_EXE) tests/cases/antenna/antenna_case.py build/antenna/antenna_case.gds
 	env PYTHONPATH=python $(PYTHON) -m bairo.antenna --case build/antenna/antenna_case.gds antenna_case \
-	  --cell $(LAYOUT)/bairo_core.gds bairo_core
+	  --cell $(LAYOUT)/bairo_core.gds bairo_core --cell $(LAYOUT)/bairo_match.gds bairo_match

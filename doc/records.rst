@@ -496,4 +496,4 @@ target fails without looking at the drawn cells.
   into the local interconnect, as in the first case tried here, is therefore
   no test of the check.
 - Drawing the cell without its n implant still gives the violation.
-- bairo_core: no violation.
+- bairo_core and bairo_match: no violation.

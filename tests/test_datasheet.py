@@ -25,6 +25,8 @@ def write_sparam(folder, gain):
         s[:, 1, 0] = gain * scale
         s[:, 0, 1] = 0.01
         write_touchstone(folder / f"{mode}.s2p", frequencies, s)
+        band = np.linspace(1559e6, 1610e6, 52)
+        write_touchstone(folder / f"{mode}_band.s2p", band, np.repeat(s[1:2], 52, axis=0))
 
 
 def write_noise(folder, temp_c, factor):
@@ -32,6 +34,8 @@ def write_noise(folder, temp_c, factor):
     source = 4 * BOLTZMANN * (temp_c + KELVIN_OFFSET) * 50
     density = np.sqrt(source + 4 * BOLTZMANN * T0 * 50 * (factor - 1)) * np.ones(3)
     write_wrdata(folder / "noise.dat", "frequency", frequencies, [("inoise_spectrum", density)])
+    band = np.linspace(1559e6, 1610e6, 52)
+    write_wrdata(folder / "noise_band.dat", "frequency", band, [("inoise_spectrum", density[0] * np.ones(52))])
 
 
 def write_compression(folder, gain):
@@ -91,7 +95,7 @@ def test_datasheet_of_a_complete_run(tmp_path):
     (run_dir / "report.json").write_text(json.dumps({"name": "bairo"}))
     assert run_main(run_dir, tmp_path) == 0
 
-    for name in ("sparameters", "noise_figure", "stability", "compression"):
+    for name in ("sparameters", "noise_figure", "stability", "band", "compression"):
         path = tmp_path / "figures" / f"{name}.png"
         assert path.read_bytes().startswith(b"\x89PNG")
         assert path.stat().st_size < 100_000
@@ -283,6 +287,15 @@ def test_touchstone_files_of_both_modes_at_each_corner(tmp_path):
     assert text.startswith("! Bairo, low gain, corner tt, from a run, bench sparam\n")
     network = rf.read_touchstone(tmp_path / "touchstone" / "bairo_lg_tt.s2p")
     assert abs(network.s[1, 1, 0]) == pytest.approx(GAIN["tt"] * 0.25)
+
+
+def test_band_sweep_short_of_an_edge_is_refused(tmp_path):
+    run_dir = make_run(tmp_path / "run")
+    folder = run_dir / "spec" / "noise" / "slow_hot"
+    band = np.linspace(1560e6, 1610e6, 51)
+    write_wrdata(folder / "noise_band.dat", "frequency", band, [("inoise_spectrum", 1e-9 * np.ones(51))])
+    with pytest.raises(MeasurementError, match="band sweep runs from 1560"):
+        datasheet.read_band(run_dir, list(CORNERS), case_limits())
 
 
 def test_touchstone_of_a_missing_corner_is_refused(tmp_path):

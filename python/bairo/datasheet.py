@@ -249,6 +249,22 @@ def read_noise_figure(run_dir, corner, temp_c):
     return frequency, noise.noise_figure_db(data.real("inoise_spectrum"), temp_c)
 
 
+def read_band(run_dir, corners, limits):
+    """Band sweeps of both modes and the band noise figure, at each corner."""
+    band = {}
+    for corner in corners:
+        folder = bench_folder(run_dir, "sparam", corner)
+        for mode in MODES:
+            network = rf.read_touchstone(folder / f"{mode}_band.s2p")
+            rf.check_band_grid(network.f)
+            band[corner, mode] = network
+        data = read_wrdata(bench_folder(run_dir, "noise", corner) / "noise_band.dat")
+        frequency = rf.check_band_grid(post.frequency_scale(data))
+        band[corner, "nf"] = (frequency, noise.noise_figure_db(data.real("inoise_spectrum"),
+                                                                limits.corners[corner]["temp"]))
+    return band
+
+
 def read_compression(run_dir, corners):
     sweeps = {}
     for corner in corners:
@@ -350,6 +366,31 @@ def plot_stability(networks, corners, path, footer):
         axis.grid(True, which="both", linewidth=0.3)
     axes[1].set_ylim(0, 1.05)
     axes[1].legend(fontsize=6, ncol=2, loc="lower left")
+    finish(figure, path, footer)
+
+
+def plot_band(band, corners, path, footer):
+    figure, axes = new_figure(3)
+    styles = {"hg": "-", "lg": "--"}
+    colours = dict(zip(corners, CORNER_COLOURS))
+    for corner in corners:
+        colour = colours.get(corner)
+        for mode, name in MODES.items():
+            network = band[corner, mode]
+            frequency = network.f / 1e6
+            axes[1].plot(frequency, rf.db20(network.s[:, 0, 0]), styles[mode], color=colour, linewidth=1.0,
+                         label=f"{name}, {corner}")
+            if mode == "hg":
+                axes[0].plot(frequency, rf.db20(network.s[:, 1, 0]), color=colour, linewidth=1.0, label=corner)
+        frequency, figure_db = band[corner, "nf"]
+        axes[2].plot(frequency / 1e6, figure_db, color=colour, linewidth=1.0, label=corner)
+    for axis, title in zip(axes, ("high-gain S21 (dB)", "S11 (dB)", "high-gain noise figure (dB)")):
+        axis.axvline(F0_HZ / 1e6, color="0.5", linewidth=0.8, linestyle=":")
+        axis.set_title(title, fontsize=10)
+        axis.set_xlabel("frequency (MHz)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=7)
+    axes[1].legend(fontsize=6, ncol=2)
     finish(figure, path, footer)
 
 
@@ -475,6 +516,7 @@ def build(run_dir, limits_path=LIMITS, figure_dir=FIGURES, rows=ROWS, project_pa
     curves = {corner: read_noise_figure(run_dir, corner, limits.corners[corner]["temp"])
               for corner in noise_corners}
     sweeps = read_compression(run_dir, corners)
+    band = read_band(run_dir, corners, limits)
 
     figure_dir = Path(figure_dir)
     figure_dir.mkdir(parents=True, exist_ok=True)
@@ -484,6 +526,8 @@ def build(run_dir, limits_path=LIMITS, figure_dir=FIGURES, rows=ROWS, project_pa
                      footer_text(label, "sparam", source, gain_corners))
     plot_noise_figure(curves, figure_dir / "noise_figure.png", footer_text(label, "noise", source, noise_corners))
     plot_stability(networks, corners, figure_dir / "stability.png", footer_text(label, "sparam", source, corners))
+    plot_band(band, corners, figure_dir / "band.png", footer_text(label, "sparam and noise", source, corners)
+              + ", 1559 to 1610 MHz")
     plot_compression(sweeps, corners, figure_dir / "compression.png",
                      footer_text(label, "compression", source, corners, carrier=False))
     Path(rows).write_text(rows_text(limits, values, table, label))

@@ -11,7 +11,7 @@ bairo model ports
 * drops about 0.1 V in high gain, so the drain is held at the pad voltage
 * that the amplifier bench finds in each mode (drain_hg, drain_lg), which
 * the model command puts above this deck.
-xcore rfin src drain iref gain vdd 0 bairo_core
+xcore rfin src drain iref gain en vdd 0 bairo_core
 vrfin rfin 0 dc 0 ac 0
 vsrc src 0 dc 0 ac 0
 vdrain drain 0 dc {drain_hg} ac 0

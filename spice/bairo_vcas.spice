@@ -1,9 +1,18 @@
-* cascode gate divider at 0.8 vdd
-.subckt bairo_vcas vdd vcas vss
+* cascode gate divider at 0.8 vdd, opened while en is low
+.subckt bairo_vcas vdd vcas enb vss
+
+* divider switch, 12 fingers of 10 um at L 0.25, n-well at vdd
+* About 55 ohm at slow_hot, 4% of the top leg, so vcas moves little with
+* the corner. Off, it lets the bottom leg take vcas and both cascodes to vss.
+* At L 0.15 the kit's pfet leaks about 44 nA/um at ff, 85 C, 3.5 uA here.
+xsw nsw enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=120 nf=12
++ ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * 2 + 8 units of about 600 ohm, 0.3 mA from 1.8 V
-xrt1 vdd nt1 vss sky130_fd_pr__res_high_po w=2.85 l=4.0
-xrt2 nt1 vcas vss sky130_fd_pr__res_high_po w=2.85 l=4.0
+* The top units are 0.19 um shorter than the bottom ones, which gives back
+* the switch's 43 ohm at tt and keeps the tap at 0.8 vdd.
+xrt1 nsw nt1 vss sky130_fd_pr__res_high_po w=2.85 l=3.81
+xrt2 nt1 vcas vss sky130_fd_pr__res_high_po w=2.85 l=3.81
 xrb1 vcas nb1 vss sky130_fd_pr__res_high_po w=2.85 l=4.0
 xrb2 nb1 nb2 vss sky130_fd_pr__res_high_po w=2.85 l=4.0
 xrb3 nb2 nb3 vss sky130_fd_pr__res_high_po w=2.85 l=4.0

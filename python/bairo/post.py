@@ -269,6 +269,81 @@ def function(run_dir):
     ]
 
 
+# POWER-DOWN
+
+def read_timing(path, count):
+    """One line of `count` times in seconds, each positive."""
+    rows = read_number_rows(path, count)
+    if len(rows) != 1:
+        raise MeasurementError(f"{path}: expected one line, found {len(rows)}")
+    if not np.all(rows[0] > 0):
+        raise MeasurementError(f"{path}: every time must be positive")
+    return rows[0]
+
+
+def powerdown_record(path, stop):
+    """Time, IP supply current, v(iref) and v(g3) of one power-down run, checked to reach `stop`."""
+    data = read_wrdata(path)
+    time = time_scale(data)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    if time[0] > 0 or time[-1] < stop:
+        raise MeasurementError(f"{path}: data span {time[0]:.6g} s to {time[-1]:.6g} s, not 0 s to {stop:.6g} s")
+    return time, data.real("i(vip)"), data.real("v(iref)"), data.real("v(xlna.xcore.g3)")
+
+
+def powerdown(run_dir):
+    """IP supply current after en falls, with the reference on and off, in both gain states.
+
+    powerdown_times.dat holds the time at which en falls, the delay after it
+    at which the turn-off current is read, and the length of the window that
+    follows, over which the standing current is the largest magnitude. A
+    leakage of a few nA comes out of the solver with either sign, so every
+    current is taken as a magnitude.
+    """
+    falling, delay, window = read_timing(run_dir / "powerdown_times.dat", 3)
+    start, stop = falling + delay, falling + delay + window
+    figures = []
+    for reference in ("on", "off"):
+        for mode in MODES:
+            time, current, iref, g3 = powerdown_record(run_dir / f"pd_ref_{reference}_{mode}.dat", stop)
+            inside = (time >= start) & (time <= stop)
+            standing = float(np.max(np.abs(current[inside]))) * 1e9
+            if reference == "on":
+                figures += [("turnoff_na", abs(float(np.interp(start, time, current))) * 1e9, SIX_DIGITS),
+                            ("ref_on_na", standing, SIX_DIGITS),
+                            ("iref_mv", float(np.max(iref[inside])) * 1e3, SIX_DIGITS)]
+            else:
+                figures += [("off_na", standing, SIX_DIGITS),
+                            ("g3_mv", float(np.max(np.abs(g3[inside]))) * 1e3, SIX_DIGITS)]
+    return figures
+
+
+# TURN-ON
+
+def turnon(run_dir):
+    """Gain 2 us after en rises, against the settled gain, in both gain states.
+
+    turnon_times.dat holds the window length, the time at which gain falls
+    in the settled run, the settling time after it, the time at which en
+    rises in the turn-on runs, and the delay after it at which the gain is
+    read. The settled run holds en high, so its gains are those of the
+    function bench.
+    """
+    window, gain_falls, settle, rising, delay = read_timing(run_dir / "turnon_times.dat", 5)
+    time, load, emf = load_and_source(read_wrdata(run_dir / "turnon_settled.dat"))
+    settled = {"hg": window_gain_db(time, load, emf, gain_falls - window, gain_falls),
+               "lg": window_gain_db(time, load, emf, gain_falls + settle, gain_falls + settle + window)}
+    figures = []
+    for mode in MODES:
+        time, load, emf = load_and_source(read_wrdata(run_dir / f"turnon_{mode}.dat"))
+        gain = window_gain_db(time, load, emf, rising + delay, rising + delay + window)
+        figures += [(f"{mode}_settled_db", settled[mode], DB),
+                    (f"{mode}_turnon_db", gain, DB),
+                    ("on_error_db", abs(gain - settled[mode]), SIX_DIGITS)]
+    return figures
+
+
 # BLOCKER DESENSE
 
 DESENSE_ORDER = 6  # blocker harmonics and blocker orders of the products carried in the fit
@@ -404,6 +479,8 @@ BENCHES = {
     "compression": compression,
     "supply": supply,
     "function": function,
+    "powerdown": powerdown,
+    "turnon": turnon,
     "desense": desense,
     "two_tone": two_tone,
 }

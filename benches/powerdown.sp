@@ -1,0 +1,95 @@
+bairo powerdown
+.include $ROOT/spice/bairo_core.spice
+.include $ROOT/spice/bairo_lna.spice
+.include $ROOT/benches/fixture.spice
+
+xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna
+xfix in 0 rfout iref gain en vdd_ip 0
++ pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
++ bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
++ via_paddle={via_paddle} via_rfgnd={via_rfgnd}
+
+* SRF, BOND AND VIA FACTORS
+.param srf_scale = 1 bond_scale = 1 via_paddle = 0 via_rfgnd = 0.1n
+
+* PORTS
+* 50 ohm terminations in the transients, ports of the isolation check
+vin in 0 dc 0 ac 1 portnum 1 z0 50
+vout rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+* SUPPLY, REFERENCE, GAIN AND ENABLE PINS
+* vip carries the IP's own supply current, through the vdd bonds and the
+* load coil. The reference and its 1 Mohm hang from the bench supply
+* outside it, so they never count.
+vdd vdd 0 {vdd}
+vip vdd vdd_ip 0
+iref vdd iref 200u
+rref vdd iref 1meg
+vgain gainsrc 0 {vdd}
+rgain gainsrc gain 1k
+* en falls at 100 ns with a 1 ns edge
+ven ensrc 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 101n 0)
+ren ensrc en 1k
+
+* INTEGRATION
+* Trapezoidal with a 2 ns step. The convergence record reruns the bench
+* with gear and with half the step.
+.param tran_gear = 0
+.param tran_half = 0
+.csparam tran_gear = {tran_gear}
+.csparam tran_half = {tran_half}
+.csparam supply = {vdd}
+
+.control
+option noinit
+if tran_gear > 0
+  option method=gear
+end
+set wr_singlescale
+set wr_vecnames
+set tstep = "2n"
+if tran_half > 0
+  set tstep = "1n"
+end
+
+* ISOLATION, EN LOW
+alter ven dc = 0
+sp lin 1 1575.42e6 1575.42e6
+let hg_off_s21_db = db(s_2_1)
+let hg_off_s11_db = db(s_1_1)
+print hg_off_s21_db hg_off_s11_db
+alter vgain dc = 0
+sp lin 1 1575.42e6 1575.42e6
+let lg_off_s21_db = db(s_2_1)
+let lg_off_s11_db = db(s_1_1)
+print lg_off_s21_db lg_off_s11_db
+alter ven dc = $&supply
+alter vgain dc = $&supply
+
+* ON, HIGH GAIN
+save i(vip) v(vdd) v(iref) v(xlna.xcore.vcas) v(xlna.xcore.x) v(pad_src) v(xlna.xcore.g3)
+op
+let vcas_ratio = v(xlna.xcore.vcas)/v(vdd)
+let m1_vds_mv = 1e3*(v(xlna.xcore.x) - v(pad_src))
+print vcas_ratio m1_vds_mv
+
+* EN FALLING, REFERENCE ON, BOTH GAIN STATES
+echo "100e-9 2e-6 0.5e-6" > powerdown_times.dat
+tran $tstep 2.6u 0 $tstep
+wrdata pd_ref_on_hg.dat i(vip) v(iref) v(xlna.xcore.g3)
+alter vgain dc = 0
+tran $tstep 2.6u 0 $tstep
+wrdata pd_ref_on_lg.dat i(vip) v(iref) v(xlna.xcore.g3)
+
+* REFERENCE OFF
+* The 200 uA source is set to zero and its 1 Mohm to 1e15 ohm.
+alter iref dc = 0
+alter rref resistance = 1e15
+alter vgain dc = $&supply
+tran $tstep 2.6u 0 $tstep
+wrdata pd_ref_off_hg.dat i(vip) v(iref) v(xlna.xcore.g3)
+alter vgain dc = 0
+tran $tstep 2.6u 0 $tstep
+wrdata pd_ref_off_lg.dat i(vip) v(iref) v(xlna.xcore.g3)
+.endc
+.end

@@ -31,6 +31,7 @@ M1_LENGTH = 0.25
 M1_STRIPE_METAL = (7.5, 7.8)
 MB_WIDTH = 10.0
 MB_LENGTH = 0.25
+PULLDOWN_LENGTH = 0.15  # mirror pull-down, one finger as wide as Mb's
 RB_WIDTH = 0.69
 RB_LENGTH = 16.0
 CEX_SIDE = 14.14
@@ -47,6 +48,10 @@ DIVIDER_TOP = 2
 DIVIDER_BOTTOM = 8
 DIVIDER_WIDTH = 2.85
 DIVIDER_LENGTH = 4.0
+DIVIDER_TOP_LENGTH = 3.81  # gives back the switch's resistance at tt
+SWITCH_FINGER = 10.0
+SWITCH_FINGERS = 12
+SWITCH_LENGTH = 0.25
 BYPASS_COUNT = 4
 BYPASS_SIDE = 70.0
 CG3_SIDE = 77.0
@@ -54,13 +59,17 @@ MODE_DEVICES = [  # name, type, finger width, fingers
     ("n1", "nfet", 1.0, 1), ("p1", "pfet", 2.0, 1),
     ("n2", "nfet", 2.0, 1), ("p2", "pfet", 4.0, 1),
     ("n3", "nfet", 2.0, 2), ("p3", "pfet", 4.0, 2),
+    ("n5", "nfet", 2.0, 2),
+    ("n4", "nfet", 2.0, 1), ("p4", "pfet", 4.0, 1),
 ]
+# gain buffer, g3 driver, g3 hold, enable inverter
+MODE_COLUMNS = [("n1", "p1"), ("n2", "p2"), ("n3", "p3"), ("n5", None), ("n4", "p4")]
 
 MIM_LARGEST = 30.0
 MAGIC_WELL_OVERLAP = 0.12  # fF/um2, p-well over deep n-well in Magic's extraction
 KIT_WELL_AREA = 0.38  # fF/um2, pw2dn junction at zero bias
 KIT_WELL_PERIMETER = 0.37  # fF/um
-PORTS = ["rfin", "src", "drain", "iref", "gain", "vdd", "vss"]
+PORTS = ["rfin", "src", "drain", "iref", "gain", "en", "vdd", "vss"]
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -103,11 +112,14 @@ def device_list():
     lines = [
         f"m1 {nfet} w {M1_WIDTH / M1_FINGERS:.3f} l {M1_LENGTH} nf {M1_FINGERS} guard 0",
         f"mb {nfet} w {MB_WIDTH:.3f} l {MB_LENGTH} nf 1 guard 0",
+        f"pulldown {nfet} w {MB_WIDTH:.3f} l {PULLDOWN_LENGTH} nf 1 guard 0",
+        f"switch {pfet} w {SWITCH_FINGER:.3f} l {SWITCH_LENGTH} nf {SWITCH_FINGERS} guard 0",
         f"unit {nfet} w {finger:.3f} l {SPLIT_LENGTH} nf {SPLIT_FINGERS} guard 0",
         f"unit_dummy {nfet} w {finger:.3f} l {SPLIT_LENGTH} nf 1 guard 0",
         f"rb {resistor(RB_WIDTH)} l {RB_LENGTH} guard 0",
         f"stopper {resistor(STOPPER_WIDTH)} l {STOPPER_LENGTH} guard 0",
         f"divider {resistor(DIVIDER_WIDTH)} l {DIVIDER_LENGTH} guard 0",
+        f"divider_top {resistor(DIVIDER_WIDTH)} l {DIVIDER_TOP_LENGTH} guard 0",
         f"damper {resistor(DAMPER_WIDTH)} l {DAMPER_LENGTH} guard 0",
         f"decap_resistor {resistor(DECAP_RESISTOR_WIDTH)} l {DECAP_RESISTOR_LENGTH} guard 0",
         f"snubber_resistor {resistor(SNUBBER_RESISTOR_WIDTH)} l {SNUBBER_RESISTOR_LENGTH} guard 0",
@@ -417,34 +429,42 @@ def block_split(layout, devices):
 
 
 def block_bias(layout, devices):
+    """Mb and the mirror pull-down in one row with dummies, in a p-tap ring."""
     cell = layout.create_cell("bairo_bias_mirror")
     d = Drawing(layout, cell)
     parts, x = [], 0.0
-    for kind in "DMD":
-        mos = Mos(d, devices["mb"], x, 0)
+    for kind in "DMDPD":
+        mos = Mos(d, devices["pulldown" if kind == "P" else "mb"], x, 0)
         parts.append((kind, mos))
         x = mos.diff[2] + 1.6
     content = union(*(mos.outline for _, mos in parts))
     tie = grow(content, 1.1)
     d.tap_ring(tie, 0.6, "p")
-    mirror = parts[1][1]
+    mirror, pulldown = parts[1][1], parts[3][1]
     tie_bus(d, parts, tie)
     iref = mirror.bus("b", mirror.left_strip[0], mirror.right_strip[2])
     for strip in (mirror.left_strip, mirror.right_strip):
         d.cuts("via1", (strip[0], iref[1], strip[2], iref[3]), 0.15, 0.4, 0.09)
+    # the pull-down's drain joins the mirror's across the dummy between them
+    pulldown.bus("b", iref[2] - 0.1, pulldown.diff[2] + 0.1)
+    bar = pulldown.top_bar
+    gate = (bar[0] + 0.2, bar[1], bar[2] - 0.2, bar[3])
+    d.stack(gate, "m1", "m4")
     outline = grow(tie, 0.125)
     centre = (mirror.diff[0] + mirror.diff[2]) / 2
     strip = d.box("m3", centre - 1.0, iref[1], centre + 1.0, iref[3])
     d.cuts("via2", strip, 0.2, 0.45, 0.09)
-    return cell, {"iref": strip, "tie": tie, "outline": outline}
+    return cell, {"iref": strip, "enb": gate, "tie": tie, "outline": outline}
 
 
 def block_divider(layout, devices):
-    """Unit resistors in one row with a dummy at each end; the two strings interleave about the centre."""
+    """Unit resistors in one row with a dummy at each end; the two strings interleave about the centre.
+
+    The top string starts at nsw, the divider switch's drain."""
     cell = layout.create_cell("bairo_vcas_divider")
     d = Drawing(layout, cell)
     count = DIVIDER_TOP + DIVIDER_BOTTOM
-    nets = ["vdd"] + [f"nt{k}" for k in range(1, DIVIDER_TOP)] + ["vcas"] + [f"nb{k}" for k in range(1, DIVIDER_BOTTOM)] + ["vss"]
+    nets = ["nsw"] + [f"nt{k}" for k in range(1, DIVIDER_TOP)] + ["vcas"] + [f"nb{k}" for k in range(1, DIVIDER_BOTTOM)] + ["vss"]
     top_places = [round((k + 0.5) * count / DIVIDER_TOP - 0.5) for k in range(DIVIDER_TOP)]
     order = [None] * count
     for k, place in enumerate(top_places):
@@ -452,26 +472,26 @@ def block_divider(layout, devices):
     bottom = iter(range(DIVIDER_TOP, count))
     order = [k if k is not None else next(bottom) for k in order]
     pitch = DIVIDER_WIDTH + 1.5
-    device = devices["divider"]
-    pads = sorted(layer_boxes(layout, device, "m1"), key=lambda b: b[1])
-    terminals = []  # (x centre, top or bottom, net)
+    pads = {name: sorted(layer_boxes(layout, devices[name], "m1"), key=lambda b: b[1]) for name in ("divider", "divider_top")}
+    terminals = []  # (x centre, top or bottom, net, edge of the unit's own pad)
     for place, unit in enumerate([None] + order + [None]):
         x = place * pitch
-        d.place(device, x, 0)
-        low, high = shift(pads[0], x, 0), shift(pads[1], x, 0)
+        name = "divider_top" if unit is not None and unit < DIVIDER_TOP else "divider"
+        d.place(devices[name], x, 0)
+        low, high = shift(pads[name][0], x, 0), shift(pads[name][1], x, 0)
         centre = (low[0] + low[2]) / 2
         if unit is None:
             d.box("m1", low[0], low[1], low[2], high[3])
-            terminals.append((centre, "top", "vss"))
+            terminals.append((centre, "top", "vss", high[3]))
             continue
         upper, lower = nets[unit], nets[unit + 1]
         a, b = (upper, lower) if unit % 2 == 0 else (lower, upper)
-        terminals += [(centre, "top", a), (centre, "bottom", b)]
-    top_edge, bottom_edge = pads[1][3], pads[0][1]
+        terminals += [(centre, "top", a, high[3]), (centre, "bottom", b, low[1])]
+    top_edge, bottom_edge = pads["divider"][1][3], pads["divider"][0][1]
     tracks = {}
     for channel in ("top", "bottom"):
         names = []
-        for _, where, net in terminals:
+        for _, where, net, _ in terminals:
             if where == channel and net not in names:
                 names.append(net)
         for k, net in enumerate(names):
@@ -479,42 +499,64 @@ def block_divider(layout, devices):
                 y1 = top_edge + 0.6 + k * 1.0
             else:
                 y1 = bottom_edge - 1.1 - k * 1.0
-            xs = [x for x, where, name in terminals if where == channel and name == net]
+            xs = [x for x, where, name, _ in terminals if where == channel and name == net]
             tracks[(channel, net)] = (min(xs) - 0.3, y1, max(xs) + 0.3, y1 + 0.5)
-    for x, where, net in terminals:
+    for x, where, net, edge in terminals:
         track = tracks[(where, net)]
         if where == "top":
-            d.box("m1", x - 0.3, top_edge - 0.5, x + 0.3, track[3])
+            d.box("m1", x - 0.3, edge - 0.5, x + 0.3, track[3])
         else:
-            d.box("m1", x - 0.3, track[1], x + 0.3, bottom_edge + 0.5)
+            d.box("m1", x - 0.3, track[1], x + 0.3, edge + 0.5)
         d.cuts("via1", (x - 0.3, track[1], x + 0.3, track[3]), 0.15, 0.4, 0.09)
     for track in tracks.values():
         d.box("m2", *track)
     outline = (-0.2, min(t[1] for t in tracks.values()), (count + 2) * pitch - 1.5 + 0.2,
                max(t[3] for t in tracks.values()))
-    return cell, {net: tracks[("top", net)] for net in ("vss", "vdd", "vcas")} | {"outline": outline}
+    return cell, {net: tracks[("top", net)] for net in ("vss", "nsw", "vcas")} | {"outline": outline}
+
+
+def block_switch(layout, devices):
+    """The divider switch in its own n-well, with its n-tap ring."""
+    cell = layout.create_cell("bairo_vcas_switch")
+    d = Drawing(layout, cell)
+    switch = Mos(d, devices["switch"], 0, 0)
+    ring = grow(switch.outline, 0.9)
+    d.tap_ring(ring, 0.6, "n")
+    d.box("nwell", *grow(ring, 0.4))
+    # source out over the ring's east side, tied to it there, drain out to the west
+    source = switch.bus("a", switch.diff[0] - 0.1, ring[2] + 3.0)
+    d.cuts("via1", (ring[2] - 0.6, source[1], ring[2], source[3]), 0.15, 0.4, 0.12)
+    drain = switch.bus("b")
+    # gate from the top bar
+    bar = switch.top_bar
+    gate = (bar[0] + 0.3, bar[1], bar[0] + 2.3, bar[3])
+    d.stack(gate, "m1", "m3")
+    outline = grow(ring, 0.4)
+    return cell, {"vdd": (ring[2] + 0.5, source[1], ring[2] + 3.0, source[3]), "nsw": drain, "gate": gate,
+                  "outline": (outline[0], outline[1], ring[2] + 3.0, outline[3])}
 
 
 def block_mode(layout, devices):
-    """Three inverters in columns, n-channel below and p-channel above in one n-well."""
+    """Gain buffer, g3 driver, g3 hold and enable inverter in columns, n-channel below and p-channel above in one n-well."""
     cell = layout.create_cell("bairo_mode_driver")
     d = Drawing(layout, cell)
-    nfets = [m for m in MODE_DEVICES if m[1] == "nfet"]
-    pfets = [m for m in MODE_DEVICES if m[1] == "pfet"]
-    n_height = max(m[2] for m in nfets)
+    n_height = max(m[2] for m in MODE_DEVICES if m[1] == "nfet")
     p_y = n_height + 3.2
     columns, x = [], 1.6
-    for (n_name, *_), (p_name, *_) in zip(nfets, pfets):
+    for n_name, p_name in MODE_COLUMNS:
         n = Mos(d, devices[n_name], x, 0)
-        p = Mos(d, devices[p_name], x, p_y)
+        p = Mos(d, devices[p_name], x, p_y) if p_name else None
         columns.append((n, p))
-        x = max(n.diff[2], p.diff[2]) + 5.2
-    p_top = max(p.outline[3] for _, p in columns)
-    p_bottom = min(p.diff[1] for _, p in columns)
-    right = max(max(n.outline[2], p.outline[2]) for n, p in columns) + 2.0
+        x = max(n.diff[2], p.diff[2] if p else 0) + 5.2
+    driver = columns[2]
+    pfets = [p for _, p in columns if p]
+    p_top = max(p.outline[3] for p in pfets)
+    p_bottom = min(p.diff[1] for p in pfets)
+    right = max(max(n.outline[2], p.outline[2] if p else 0) for n, p in columns) + 2.0
     vss_rail = d.box("m3", 0, -3.2, right, -2.2)
-    vdd_rail = d.box("m3", 0, p_top + 1.6, columns[-1][1].outline[0] - 2.0, p_top + 3.4)
-    vcas_rail = d.box("m3", columns[-1][1].outline[0] - 1.4, p_top + 1.6, right, p_top + 3.4)
+    vdd_rail = d.box("m3", 0, p_top + 1.6, driver[1].outline[0] - 2.0, p_top + 3.4)
+    driver_out = driver[0].right_strip[2] + 1.0
+    vcas_rail = d.box("m3", driver[1].outline[0] - 1.4, p_top + 1.6, driver_out + 1.6, p_top + 3.4)
     # body ties
     ptap = (0, -1.9, right, -1.3)
     d.box("tap", *ptap)
@@ -531,16 +573,30 @@ def block_mode(layout, devices):
     d.box("m1", 0, p_top + 0.4, vdd_rail[2], p_top + 3.4)
     d.stack((0.3, p_top + 1.6, vdd_rail[2] - 0.3, p_top + 3.4), "m1", "m3")
     d.box("nwell", -0.4, p_bottom - 1.4, right + 0.4, p_top + 1.4)
-    previous = gain = None
-    for n, p in columns:
-        d.box("m1", n.left_strip[0], n.left_strip[3] - 0.1, n.left_strip[2], p.left_strip[1] + 0.1)
-        d.box("m1", n.right_strip[0], n.right_strip[3] - 0.1, n.right_strip[2], p.right_strip[1] + 0.1)
+    jog_y = (n_height + 0.9, n_height + 1.5)
+    enb_y = (jog_y[1] + 0.25, jog_y[1] + 0.75)  # second track, enable inverter back to the g3 hold
+    outputs = []
+    for k, (n, p) in enumerate(columns):
         left = n.left_strip[0] - 1.6
         source_n = n.bus("a", left - 0.2, n.diff[2] + 0.1)
-        source_p = p.bus("a", left - 0.2, p.diff[2] + 0.1)
         d.box("m3", left, vss_rail[1], left + 0.6, source_n[3])
         d.cuts("via2", (left, source_n[1], left + 0.6, source_n[3]), 0.2, 0.45, 0.09)
-        d.box("m3", left, source_p[1], left + 0.6, vdd_rail[3])
+        if p is None:
+            # g3 hold: drain onto the driver's n-channel drain bus, gate up to the second track
+            n.bus("b", outputs[-1][0], n.diff[2] + 0.1)
+            d.box("m1", n.left_strip[0], n.left_strip[3] - 0.1, n.left_strip[2], enb_y[1])
+            hold_gate = n.left_strip
+            outputs.append(outputs[-1])
+            continue
+        d.box("m1", n.left_strip[0], n.left_strip[3] - 0.1, n.left_strip[2], p.left_strip[1] + 0.1)
+        d.box("m1", n.right_strip[0], n.right_strip[3] - 0.1, n.right_strip[2], p.right_strip[1] + 0.1)
+        source_p = p.bus("a", left - 0.2, p.diff[2] + 0.1)
+        if k < len(columns) - 1:
+            d.box("m3", left, source_p[1], left + 0.6, vdd_rail[3])
+        else:
+            # The enable inverter lies past both rails, so its source goes to the n-tap strip.
+            d.box("m3", left, source_p[1], left + 0.6, ntap[3])
+            d.stack((left, ntap[1], left + 0.6, ntap[3]), "m1", "m3")
         d.cuts("via2", (left, source_p[1], left + 0.6, source_p[3]), 0.2, 0.45, 0.09)
         out = n.right_strip[2] + 1.0
         drain_n = n.bus("b", n.diff[0] - 0.1, out + 0.6)
@@ -548,16 +604,23 @@ def block_mode(layout, devices):
         output = d.box("m3", out, drain_n[1], out + 0.6, drain_p[3])
         for bus in (drain_n, drain_p):
             d.cuts("via2", (out, bus[1], out + 0.6, bus[3]), 0.2, 0.45, 0.09)
-        jog_y = (n_height + 0.9, n_height + 1.5)
-        if previous is None:
+        if k == 0:
             gain = d.box("m2", -2.0, jog_y[0], n.left_strip[2], jog_y[1])
+        elif k == len(columns) - 1:
+            en = d.box("m2", left - 0.2, jog_y[0], n.left_strip[2], jog_y[1])
         else:
+            previous = outputs[-1]
             d.box("m2", previous[0], jog_y[0], n.left_strip[2], jog_y[1])
             d.cuts("via2", (previous[0], jog_y[0], previous[2], jog_y[1]), 0.2, 0.45, 0.09)
         d.cuts("via1", (n.left_strip[0], jog_y[0], n.left_strip[2], jog_y[1]), 0.15, 0.4, 0.09)
-        previous = output
+        outputs.append(output)
+    enb = outputs[-1]
+    d.box("m2", hold_gate[0], enb_y[0], enb[2], enb_y[1])
+    d.cuts("via1", (hold_gate[0], enb_y[0], hold_gate[2], enb_y[1]), 0.15, 0.4, 0.09)
+    d.cuts("via2", (enb[0], enb_y[0], enb[2], enb_y[1]), 0.2, 0.45, 0.09)
     outline = (-2.0, -3.2, right + 0.4, p_top + 3.4)
-    return cell, {"gain": gain, "g3": previous, "vss": vss_rail, "vdd": vdd_rail, "vcas": vcas_rail, "outline": outline}
+    return cell, {"gain": gain, "en": en, "enb": enb, "g3": outputs[2], "vss": vss_rail, "vdd": vdd_rail,
+                  "vcas": vcas_rail, "outline": outline}
 
 
 def block_mim(layout, device, columns, rows, top_side, name):
@@ -730,7 +793,7 @@ def build(devices_folder, out_gds):
     box = divider["outline"]
     divider = place(d, divider_cell, divider, m1["outline"][2] + 4.0 - box[0], m1["outline"][1] + 1.5 - box[1])
     end = max(divider["outline"][2], split["outline"][2])
-    lanes = {"vss": (end + 0.5, end + 3.0), "vdd": (end + 4.7, end + 7.2), "vcas": (end + 8.0, end + 10.0),
+    lanes = {"vss": (end + 0.5, end + 3.0), "nsw": (end + 4.7, end + 7.2), "vcas": (end + 8.0, end + 10.0),
              "g3": (end + 11.0, end + 13.0)}
 
     # MODE DRIVER
@@ -846,8 +909,38 @@ def build(devices_folder, out_gds):
     d.box("m4", lane[0], cg3["top"][1], lane[1], rail[3])
     d.box("m4", cg3["top"][0], cg3["top"][1], lane[1], cg3["top"][3])
 
-    # gain
+    # gain and en
     d.label("m2", "gain", mode["gain"])
+    d.label("m2", "en", mode["en"])
+
+    # DIVIDER SWITCH
+    # The switch sits right of the mode driver. Its drain runs back to the nsw lane in metal 3 above the split's
+    # vcas rail, and enb runs in metal 3 above the divider and in metal 4 above M1 to the mirror pull-down.
+    switch_cell, switch = block_switch(layout, devices)
+    box = switch["outline"]
+    switch = place(d, switch_cell, switch, mode["outline"][2] + 3.0 - box[0], mode["outline"][1] - box[1])
+    enb_y = (16.3, 16.8)
+    nsw_y = (19.5, 20.3)
+    lane = lanes["nsw"]
+    to_lane(divider["nsw"], lane)
+    drain = switch["nsw"]
+    riser = (drain[2] - 2.6, drain[1], drain[2] - 0.6, nsw_y[1])
+    d.box("m3", *riser)
+    d.cuts("via2", (riser[0], drain[1], riser[2], drain[3]), 0.2, 0.45, 0.09)
+    d.box("m3", lane[0], nsw_y[0], riser[2], nsw_y[1])
+    d.box("m4", lane[0], divider["nsw"][1], lane[1], nsw_y[1])
+    d.cuts("via3", (lane[0], nsw_y[0], lane[1], nsw_y[1]), 0.2, 0.45, 0.1)
+
+    enb = mode["enb"]
+    gate = switch["gate"]
+    d.box("m3", enb[0], enb[3] - 0.5, enb[2], enb_y[1])
+    d.box("m3", gate[0], gate[1], gate[2], enb_y[1])
+    bend = m1["outline"][2] + 3.0
+    d.box("m3", bend, enb_y[0], gate[2], enb_y[1])
+    pulldown = bias["enb"]
+    d.box("m4", pulldown[0], enb_y[0], bend + 1.0, enb_y[1])
+    d.cuts("via3", (bend, enb_y[0], bend + 1.0, enb_y[1]), 0.2, 0.45, 0.1)
+    d.box("m4", pulldown[0], pulldown[1], pulldown[2], enb_y[1])
 
     # SUPPLIES
     # Both supplies are metal 5 straps. vss runs under the devices, over the bypass row and up the left
@@ -892,10 +985,9 @@ def build(devices_folder, out_gds):
     # vdd
     for bar in vdd_bars:
         d.stack(bar, "m3", "m5")
-    track = divider["vdd"]
-    lane = lanes["vdd"]
-    to_lane(track, lane)
-    down_to((lane[0], track[1], lane[1], v2[3]), "m4", v2)
+    source = switch["vdd"]
+    d.stack(source, "m2", "m5")
+    d.box("m5", source[0], source[1], source[2], v2[3])
     rail = mode["vdd"]
     d.stack((rail[0], rail[1], rail[0] + 2.0, rail[3]), "m3", "m5")
     d.box("m5", rail[0], rail[1], rail[0] + 2.0, v2[3])

@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Where the noise minimum lies, and what moving it costs: sparam and noise
+# on the schematic core at tt and slow_hot, as drawn and with the gate coil
+# or Cex changed, each variant in its own copy of the tree.
+set -euo pipefail
+out=build/noise-minimum
+rm -rf "$out"
+mkdir -p "$out"
+
+variants=(
+    "as_drawn||"
+    "lg_4n6|benches/fixture.spice|s/ lg=5.1n / lg=4.6n /"
+    "lg_5n6|benches/fixture.spice|s/ lg=5.1n / lg=5.6n /"
+    "cex_0p6|spice/bairo_input.spice|s/^xcex src gate \(.*\) w=14.14 l=14.14/xcex src gate \1 w=10.95 l=10.95/"
+    "cex_1p5|spice/bairo_input.spice|s/^xcex src gate \(.*\) w=14.14 l=14.14/xcex src gate \1 w=17.32 l=17.32/"
+)
+
+for variant in "${variants[@]}"; do
+    IFS='|' read -r name file edit <<< "$variant"
+    copy="$out/$name/tree"
+    mkdir -p "$copy"
+    git ls-files -z | xargs -0 cp --parents -t "$copy"
+    if [ -n "$file" ]; then
+        sed -i "$edit" "$copy/$file"
+        if cmp -s "$file" "$copy/$file"; then
+            echo "noise_minimum: the edit of $name changed nothing in $file" >&2
+            exit 1
+        fi
+    fi
+    (cd "$copy" && signoff sim signoff/bairo.toml sparam noise --schematic --samples 0 -j 2 \
+        --corner tt,slow_hot --out ../run > ../sim.log 2>&1) \
+        || { echo "noise_minimum: $name failed, see $out/$name/sim.log" >&2; exit 1; }
+done
+
+env PYTHONPATH=python python3 -m bairo.variants "$out" tt,slow_hot \
+    hg_nf_db,band_hg_nf_db,hg_nf_min_db,hg_nf_min_mhz,hg_s11_db,band_hg_s11_db,hg_s21_db \
+    "${variants[@]%%|*}"

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
 .PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long \
-  noise-breakdown budgets wideband records records-transistor clean
+  noise-breakdown budgets wideband board-via records records-transistor clean
 
 all: setup
 
@@ -61,6 +61,13 @@ crossings: setup
 # gate coil self-resonance 20% below typical, stability and S11 rows
 coil-srf-low: setup
 	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at srf_scale=0.8 --out build/signoff/coil-srf-low
+
+# 0.2 nH of board via under the paddle, under rfgnd, and under both
+board-via: setup layout
+	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0.2n --at via_rfgnd=0.1n --out build/board-via/paddle
+	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0 --at via_rfgnd=0.2n --out build/board-via/rfgnd
+	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0.2n --at via_rfgnd=0.2n --out build/board-via/both
+	cat build/board-via/*/spec/table.md
 
 # every bond wire 50% longer
 package-long: setup

@@ -11,8 +11,8 @@ variants=(
     "as_drawn||"
     "lg_4n6|benches/fixture.spice|s/ lg=5.1n / lg=4.6n /"
     "lg_5n6|benches/fixture.spice|s/ lg=5.1n / lg=5.6n /"
-    "cex_0p6|spice/bairo_input.spice|s/^xcex src gate \(.*\) w=14.14 l=14.14/xcex src gate \1 w=10.95 l=10.95/"
-    "cex_1p5|spice/bairo_input.spice|s/^xcex src gate \(.*\) w=14.14 l=14.14/xcex src gate \1 w=17.32 l=17.32/"
+    "cex_0p40|spice/bairo_input.spice|s/^xcex src gate \(.*\) w=8.94 l=8.94/xcex src gate \1 w=14.14 l=14.14/"
+    "cex_0p04|spice/bairo_input.spice|s/^xcex src gate \(.*\) w=8.94 l=8.94/xcex src gate \1 w=4.47 l=4.47/"
 )
 
 for variant in "${variants[@]}"; do
@@ -27,9 +27,10 @@ for variant in "${variants[@]}"; do
             exit 1
         fi
     fi
+    # A variant may miss a row, which exits 1; a figure it failed to print
+    # stops the table below.
     (cd "$copy" && signoff sim signoff/bairo.toml sparam noise --schematic --samples 0 -j 2 \
-        --corner tt,slow_hot --out ../run > ../sim.log 2>&1) \
-        || { echo "noise_minimum: $name failed, see $out/$name/sim.log" >&2; exit 1; }
+        --corner tt,slow_hot --out ../run > ../sim.log 2>&1) || true
 done
 
 env PYTHONPATH=python python3 -m bairo.variants "$out" tt,slow_hot \

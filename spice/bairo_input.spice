@@ -15,11 +15,12 @@ xm1 x gate src src sky130_fd_pr__nfet_01v8 l=0.25 w=420 nf=42
 * a dB of noise figure.
 xrsd src vss vss sky130_fd_pr__res_high_po w=5.73 l=2
 
-* Cex, 0.40 pF: with Cgs sets the input resonance, top plate on src
-* Cex lowers the effective fT of M1, which makes over a quarter of the
-* output noise at slow_hot, so it is kept small. The price is a larger
-* gate swing for a given input power, which the compression bench judges.
-xcex src gate sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+* Cex, 0.16 pF: with Cgs sets the input resonance, top plate on src
+* Cex lowers the effective fT of M1, so it is kept small. From 0.40 pF it
+* gave 0.55 dB of noise figure and 0.3 dB of S21 at slow_hot on the
+* extracted core, for 0.8 dB of low-gain P1dB at fast_cold. Below about
+* 0.1 pF the input resistance rises and low-gain S11 leaves -8 dB.
+xcex src gate sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 
 * rfin snubber, 0.08 pF and about 210 ohm to vss
 * With a vss return and a src bond a little longer than nominal, the gate

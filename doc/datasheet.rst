@@ -225,6 +225,33 @@ the carrier.
    corner, from the compression bench of the run, with the input P1dB
    circled.
 
+GNSS band
+---------
+
+The sparam and noise benches also sweep 1559 to 1610 MHz on a 1 MHz grid
+with both edges, which covers BeiDou B1, Galileo E1, GPS L1 and GLONASS G1.
+The band rows (band_hg_s21, band_hg_nf, band_hg_s11, band_lg_s11 and
+band_step) take the worst point of that sweep at every corner, and the
+benches print its frequency. The gain step is judged at its least and its
+largest value over the band.
+
+.. figure:: figures/band.png
+   :alt: S21, S11 and noise figure over 1559 to 1610 MHz
+
+   High-gain S21 and S11, low-gain S11 and high-gain noise figure over the
+   band at every corner, from the sparam and noise benches of the run.
+
+Touchstone files
+----------------
+
+``make datasheet`` also writes the two-port S-parameters of both modes at
+every corner, from 0.1 to 10 GHz through the package, as
+``build/datasheet/bairo_hg_tt.s2p``, ``bairo_lg_tt.s2p`` and so on for
+slow_cold, slow_hot and fast_cold. Port 1 is the 50 ohm source at the gate
+coil and port 2 the 50 ohm load at the rfout lead. Each file names its run
+in its header. They are built for a user's system simulation and are not
+committed.
+
 Model
 -----
 

@@ -1,18 +1,21 @@
 # Bairo
 
-Bairo is a 1575.42 MHz GPS L1 low-noise amplifier for SKY130. It is a
+Bairo is a 1575.42 MHz GPS L1 low-noise amplifier IP for SKY130. It is a
 cascode common-source stage with inductive source degeneration, and a
 current-steering gain step set by one pin: high gain for weak satellites, and
-about 12.9 dB less for a strong nearby blocker. The input device, its bias and
-its match are the same in both modes, so the input stays matched when the
-gain changes.
+about 12 dB less for a strong nearby blocker. A second pin powers it down.
+The input device, its bias and its match are the same in both gain modes, so
+the input stays matched when the gain changes. Every row is judged over the
+GNSS band from 1559 to 1610 MHz as well as at the carrier.
 
 ```
- 50 ohm  Lg 5.1 nH  bond  pad 200 fF                              bond  Ld 15.3 nH to vdd
- source ---LLLL------+---[ rfin -|Cdc|- gate(M1) -- x -- M2 (2 units) -- drain ]---+--- bairo_match --- bond --- rfout
-                     |   [  snubber   |Cex|        |    M3 (6 units) -- vdd   ]
-                    ===  [  src --- M1 source      g3 <- bairo_mode <- gain    ]
-                         [   |  damper   bias mirror <- iref  vcas 0.8 vdd     ]
+ 50 ohm  Lg 5.1 nH  bond  pad 200 fF                                 bond  Ld 15.3 nH to vdd
+ source ---LLLL------+---[ rfin -|Cdc|- gate(M1) -- x -- M2 (2 units) -- drain ]---+---[ C1 ]--+-- bond --- rfout
+                     |   [  snubber   |Cex|        |    M3 (6 units) -- vdd   ]       [    C2 ]  |
+                    ===  [  src --- M1 source      g3 <- bairo_mode <- gain    ]       [ rfgnd ]--+-- 2 bonds, lead 9
+                         [   |  damper   bias mirror <- iref  vcas 0.8 vdd     ]       bairo_match
+                         [   |           en -> divider switch, mirror pull-down,    ]
+                         [   |                 g3 hold                              ]
                              src bond + via, 1.1 nH, to board ground
 ```
 
@@ -22,12 +25,21 @@ cascode units share the current by count, and three quarters of the signal
 current is dumped into vdd. A 12 pF capacitor keeps g3 an RF ground in low
 gain.
 
-The core (input device, bias mirror, cascode split, divider, mode driver, their
-capacitors and the supply decoupling) is drawn by `layout/bairo_core.py` and
-checked and extracted by the sign-off. The output match `bairo_match` is
-drawn apart from the core by `layout/bairo_match.py`, which takes its devices
-and sizes from `spice/bairo_match.spice`, so a retune of the match needs no
-edit of the script. All coils are off chip.
+With en low the cascode-gate divider is opened by a pfet switch, so vcas
+and both cascodes fall to vss, an nfet pulls the mirror node (and through
+the gate feed, M1's gate) to vss, and g3 is held at vss in either gain
+state. The IP then draws about a microampere or less from its vdd pin, with
+the reference current removed or left on.
+
+The core (input device, bias mirror, cascode split, divider and its switch,
+mode and enable driver, their capacitors and the supply decoupling) is drawn
+by `layout/bairo_core.py` and checked and extracted by the sign-off. The
+output match `bairo_match` is drawn apart from the core by
+`layout/bairo_match.py`, which takes its devices and sizes from
+`spice/bairo_match.spice`, so a retune of the match needs no edit of the
+script. Its shunt capacitor and output resistor return through their own
+pad, rfgnd, to their own lead, away from the ground bonds of the core. All
+coils are off chip.
 
 ![layout of the core](layout/bairo_core.png)
 
@@ -48,8 +60,10 @@ substrate to rfgnd.
 | src | inout | source of the input device, to the source coil |
 | drain | inout | cascode drain, to the load coil from vdd |
 | rfout | output | 50 ohm output of the tapped-capacitor match, DC-blocked |
+| rfgnd | ground | return of the output match, to board ground |
 | iref | input | 200 uA reference current into the pin |
 | gain | input | 1 selects high gain, 0 low gain (vdd-level CMOS) |
+| en | input | 1 turns the amplifier on, 0 powers it down (vdd-level CMOS) |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
@@ -57,10 +71,13 @@ substrate to rfgnd.
 
 The die sits on the exposed paddle of a 16-terminal QFN, 3 x 3 x 0.85 mm
 with 0.5 mm pitch (JEDEC MO-220, the outline of NXP's SOT758-2 HVQFN16).
-The paddle is soldered to board ground and is taken as that ground in the
-fixture. Every pad but src has its own bond wires, each modelled as a separate
+The paddle is soldered to board ground. The vias under the paddle and
+beside the rfgnd lead are fixture parameters (none under the paddle and
+0.1 nH under rfgnd as simulated; `make board-via` puts 0.2 nH under each).
+Every pad but src has its own bond wires, each modelled as a separate
 inductor and resistor in `benches/fixture.spice`, so every row is measured
-through the package.
+through the package. No node of any subcircuit is named gnd, because
+ngspice would take it as node 0.
 
 | lead | pad | bonds | board side | what the return carries |
 |---|---|---|---|---|
@@ -68,13 +85,15 @@ through the package.
 | 3 | src | 1 | ground via to board ground (0.1 nH) | stack current and the signal current of M1, apart from vss |
 | 5 | iref | 1 | 200 uA reference | |
 | 6 | gain | 1 | mode pin | |
-| 10 | rfout | 1 | 50 ohm load | the match shunt returns through vss |
+| 7 | en | 1 | enable pin | |
+| 9 | rfgnd | 2, side by side | ground via to board ground (0.1 nH) | the output match's shunt and load currents |
+| 10 | rfout | 1 | 50 ohm load | |
 | 12 | drain | 1 | load coil from vdd | |
 | 13, 14 | vdd | 2, one to each lead | supply | supply current, the low-gain share of the signal current |
-| paddle | vss | 8 down-bonds | board ground | cascode-gate bypass, mode capacitor, match shunt, bias and mode returns, supply decoupling |
+| paddle | vss | 8 down-bonds | board ground | cascode-gate bypass, mode capacitor, bias, mode and enable returns, supply decoupling |
 
-Leads 1, 4, 7 to 9, 11, 15 and 16 are not connected and go to board
-ground. Lead 11 keeps rfout and drain apart.
+Leads 1, 4, 8, 11, 15 and 16 are not connected and go to board ground.
+Lead 8 keeps en apart from rfgnd, and lead 11 keeps rfout and drain apart.
 
 Each bond is 25 um gold. Signal and supply pads bond to their leads with
 1.0 mm of wire and the down-bonds are 0.5 mm long. We take 1 nH/mm from
@@ -91,7 +110,8 @@ The vss down-bonds stand side by side at 0.1 mm pitch, so each pair is
 coupled by the mutual inductance of parallel straight filaments (F. W.
 Grover, "Inductance Calculations", the chapter on parallel straight
 filaments of equal length). The eight then act as about 140 pH instead of
-62 pH.
+62 pH. The two 1 mm rfgnd bonds are coupled the same way and act as about
+0.71 nH.
 
 The board parts:
 

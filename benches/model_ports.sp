@@ -76,16 +76,18 @@ alter @vboard_in[acmag] = 1
 alter @vboard_src[acmag] = 1
 alter @vboard_drain[acmag] = 1
 alter @vboard_rfout[acmag] = 1
+alter @vboard_rfgnd[acmag] = 1
 ac lin $points $start $stop
 wrdata hg_rfin.dat i(vrfin) i(vsrc) i(vdrain)
 wrdata match_drain.dat i(vmatch_drain) i(vmatch_rfout)
-wrdata board_paths.dat i(vboard_in) i(vboard_src) i(vboard_drain) i(vboard_rfout)
+wrdata board_paths.dat i(vboard_in) i(vboard_src) i(vboard_drain) i(vboard_rfout) i(vboard_rfgnd)
 alter @vrfin[acmag] = 0
 alter @vmatch_drain[acmag] = 0
 alter @vboard_in[acmag] = 0
 alter @vboard_src[acmag] = 0
 alter @vboard_drain[acmag] = 0
 alter @vboard_rfout[acmag] = 0
+alter @vboard_rfgnd[acmag] = 0
 
 alter @vsrc[acmag] = 1
 alter @vmatch_rfout[acmag] = 1

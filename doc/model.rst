@@ -26,7 +26,10 @@ Into rfin the core then shows ``Zin = 1/Yg + Zs (1 + Gm/Yg)``. With
 whose real part is matched to 50 ohm. The gate coil, the bond and the 200 fF
 pad sit ahead of it. The drain current drives the drain node, which holds
 the load coil and the tapped-capacitor match, and the match feeds the rfout
-bond and the 50 ohm load.
+bond and the 50 ohm load. C1's plate, C2's branch and the rfout resistor
+return through the rfgnd pad and its two bonds. The pad is a node of its
+own, which the equations eliminate, so the return's inductance raises C2's
+effective value in the band as it does in the amplifier.
 
 The noise factor carries each generator to the load through the same
 equations: the gate path's loss, the source coil's loss, the rfin and src
@@ -59,8 +62,9 @@ under test, which the ``model`` bench writes above it:
 - the drain admittance at 1575.42 MHz at drain biases from 0 to 2.7 V,
   because near the knee the cascode's conductance at RF is up to ten times
   its DC slope,
-- the two-port of bairo_match and every path of the board fixture, which
-  the model takes as measured.
+- the two-port of bairo_match with rfgnd grounded, and every path of the
+  board fixture, the match's return among them, which the model takes as
+  measured.
 
 The fit never reads device probes, because the extraction renumbers the
 devices. ``benches/model_amplifier.sp`` gives the transistor S21 in both

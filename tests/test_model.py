@@ -55,6 +55,8 @@ ELEMENTS = {
     "load_coil_r": 16.13,
     "bond_l": 1e-9,
     "bond_r": 0.02,
+    "return_l": 0.71e-9,
+    "return_r": 0.02,
 }
 TRANSFER_VOLTAGE = np.linspace(-0.4, 0.4, 81)
 KNEE_VOLTAGE = np.linspace(0.0, 2.7, 136)
@@ -136,6 +138,7 @@ def known_parameters(temperature_c, elements=ELEMENTS, transfer=None):
         source=list(coil(BOARD_FREQUENCY, elements["source_l"], elements["source_r"])),
         load=list(coil(BOARD_FREQUENCY, elements["load_l"], elements["load_coil_r"])),
         output_bond=list(coil(BOARD_FREQUENCY, elements["bond_l"], elements["bond_r"])),
+        match_return=list(coil(BOARD_FREQUENCY, elements["return_l"], elements["return_r"])),
         pad_capacitance=elements["pad_c"],
     )
     return model.Parameters(corner="linear", temperature_c=temperature_c, vdd=elements["vdd"],
@@ -207,7 +210,7 @@ def test_fit_returns_the_match_and_board(stand_in):
     fitted, known = run["fitted"], run["known"]
     for name in model.Match.__dataclass_fields__:
         assert getattr(fitted.match, name) == pytest.approx(getattr(known.match, name), rel=1e-6), name
-    for name in ("gate", "source", "load", "output_bond"):
+    for name in model.BOARD_PATHS:
         assert complex(fitted.board.at(name, F0_HZ)) == pytest.approx(complex(known.board.at(name, F0_HZ)),
                                                                          rel=1e-6), name
     assert fitted.board.pad_capacitance == pytest.approx(known.board.pad_capacitance, rel=1e-6)
@@ -319,8 +322,8 @@ SMALL_SIGNAL_TERMS = (
     [f"mode.{name}" for name in MODE_FIELDS if name not in ("gm_dc", "drain_bias")]
     + [f"match.{name}" for name in model.Match.__dataclass_fields__]
     + ["board.pad_capacitance"]
-    + [f"board.{path}:{part}" for path in ("gate", "source", "load", "output_bond") for part in ("real", "imag")
-       if (path, part) != ("output_bond", "real")]
+    + [f"board.{path}:{part}" for path in model.BOARD_PATHS for part in ("real", "imag")
+       if (path, part) not in (("output_bond", "real"), ("match_return", "real"))]
 )
 
 
@@ -414,7 +417,7 @@ def test_parameter_file_that_is_not_json(tmp_path, parameter_record):
 
 def test_parameter_file_of_another_format(tmp_path, parameter_record):
     parameter_record["format"] = "bairo-model-0"
-    with pytest.raises(MeasurementError, match="not a parameter file of format bairo-model-1"):
+    with pytest.raises(MeasurementError, match="not a parameter file of format bairo-model-2"):
         model.load(write_record(tmp_path / "old.json", parameter_record))
 
 

@@ -14,7 +14,7 @@ from bairo.spectrum import compression_point
 # [Maas] S. A. Maas, Nonlinear Microwave and RF Circuits, 2nd ed., chapter on
 #   harmonic-balance analysis.
 
-PARAMETER_FORMAT = "bairo-model-1"
+PARAMETER_FORMAT = "bairo-model-2"
 MODES = ("hg", "lg")
 
 
@@ -63,6 +63,9 @@ class Match:
     load_conductance: float     # S, the rfout resistor
 
 
+BOARD_PATHS = ("gate", "source", "load", "output_bond", "match_return")
+
+
 @dataclass
 class Board:
     """Impedances of the fixture's paths on the model's frequency grid.
@@ -75,6 +78,7 @@ class Board:
     source: list        # src pad to board ground
     load: list          # drain pad to vdd
     output_bond: list   # rfout pad to the rfout lead
+    match_return: list  # rfgnd pad to board ground: the two rfgnd bonds and the via
     pad_capacitance: float
 
     def at(self, name, frequency):
@@ -105,7 +109,7 @@ class Parameters:
 def save(parameters, path):
     record = asdict(parameters)
     record["format"] = PARAMETER_FORMAT
-    for name in ("gate", "source", "load", "output_bond"):
+    for name in BOARD_PATHS:
         record["board"][name] = [[z.real, z.imag] for z in np.asarray(record["board"][name], dtype=complex)]
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
@@ -138,7 +142,7 @@ def load(path):
         raise MeasurementError(f"{path}: not a parameter file of format {PARAMETER_FORMAT}")
     try:
         board = dict(record["board"])
-        for name in ("gate", "source", "load", "output_bond"):
+        for name in BOARD_PATHS:
             pairs = np.asarray(board[name], dtype=float)
             if pairs.ndim != 2 or pairs.shape[1] != 2 or pairs.shape[0] != len(board["frequency"]):
                 raise MeasurementError(f"{path}: board.{name} must hold one [re, im] pair a frequency")
@@ -158,7 +162,7 @@ def load(path):
     for name, values in (("temperature_c", parameters.temperature_c), ("vdd", parameters.vdd),
                          ("board.frequency", board.frequency), ("board.pad_capacitance", board.pad_capacitance),
                          *((f"board.{name}", getattr(board, name))
-                           for name in ("gate", "source", "load", "output_bond"))):
+                           for name in BOARD_PATHS)):
         if not np.all(np.isfinite(np.asarray(values, dtype=complex))):
             raise MeasurementError(f"{path}: {name}: not a finite number")
     if np.any(np.diff(board.frequency) <= 0):
@@ -251,16 +255,26 @@ def gate_current(network, emf=1.0, source_current=0.0, channel_current=0.0):
 
 # OUTPUT NETWORK
 
-def match_admittances(match, frequency):
+def match_admittances(parameters, frequency):
+    """C1 from drain to rfout, and the part of the match that returns through rfgnd.
+
+    C1's plate, C2's branch and the rfout resistor all reach board ground
+    through the rfgnd bonds, so the rfgnd pad is a node of its own. It is
+    eliminated here, which leaves a 2 x 2 admittance on drain and rfout.
+    """
+    match = parameters.match
     w = omega(frequency)
     series = match.series_conductance + 1j * w * match.series_capacitance
-    drain = 1j * w * match.drain_capacitance
-    shunt = match.load_conductance + 1 / (match.shunt_resistance + 1 / (1j * w * match.shunt_capacitance))
-    return series, drain, shunt
+    plate = 1j * w * match.drain_capacitance
+    branches = match.load_conductance + 1 / (match.shunt_resistance + 1 / (1j * w * match.shunt_capacitance))
+    pad = plate + branches + 1 / parameters.board.at("match_return", frequency)
+    returned = np.array([[plate - plate * plate / pad, -plate * branches / pad],
+                         [-plate * branches / pad, branches - branches * branches / pad]])
+    return series, np.moveaxis(returned, (0, 1), (-2, -1))
 
 
 def output_network(parameters, mode, frequency):
-    """Drain node and rfout pad, with C1 from drain to rfout and C2 to ground.
+    """Drain node and rfout pad, with C1 from drain to rfout and C2 to rfgnd.
 
     The tapped capacitors show the 50 ohm load as (1 + C2/C1)^2 times larger
     at the drain ([Razavi] section 2.6.3, Basic Matching Networks), and the
@@ -268,12 +282,13 @@ def output_network(parameters, mode, frequency):
     Returns the node admittance matrix.
     """
     board = parameters.board
-    series, drain, shunt = match_admittances(parameters.match, frequency)
+    series, returned = match_admittances(parameters, frequency)
     termination = 1 / (Z0 + board.at("output_bond", frequency))
     load = 1 / board.at("load", frequency)
-    drain_node = output_admittance(mode, frequency) + load + drain + series
-    rfout_node = shunt + termination + series
-    matrix = np.array([[drain_node, -series], [-series, rfout_node]])
+    drain_node = output_admittance(mode, frequency) + load + series + returned[..., 0, 0]
+    rfout_node = termination + series + returned[..., 1, 1]
+    across = -series + returned[..., 0, 1]
+    matrix = np.array([[drain_node, across], [across, rfout_node]])
     return np.moveaxis(matrix, (0, 1), (-2, -1))
 
 
@@ -373,8 +388,11 @@ def noise_factor(parameters, mode_name, frequency=F0_HZ):
 
     load = board.at("load", frequency)
     added.append(abs(at_load(0.0, drain_extra=1.0)) ** 2 * thermal * (1 / load).real)
-    shunt_out = match_admittances(parameters.match, frequency)[2]
-    added.append(abs(at_load(0.0, rfout_extra=1.0)) ** 2 * thermal * shunt_out.real)
+    # The match's return network makes correlated currents at drain and
+    # rfout, 4kT times the real part of its admittance.
+    returned = match_admittances(parameters, frequency)[1]
+    to_load = np.stack(np.broadcast_arrays(at_load(0.0, drain_extra=-1.0), at_load(0.0, rfout_extra=1.0)), axis=-1)
+    added.append(thermal * np.real(np.einsum("...i,...ij,...j->...", np.conj(to_load), returned.real, to_load)))
     bond = board.at("output_bond", frequency)
     # The bond's EMF drops across the load directly as well as through the pad.
     bond_emf = at_load(0.0, rfout_extra=1.0 / (Z0 + bond)) - Z0 / (Z0 + bond)

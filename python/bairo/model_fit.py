@@ -187,6 +187,7 @@ def fit_board(run_dir):
         source=impedance("i(vboard_src)"),
         load=impedance("i(vboard_drain)"),
         output_bond=impedance("i(vboard_rfout)"),
+        match_return=impedance("i(vboard_rfgnd)"),
         pad_capacitance=float(ground.vector("i(vboard_rfin)")[index].imag / omega(grid[index])),
     )
 

@@ -1,5 +1,5 @@
 * board around the linear stand-ins, each coil an inductor with a series loss
-.subckt linear_fixture in srcret rfout vdd pad_rfin pad_src pad_drain pad_rfout pad_vss
+.subckt linear_fixture in srcret rfout vdd pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_vss
 
 * GATE COIL
 lgate in gate_coil {gate_l}
@@ -20,4 +20,8 @@ rload load_coil pad_drain {load_coil_r}
 * OUTPUT BOND
 lbond rfout bond {bond_l}
 rbond bond pad_rfout {bond_r}
+
+* MATCH RETURN, TO THE SOURCE COIL'S BOARD GROUND
+lreturn pad_rfgnd return {return_l}
+rreturn return srcret {return_r}
 .ends linear_fixture

@@ -19,7 +19,7 @@ vmatch_drain match_drain 0 dc 0 ac 0
 vmatch_rfout match_rfout 0 dc 0 ac 0
 
 * BOARD
-xboard board_in 0 board_rfout board_vdd board_rfin board_src board_drain board_pad_rfout board_vss
+xboard board_in 0 board_rfout board_vdd board_rfin board_src board_drain board_pad_rfout board_rfgnd board_vss
 + linear_fixture
 vboard_in board_in 0 dc 0 ac 0
 vboard_rfin board_rfin 0 dc 0 ac 0
@@ -28,6 +28,7 @@ vboard_drain board_drain 0 dc 0 ac 0
 vboard_vdd board_vdd 0 dc 0 ac 0
 vboard_rfout board_rfout 0 dc 0 ac 0
 vboard_pad_rfout board_pad_rfout 0 dc 0 ac 0
+vboard_rfgnd board_rfgnd 0 dc 0 ac 0
 vboard_vss board_vss 0 dc 0 ac 0
 
 .csparam supply = {vdd}
@@ -48,16 +49,18 @@ alter @vboard_in[acmag] = 1
 alter @vboard_src[acmag] = 1
 alter @vboard_drain[acmag] = 1
 alter @vboard_rfout[acmag] = 1
+alter @vboard_rfgnd[acmag] = 1
 ac lin $points $start $stop
 wrdata hg_rfin.dat i(vrfin) i(vsrc) i(vdrain)
 wrdata match_drain.dat i(vmatch_drain) i(vmatch_rfout)
-wrdata board_paths.dat i(vboard_in) i(vboard_src) i(vboard_drain) i(vboard_rfout)
+wrdata board_paths.dat i(vboard_in) i(vboard_src) i(vboard_drain) i(vboard_rfout) i(vboard_rfgnd)
 alter @vrfin[acmag] = 0
 alter @vmatch_drain[acmag] = 0
 alter @vboard_in[acmag] = 0
 alter @vboard_src[acmag] = 0
 alter @vboard_drain[acmag] = 0
 alter @vboard_rfout[acmag] = 0
+alter @vboard_rfgnd[acmag] = 0
 
 alter @vsrc[acmag] = 1
 alter @vmatch_rfout[acmag] = 1

@@ -24,7 +24,7 @@ ren ensrc en 1k
 * DRAWN WELLS
 * p-well areas (um2) and perimeters (um) of M1 and the split as printed by
 * make layout-report; update them with the drawing
-.param m1_area = 374.8 m1_perimeter = 81.5
+.param m1_area = 264.1 m1_perimeter = 70.8
 .param split_area = 985.3 split_perimeter = 237.0
 vm1well m1_cathode 0 dc 0 ac 1
 dm1well 0 m1_cathode sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor

@@ -34,7 +34,12 @@ MB_LENGTH = 0.25
 PULLDOWN_LENGTH = 0.15  # mirror pull-down, one finger as wide as Mb's
 RB_WIDTH = 0.69
 RB_LENGTH = 16.0
+M1_TAP_SPACE = 0.3
+M1_TAP_WIDTH = 0.45
+M1_WELL_MARGIN = (0.13, 0.34)  # p-well past the ties, and past the diffusion's ends
+M1_GATE_GAP = 0.9  # gate strips outside the ties, over the n-well
 CEX_SIDE = 14.14
+CEX_STRAP = 4.0  # metal 4 on Cex's top plate, as wide as its stub to the bar
 DAMPER_WIDTH = 5.73
 DAMPER_LENGTH = 2.0
 SNUBBER_SIDE = 6.3
@@ -245,7 +250,7 @@ def extent(layout, cell, name):
 class Mos:
     """A generated MOS with its diffusion's lower-left corner at (x, y); even stripes are terminal a, odd ones b."""
 
-    def __init__(self, drawing, device, x, y, side=0.4, drawn=None):
+    def __init__(self, drawing, device, x, y, side=0.4, drawn=None, gap=0.2):
         layout = drawing.layout
         diff = extent(layout, device, "diff")
         dx, dy = x - diff[0], y - diff[1]
@@ -256,15 +261,15 @@ class Mos:
         self.stripes = sorted((b for b in metal if b[3] - b[1] > height - 0.01), key=lambda b: b[0])
         pads = [b for b in metal if b[3] - b[1] <= height - 0.01]
         x1, y1, x2, y2 = self.diff
-        self.bottom_bar = drawing.box("m1", x1 - 0.2 - side, y1 - 0.7, x2 + 0.2 + side, y1 - 0.16)
-        self.top_bar = drawing.box("m1", x1 - 0.2 - side, y2 + 0.16, x2 + 0.2 + side, y2 + 0.7)
+        self.bottom_bar = drawing.box("m1", x1 - gap - side, y1 - 0.7, x2 + gap + side, y1 - 0.16)
+        self.top_bar = drawing.box("m1", x1 - gap - side, y2 + 0.16, x2 + gap + side, y2 + 0.7)
         if not any(p[1] > y2 for p in pads):
             self.top_bar = None
             top = y1 - 0.16
         else:
             top = y2 + 0.7
-        self.left_strip = drawing.box("m1", x1 - 0.2 - side, y1 - 0.7, x1 - 0.2, top)
-        self.right_strip = drawing.box("m1", x2 + 0.2, y1 - 0.7, x2 + 0.2 + side, top)
+        self.left_strip = drawing.box("m1", x1 - gap - side, y1 - 0.7, x1 - gap, top)
+        self.right_strip = drawing.box("m1", x2 + gap, y1 - 0.7, x2 + gap + side, top)
         self.drawing = drawing
         self.outline = union(self.bottom_bar, self.left_strip, self.right_strip, *(x for x in [self.top_bar] if x))
         half = (y2 - y1) / 2
@@ -323,15 +328,39 @@ def trim_stripes(layout, device, split, name):
     return cell
 
 
+def trim_top_plate(layout, device, width, name):
+    """A flat copy of a generated MIM capacitor whose top plate keeps metal 4 and its contacts only on a centre strip
+    of the given width; the bottom plate's own metal 4 stays."""
+    cell = layout.create_cell(name)
+    cell.copy_tree(device)
+    cell.flatten(True)
+    dbu = layout.dbu
+    capm = extent(layout, device, "capm")
+    centre = (capm[0] + capm[2]) / 2
+    plate = db.Region(db.DBox(*capm).to_itype(dbu))
+    strip = db.Region(db.DBox(centre - width / 2, capm[1], centre + width / 2, capm[3]).to_itype(dbu))
+    metal, contacts = cell.shapes(layout.layer(*LAYERS["m4"])), cell.shapes(layout.layer(*LAYERS["via3"]))
+    kept_metal = (db.Region(metal) - plate) + (db.Region(metal) & strip)
+    kept_contacts = db.Region(contacts).not_inside(plate) + db.Region(contacts).inside(strip.sized(round(-0.1 / dbu)))
+    metal.clear()
+    metal.insert(kept_metal)
+    contacts.clear()
+    contacts.insert(kept_contacts)
+    return cell
+
+
 # BLOCKS
 
-def isolated_rings(drawing, content):
-    """P-well tie ring, n-well ring with its tap and deep n-well, and the substrate ring around content."""
+def isolated_rings(drawing, content, well=None):
+    """P-well tie ring, n-well ring with its tap and deep n-well, and the substrate ring around content.
+
+    Given a p-well box, the n-well ring reaches in to it and no tie ring is drawn."""
     ring = {}
     tie = grow(content, 0.9)
-    drawing.tap_ring(tie, 0.6, "p")
+    if well is None:
+        drawing.tap_ring(tie, 0.6, "p")
     ring["tie"] = tie
-    inner = grow(content, 1.3)
+    inner = well or grow(content, 1.3)
     deep = grow(content, 2.4)
     well = grow(content, 2.9)
     drawing.box("dnwell", *deep)
@@ -351,23 +380,44 @@ def isolated_rings(drawing, content):
 def block_input(layout, devices):
     cell = layout.create_cell("bairo_input_m1")
     d = Drawing(layout, cell)
-    m1 = Mos(d, devices["m1"], 0, 0, drawn=devices["m1_trimmed"])
-    ring = isolated_rings(d, m1.outline)
+    m1 = Mos(d, devices["m1"], 0, 0, drawn=devices["m1_trimmed"], gap=M1_GATE_GAP)
+    x1, y1, x2, y2 = m1.diff
+
+    # well ties at both ends of the diffusion
+    # The p implant stops where the n implant of the diffusion starts.
+    taps = []
+    for left in (x1 - M1_TAP_SPACE - M1_TAP_WIDTH, x2 + M1_TAP_SPACE):
+        tap = d.box("tap", left, y1, left + M1_TAP_WIDTH, y2)
+        inner = x1 - 0.125 if left < x1 else x2 + 0.125
+        d.box("psdm", inner, y1 - 0.125, tap[0] - 0.125 if left < x1 else tap[2] + 0.125, y2 + 0.125)
+        d.box("li", *tap)
+        d.box("m1", *tap)
+        d.cuts("licon", tap, 0.17, 0.4, (0.14, 0.15))
+        d.cuts("mcon", tap, 0.17, 0.4, (0.14, 0.15))
+        taps.append(tap)
+    well = (taps[0][0] - M1_WELL_MARGIN[0], y1 - M1_WELL_MARGIN[1], taps[1][2] + M1_WELL_MARGIN[0], y2 + M1_WELL_MARGIN[1])
+
+    # The rings keep the places they had around the former tie ring, so the rest of the core does not move.
+    frame = (x1 - 0.6, y1 - 0.7, x2 + 0.6, y2 + 0.7)
+    ring = isolated_rings(d, frame, well)
     tie = ring["tie"]
-    # source bus out to both tie sides, drain bus under the x plate
-    src = m1.bus("a", tie[0], tie[2])
-    for side in (tie[0], tie[2] - 0.6):
-        d.cuts("via1", (side, src[1], side + 0.6, src[3]), 0.15, 0.4, 0.12)
-    drain = m1.bus("b", m1.diff[0], m1.diff[2])
+
+    # source bus over both ties, drain bus under the x plate
+    src = m1.bus("a", taps[0][0], tie[2])
+    for tap in taps:
+        d.cuts("via1", (tap[0], src[1], tap[2], src[3]), 0.15, 0.4, (0.15, 0.12))
+    drain = m1.bus("b", x1, x2)
     outline = ring["outline"]
-    x_plate = d.box("m3", m1.diff[0], drain[1], m1.diff[2], outline[3])
+    x_plate = d.box("m3", x1, drain[1], x2, outline[3])
     d.cuts("via2", (drain[0], drain[1], drain[2], drain[3]), 0.2, 0.45, 0.09)
+
     # gate down through the rings
     gate_pad = d.box("m2", m1.bottom_bar[0], m1.bottom_bar[1], m1.bottom_bar[2], m1.bottom_bar[3])
     m1.gate_via(m1.bottom_bar, gate_pad)
-    gate = d.box("m3", m1.diff[0] + 2, outline[1], m1.diff[2] - 2, m1.bottom_bar[3])
+    gate = d.box("m3", x1 + 2, outline[1], x2 - 2, m1.bottom_bar[3])
     d.cuts("via2", (gate[0], m1.bottom_bar[1], gate[2], m1.bottom_bar[3]), 0.2, 0.45, 0.09)
-    # source up onto the tie ring and out in metal 4, well above the n-well and substrate rings
+
+    # source up to metal 4 past the right tie, and out well above the n-well and substrate rings
     d.stack((tie[2] - 0.6, src[1], tie[2], src[3]), "m2", "m4")
     src_out = d.box("m4", tie[2] - 0.6, src[1] - 0.8, outline[2] + 4.0, src[3] + 2.0)
     return cell, {"x": x_plate, "gate": gate, "src": src_out, "ntap": ring["ntap"], "substrate": ring["substrate"],
@@ -699,6 +749,9 @@ def build(devices_folder, out_gds):
     # drain and 1 to 3 ohm to each split unit, which the C-only extraction leaves out.
     devices["unit_trimmed"] = trim_stripes(layout, devices["unit"], SPLIT_STRIPE_METAL, "unit_trimmed_cell")
     devices["m1_trimmed"] = trim_stripes(layout, devices["m1"], M1_STRIPE_METAL, "m1_trimmed_cell")
+    # Magic takes metal 4 over a MIM top plate as coupling to the bottom plate, as if the plate did not shield it,
+    # so Cex keeps metal 4 only on the strip that joins its top plate to src.
+    devices["cex_trimmed"] = trim_top_plate(layout, devices["cex"], CEX_STRAP, "cex_trimmed_cell")
     top = layout.create_cell("bairo_core")
     d = Drawing(layout, top)
 
@@ -802,14 +855,14 @@ def build(devices_folder, out_gds):
     mode = place(d, mode_cell, mode, lanes["g3"][1] + 4.0 - box[0], m1["outline"][1] + 1.5 - box[1])
 
     # CAPACITORS
-    def array(name, side, count, top_side, columns=None):
+    def array(name, side, count, top_side, columns=None, device=None):
         per_side, _ = mim_array(side)
         units = per_side * per_side * count
         columns = columns or per_side * math.ceil(math.sqrt(count))
         rows = math.ceil(units / columns)
-        return block_mim(layout, devices[name], columns, rows, top_side, "mim_" + name)
+        return block_mim(layout, device or devices[name], columns, rows, top_side, "mim_" + name)
 
-    cex_cell, cex = array("cex", CEX_SIDE, 1, "north")
+    cex_cell, cex = array("cex", CEX_SIDE, 1, "north", device=devices["cex_trimmed"])
     cdc_cell, cdc = array("cdc", CDC_SIDE, 1, "north")
     cm_cell, cm = array("cm", CM_SIDE, 1, "south")
     cg3_cell, cg3 = array("cg3", CG3_SIDE, 1, "north")
@@ -840,7 +893,9 @@ def build(devices_folder, out_gds):
     cb = place(d, cb_cell, cb, cm["outline"][0] - box[0], vdd_y[1] + 8.0 - box[1])
 
     # gate: M1 down to Cex's bottom plate, and across to Cdc's top bar
-    d.box("m3", gate[0], cex["bottom"][3] - 1.0, gate[2], gate[3])
+    # Beside Cex's top bar the strip keeps to the left of it, so the src bar crosses no gate metal on its way out.
+    d.box("m3", gate[0], cex["top"][3] + 1.0, gate[2], gate[3])
+    d.box("m3", gate[0], cex["bottom"][3] - 1.0, cex["top"][0] - 1.0, cex["top"][3] + 1.0)
     bar = cdc["top"]
     d.box("m3", bar[0], bar[1], gate[0] + 1.0, bar[3])
     d.cuts("via3", bar, 0.2, 0.45, 0.1)
@@ -1062,6 +1117,10 @@ def report(gds, netlist):
         name = "M1" if box.width() < 100 else "split"
         print(f"| {name} | {box.width():.2f} x {box.height():.2f} | {area:.1f} | {perimeter:.1f} | "
               f"{area * MAGIC_WELL_OVERLAP:.1f} | {area * KIT_WELL_AREA + perimeter * KIT_WELL_PERIMETER:.1f} |")
+        if name == "M1":
+            src_wiring = sum(totals["src"].values()) - area * MAGIC_WELL_OVERLAP
+    # the src total of the design review adds make junction's m1_well_ff to this
+    print(f"\nsrc without the overlap of M1's well: {src_wiring:.1f} fF")
 
 
 def main():

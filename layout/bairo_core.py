@@ -34,7 +34,7 @@ MB_LENGTH = 0.25
 PULLDOWN_LENGTH = 0.15  # mirror pull-down, one finger as wide as Mb's
 RB_WIDTH = 0.69
 RB_LENGTH = 16.0
-M1_TAP_SPACE = 0.3
+M1_TAP_SPACE = 0.3  # diffusion to tie, room for both implants
 M1_TAP_WIDTH = 0.45
 M1_WELL_MARGIN = (0.13, 0.34)  # p-well past the ties, and past the diffusion's ends
 M1_GATE_GAP = 0.9  # gate strips outside the ties, over the n-well
@@ -383,21 +383,22 @@ def block_input(layout, devices):
     m1 = Mos(d, devices["m1"], 0, 0, drawn=devices["m1_trimmed"], gap=M1_GATE_GAP)
     x1, y1, x2, y2 = m1.diff
 
-    # well ties at both ends of the diffusion
-    # The p implant stops where the n implant of the diffusion starts.
-    taps = []
-    for left in (x1 - M1_TAP_SPACE - M1_TAP_WIDTH, x2 + M1_TAP_SPACE):
-        tap = d.box("tap", left, y1, left + M1_TAP_WIDTH, y2)
-        inner = x1 - 0.125 if left < x1 else x2 + 0.125
-        d.box("psdm", inner, y1 - 0.125, tap[0] - 0.125 if left < x1 else tap[2] + 0.125, y2 + 0.125)
+    # well ties at both ends of the diffusion, p implant up to the edge of the n implant
+    taps = [(x1 - M1_TAP_SPACE - M1_TAP_WIDTH, y1, x1 - M1_TAP_SPACE, y2),
+            (x2 + M1_TAP_SPACE, y1, x2 + M1_TAP_SPACE + M1_TAP_WIDTH, y2)]
+    implants = [(taps[0][0] - 0.125, y1 - 0.125, x1 - 0.125, y2 + 0.125),
+                (x2 + 0.125, y1 - 0.125, taps[1][2] + 0.125, y2 + 0.125)]
+    for tap, implant in zip(taps, implants):
+        d.box("tap", *tap)
+        d.box("psdm", *implant)
         d.box("li", *tap)
         d.box("m1", *tap)
         d.cuts("licon", tap, 0.17, 0.4, (0.14, 0.15))
         d.cuts("mcon", tap, 0.17, 0.4, (0.14, 0.15))
-        taps.append(tap)
-    well = (taps[0][0] - M1_WELL_MARGIN[0], y1 - M1_WELL_MARGIN[1], taps[1][2] + M1_WELL_MARGIN[0], y2 + M1_WELL_MARGIN[1])
+    margin_x, margin_y = M1_WELL_MARGIN
+    well = (taps[0][0] - margin_x, y1 - margin_y, taps[1][2] + margin_x, y2 + margin_y)
 
-    # The rings keep the places they had around the former tie ring, so the rest of the core does not move.
+    # The outer rings stand where they would around a tie ring, so the rest of the core keeps its place.
     frame = (x1 - 0.6, y1 - 0.7, x2 + 0.6, y2 + 0.7)
     ring = isolated_rings(d, frame, well)
     tie = ring["tie"]

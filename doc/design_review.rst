@@ -74,13 +74,28 @@ on the extracted core unless they say otherwise.
      - The src capacitance is budgeted at 0.15 pF. The fixed-R coils stay
        as the pessimistic case and abs(delta) is printed to six digits.
        M1's source and drain stripes keep metal 1 only at their own bus
-       ends, which took the extracted src capacitance from 179 to 142 fF. A
-       src damper and an rfin snubber damp what is left (R17, R18).
-     - ``make layout-report``: src carries 142.1 fF in the extraction. The
-       extraction holds 45 fF of M1's well junction where the kit's model
-       gives 110.7 fF at its bias, so the src total is about 208 fF and the
-       budget is not met. ``sparam`` K and delta at every corner; ``make
-       wideband`` to 30 GHz.
+       ends, which took the extracted src capacitance from 179 to 142 fF.
+       M1's p-well then lost its tie ring: it ends 0.34 um past the
+       diffusion's ends and 0.13 um past a tie at each end of the
+       diffusion, and the gate strips run outside it over the n-well. The
+       well went from 374.8 to 264.1 um2 and from 81.5 to 70.8 um of
+       perimeter. Cex's top plate keeps metal 4 only on its 4 um strap,
+       because Magic counts metal 4 over a MIM top plate as coupling to the
+       bottom plate, as if the plate did not shield it. The kit's model of
+       the capacitor already holds the plate's own perimeter capacitance.
+       The gate strip also keeps clear of the src bar beside Cex. A src
+       damper and an rfin snubber damp what is left (R17, R18).
+     - ``make layout-report``: src carries 93.7 fF in the extraction (vdd
+       33.3, x 31.9, gate 26.6, vss 1.7), or 62.0 fF without the 31.7 fF
+       overlap of M1's well. ``make junction`` gives 81.6 fF for that well
+       at tt, so the src total is 143.6 fF against 207.9 fF before, and the
+       budget is met at tt. The kit's junction grows at the slow corners
+       (96.6 fF at slow_cold and 102.8 fF at slow_hot from ``signoff sim
+       records/junction.toml junction``), which puts the total at 158.6
+       and 164.8 fF there, over the budget. At fast_cold it is 122.2 fF.
+       ``sparam`` K and delta at every corner and ``make wideband`` to
+       30 GHz, both layouts side by side in the records' section on the
+       capacitance on src.
    * - R5
      - medium
      - The plain mirror holds Mb at Vds = Vgs and M1 at v(x), so the stack

@@ -372,12 +372,12 @@ reverse bias at tt.
      - reverse bias (V)
      - kit junction at bias (fF)
    * - M1, on src
-     - 374.8
-     - 81.5
-     - 45.0
-     - 172.6
+     - 264.1
+     - 70.8
+     - 31.7
+     - 126.6
      - 1.79
-     - 110.7
+     - 81.6
    * - split, on x
      - 985.3
      - 237.0
@@ -387,9 +387,162 @@ reverse bias at tt.
      - 320.4
 
 ``make junction-effect`` reruns sparam and noise at tt with the difference
-added: high-gain S21 falls from 20.12 to 19.89 dB, the noise figure rises
-from 2.24 to 2.31 dB, and the least K moves from 5.37 to 5.67 in high gain
-and from 6.51 to 4.10 in low gain.
+added: high-gain S21 falls from 19.11 to 18.82 dB, the noise figure rises
+from 2.21 to 2.28 dB, and the least K moves from 8.50 to 9.01 in high gain
+and from 49.9 to 37.7 in low gain.
+
+Capacitance on src
+------------------
+
+The design review's R4 row budgets the capacitance on src at 0.15 pF. We
+count it as the src capacitance of the extraction less Magic's overlap for
+M1's well, from ``make layout-report``, plus the kit's junction of that well
+at its high-gain reverse bias, from ``signoff sim records/junction.toml
+junction`` at each corner (``make junction`` at tt). The extraction is
+nominal at every corner. The layout before is that of commit 8e4c8c5, with
+a tie ring around M1 and metal 4 over the whole of Cex's top plate. Its
+junction figures come from the same bench with ``--at m1_area=374.8 --at
+m1_perimeter=81.5``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - layout
+     - extraction less overlap (fF)
+     - kit junction (fF)
+     - total (fF)
+   * - tt
+     - before
+     - 97.2
+     - 110.7
+     - 207.9
+   * - tt
+     - after
+     - 62.0
+     - 81.6
+     - 143.6
+   * - slow_cold
+     - before
+     - 97.2
+     - 131.1
+     - 228.3
+   * - slow_cold
+     - after
+     - 62.0
+     - 96.6
+     - 158.6
+   * - slow_hot
+     - before
+     - 97.2
+     - 139.6
+     - 236.8
+   * - slow_hot
+     - after
+     - 62.0
+     - 102.8
+     - 164.8
+   * - fast_cold
+     - before
+     - 97.2
+     - 81.6
+     - 178.8
+   * - fast_cold
+     - after
+     - 62.0
+     - 60.2
+     - 122.2
+
+The budget is met at tt and fast_cold and missed at the slow corners,
+where the well has only 1.61 V of reverse bias and the kit's junction is
+larger. Most of the extracted part now lies between M1's own stripes and
+fingers (x 31.9 fF and most of the gate's 26.6 fF), which grows with M1's
+width rather than with the wiring.
+
+The stability and match rows on each layout come from ``signoff sim
+signoff/bairo.toml sparam --samples 0 -j 2`` (0.1 to 10 GHz), and the
+least K to 30 GHz from the same bench at the four corners of ``make
+wideband``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - layout
+     - high-gain S21 (dB)
+     - high-gain S11 (dB)
+     - low-gain S11 (dB)
+     - least K, high, low
+     - largest abs(delta), high, low
+     - least K to 30 GHz, high, low
+   * - tt
+     - before
+     - 19.02
+     - -12.66
+     - -12.70
+     - 8.63, 47.2
+     - 0.938138, 0.938065
+     - 1.239, 1.263
+   * - tt
+     - after
+     - 19.11
+     - -12.65
+     - -12.44
+     - 8.50, 49.9
+     - 0.938146, 0.938080
+     - 1.248, 1.273
+   * - slow_cold
+     - before
+     - 17.75
+     - -13.03
+     - -13.81
+     - 9.15, 39.6
+     - 0.941041, 0.940921
+     - 1.005, 1.285
+   * - slow_cold
+     - after
+     - 17.83
+     - -13.04
+     - -13.55
+     - 9.04, 42.3
+     - 0.941057, 0.940945
+     - 1.226, 1.295
+   * - slow_hot
+     - before
+     - 15.82
+     - -10.56
+     - -11.41
+     - 8.62, 45.6
+     - 0.944118, 0.943977
+     - 1.311, 1.325
+   * - slow_hot
+     - after
+     - 15.91
+     - -10.61
+     - -11.28
+     - 8.51, 48.8
+     - 0.944127, 0.943995
+     - 1.318, 1.334
+   * - fast_cold
+     - before
+     - 21.11
+     - -14.03
+     - -13.28
+     - 8.27, 46.5
+     - 0.929042, 0.928970
+     - 1.107, 1.208
+   * - fast_cold
+     - after
+     - 21.19
+     - -13.87
+     - -12.88
+     - 8.15, 48.2
+     - 0.929047, 0.928983
+     - 1.192, 1.220
+
+Below 10 GHz the two layouts differ by less than 0.1 dB in S21 and
+0.4 dB in S11. The wideband margin grows most where it was thinnest, at
+slow_cold and fast_cold in high gain.
 
 Mismatch
 --------

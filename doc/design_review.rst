@@ -93,6 +93,9 @@ on the extracted core unless they say otherwise.
        (96.6 fF at slow_cold and 102.8 fF at slow_hot from ``signoff sim
        records/junction.toml junction``), which puts the total at 158.6
        and 164.8 fF there, over the budget. At fast_cold it is 122.2 fF.
+       M1's drain junction joins x to src, because the bulk is src. It
+       lies in the device model, so every bench simulates it, but it is
+       outside this count.
        ``sparam`` K and delta at every corner and ``make wideband`` to
        30 GHz, both layouts side by side in the records' section on the
        capacitance on src.

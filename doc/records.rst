@@ -542,7 +542,10 @@ wideband``.
 
 Below 10 GHz the two layouts differ by less than 0.1 dB in S21 and
 0.4 dB in S11. The wideband margin grows most where it was thinnest, at
-slow_cold and fast_cold in high gain.
+slow_cold and fast_cold in high gain. The noise bench (``signoff sim
+signoff/bairo.toml noise --samples 0 -j 2``) gives 0.02 to 0.05 dB less
+high-gain noise figure at 1575.42 MHz on the new layout, 3.10 dB against
+3.15 dB at slow_hot.
 
 Mismatch
 --------

@@ -29,17 +29,16 @@ M1_WIDTH = 420.0
 M1_FINGERS = 42
 M1_LENGTH = 0.25
 M1_STRIPE_METAL = (7.5, 7.8)
+M1_TAP_SPACE = 0.3  # diffusion to tie, room for both implants
+M1_TAP_WIDTH = 0.45
+M1_WELL_MARGIN = (0.13, 0.34)  # p-well past the ties, and past the diffusion's ends
+M1_GATE_GAP = 1.2  # gate strips outside the ties, over the n-well
 MB_WIDTH = 10.0
 MB_LENGTH = 0.25
 PULLDOWN_LENGTH = 0.15  # mirror pull-down, one finger as wide as Mb's
 RB_WIDTH = 0.69
 RB_LENGTH = 16.0
-M1_TAP_SPACE = 0.3  # diffusion to tie, room for both implants
-M1_TAP_WIDTH = 0.45
-M1_WELL_MARGIN = (0.13, 0.34)  # p-well past the ties, and past the diffusion's ends
-M1_GATE_GAP = 1.2  # gate strips outside the ties, over the n-well
 CEX_SIDE = 14.14
-CEX_STRAP = 4.0  # metal 4 on Cex's top plate, as wide as its stub to the bar
 DAMPER_WIDTH = 5.73
 DAMPER_LENGTH = 2.0
 SNUBBER_SIDE = 6.3
@@ -328,15 +327,21 @@ def trim_stripes(layout, device, split, name):
     return cell
 
 
-def trim_top_plate(layout, device, width, name):
-    """A flat copy of a generated MIM capacitor whose top plate keeps metal 4 and its contacts only on a centre strip
-    of the given width; the bottom plate's own metal 4 stays."""
+def mim_stub(side):
+    """Width of the metal 4 stub that joins a MIM top plate of the given side to its bar."""
+    return min(4.0, side / 3)
+
+
+def trim_top_plate(layout, device, name):
+    """A flat copy of a generated MIM capacitor whose top plate keeps metal 4 and its contacts only under its stub;
+    the bottom plate's own metal 4 stays."""
     cell = layout.create_cell(name)
     cell.copy_tree(device)
     cell.flatten(True)
     dbu = layout.dbu
     capm = extent(layout, device, "capm")
     centre = (capm[0] + capm[2]) / 2
+    width = mim_stub(capm[2] - capm[0])
     plate = db.Region(db.DBox(*capm).to_itype(dbu))
     strip = db.Region(db.DBox(centre - width / 2, capm[1], centre + width / 2, capm[3]).to_itype(dbu))
     metal, contacts = cell.shapes(layout.layer(*LAYERS["m4"])), cell.shapes(layout.layer(*LAYERS["via3"]))
@@ -688,7 +693,7 @@ def block_mim(layout, device, columns, rows, top_side, name):
     fill = (0, 0, columns * pitch_x - 1.0, rows * pitch_y - 1.2)
     d.box("m3", *fill)
     side = capm[2] - capm[0]
-    stub = min(4.0, side / 3)
+    stub = mim_stub(side)
     centres = [column * pitch_x + (capm[0] + capm[2]) / 2 - plate[0] for column in range(columns)]
     if top_side == "north":
         bar = (centres[0] - stub / 2, fill[3] + 1.4, centres[-1] + stub / 2, fill[3] + 3.4)
@@ -752,7 +757,7 @@ def build(devices_folder, out_gds):
     devices["m1_trimmed"] = trim_stripes(layout, devices["m1"], M1_STRIPE_METAL, "m1_trimmed_cell")
     # Magic takes metal 4 over a MIM top plate as coupling to the bottom plate, as if the plate did not shield it,
     # so Cex keeps metal 4 only on the strip that joins its top plate to src.
-    devices["cex_trimmed"] = trim_top_plate(layout, devices["cex"], CEX_STRAP, "cex_trimmed_cell")
+    devices["cex_trimmed"] = trim_top_plate(layout, devices["cex"], "cex_trimmed_cell")
     top = layout.create_cell("bairo_core")
     d = Drawing(layout, top)
 

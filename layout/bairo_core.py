@@ -40,7 +40,7 @@ RB_WIDTH = 0.69
 RB_LENGTH = 16.0
 CEX_SIDE = 8.94
 DAMPER_WIDTH = 5.73
-DAMPER_LENGTH = 2.0
+DAMPER_LENGTH = 0.51
 SNUBBER_SIDE = 6.3
 SNUBBER_RESISTOR_WIDTH = 5.73
 SNUBBER_RESISTOR_LENGTH = 2.5
@@ -913,10 +913,11 @@ def build(devices_folder, out_gds):
     d.box("m4", cex["top"][0], cex["top"][1], src_lane[2], cex["top"][3])
     d.label("m4", "src", (src_lane[0], cex["top"][3] + 0.5, src_lane[2], src_lane[1] - 0.5))
 
-    # src damper across the band under M1, one end under the src lane and the other under the vss strap
+    # src damper across the band under M1, its src end flush with the src lane's right edge, so the
+    # vss end's metal 4 clears the lane, and the vss end under the vss strap
     damper = devices["damper"]
     turned = sorted((turn(pad, 3) for pad in layer_boxes(layout, damper, "m1")), key=lambda b: b[0])
-    x = snap(src_lane[0] + 1.0 - turned[0][0])
+    x = snap(src_lane[2] - turned[0][2])
     y = snap(m1["outline"][1] - 1.2 - turned[0][3])
     d.place(damper, x, y, 3)
     damper_src, damper_vss = shift(turned[0], x, y), shift(turned[1], x, y)

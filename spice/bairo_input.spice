@@ -6,14 +6,14 @@
 xm1 x gate src src sky130_fd_pr__nfet_01v8 l=0.25 w=420 nf=42
 + ad=60.9 as=63.8 pd=432.2 ps=452.8
 
-* src damper, about 190 ohm to vss
+* src damper, about 100 ohm to vss
 * Above 8 GHz src resonates with the source coil and the src capacitance,
-* and the gate then shows a negative resistance. With longer bonds and a
-* longer board via that took high-gain K below 1 near 10 GHz at the cold ss
-* corners on the extracted core. In the band the resistor is a small load
-* across the 10 ohm reactance of the source coil, for a few hundredths of
-* a dB of noise figure.
-xrsd src vss vss sky130_fd_pr__res_high_po w=5.73 l=2
+* and the gate then shows a negative resistance. At 190 ohm with Cex at
+* 0.16 pF, high-gain K fell to 0.35 near 15 GHz at ss, res high, cap low,
+* -40 C on the extracted core (make wideband). In the band the resistor is
+* a small load across the 10 ohm reactance of the source coil, for about
+* 0.04 dB of noise figure at slow_hot. 0.51 um long, as the match's bars.
+xrsd src vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * Cex, 0.16 pF: with Cgs sets the input resonance, top plate on src
 * Cex lowers the effective fT of M1, so it is kept small. From 0.40 pF it

@@ -399,3 +399,21 @@ Bottom plate of C1 on the drain
   0.01 dB more at tt. The two orientations were compared with the
   extracted capacitances put into the schematic match, in tuning
   configurations that are not part of the project.
+
+Stability above 10 GHz with the smaller Cex
+-------------------------------------------
+
+- Symptom: with Cex cut from 0.40 to 0.16 pF, ``make wideband`` gave
+  high-gain K of -0.27 near 14.2 GHz at ss, res high, cap low, -40 C on the
+  extracted core, with abs(S11) of 1.006. With Cex at 0.40 pF the same run
+  already gave 0.37 near 14.5 GHz, from 0.93 before the match moved to its
+  own return. The specification's sweep ends at 10 GHz, where K stayed
+  above 4, so no row caught it.
+- Cause: above the resonance of src with the source coil, src is
+  capacitively degenerated and the gate shows a negative resistance (R4).
+  A smaller Cex raises M1's effective fT and deepens it. The schematic
+  core, without the layout's capacitance on src, gave K of 1.88 there.
+- Fix: M1's p-well drawn tight round its diffusion took K to 0.72, and the
+  src damper cut from 190 to about 100 ohm took it to 1.13. The damper
+  costs 0.03 dB of noise figure at slow_hot. The wideband run now covers
+  the four corners and the five crossings.

@@ -415,5 +415,4 @@ Stability above 10 GHz with the smaller Cex
   core, without the layout's capacitance on src, gave K of 1.88 there.
 - Fix: M1's p-well drawn tight round its diffusion took K to 0.72, and the
   src damper cut from 190 to about 100 ohm took it to 1.13. The damper
-  costs 0.03 dB of noise figure at slow_hot. The wideband run now covers
-  the four corners and the five crossings.
+  costs 0.03 dB of noise figure at slow_hot.

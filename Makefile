@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
 .PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long \
-  noise-breakdown budgets wideband records records-transistor clean
+  noise-breakdown budgets switch-cost wideband records records-transistor clean
 
 all: setup
 
@@ -83,6 +83,10 @@ model-schematic: setup
 # headroom, M1 swing and g3 ground on the schematic, from device probes
 budgets: setup
 	$(SIGNOFF) sim records/schematic.toml budgets --schematic --samples 0 -j 4 --out build/budgets
+
+# high-gain S21 and noise figure at tt with and without the power-down devices, on the schematic
+switch-cost: setup
+	bash records/switch_cost.sh tt
 
 # two-tone and blocker records on the model at every corner, run alone for its -j 4
 records: setup layout

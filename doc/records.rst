@@ -497,3 +497,32 @@ target fails without looking at the drawn cells.
   no test of the check.
 - Drawing the cell without its n implant still gives the violation.
 - bairo_core and bairo_match: no violation.
+
+Cost of the power-down devices
+------------------------------
+
+``make switch-cost`` runs ``records/switch_cost.sh``, which copies the tree
+twice and runs the sparam and noise benches at tt on the schematic core in
+each copy. One copy is the tree as it stands. In the other the divider
+switch is shorted, the two top divider units are back at l = 4.0 um, and
+the mirror pull-down, the g3 hold and the enable inverter are taken out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - with
+     - without
+     - cost (dB)
+   * - high-gain S21 (dB)
+     - 20.1462
+     - 20.1460
+     - -0.0002
+   * - high-gain noise figure (dB)
+     - 1.9787
+     - 1.9787
+     - 0.0000
+
+The budget is 0.05 dB of each, and both are met. The gain step is 12.596 dB
+with the devices and 12.597 dB without. The schematic carries no wiring, so the capacitance
+of the enb route over M1 in the drawn core is not part of this record.

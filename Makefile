@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
 .PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long \
-  noise-breakdown budgets switch-cost wideband records records-transistor clean
+  noise-breakdown budgets switch-cost powerdown-crossings wideband records records-transistor clean
 
 all: setup
 
@@ -83,6 +83,11 @@ model-schematic: setup
 # headroom, M1 swing and g3 ground on the schematic, from device probes
 budgets: setup
 	$(SIGNOFF) sim records/schematic.toml budgets --schematic --samples 0 -j 4 --out build/budgets
+
+# power-down currents, isolation, vcas/vdd and M1's Vds at the corners and the crossings
+powerdown-crossings: setup layout
+	$(SIGNOFF) sim records/crossings.toml powerdown --corner tt,slow_cold,slow_hot,fast_cold,$(CROSSINGS) \
+	  --samples 0 -j 2 --out build/powerdown-crossings
 
 # high-gain S21 and noise figure at tt with and without the power-down devices, on the schematic
 switch-cost: setup

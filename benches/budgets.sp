@@ -13,7 +13,7 @@ vsrc emf 0 dc 0 ac 1
 rsrc emf in 50
 rload rfout 0 50
 
-* SUPPLY, REFERENCE AND GAIN PIN
+* SUPPLY, REFERENCE, GAIN AND ENABLE PINS
 vdd vdd 0 {vdd}
 iref vdd iref 200u
 rref vdd iref 1meg
@@ -27,6 +27,8 @@ ren ensrc en 1k
 * HEADROOM IN HIGH GAIN
 * M1 first, then every main cascode unit, one device a line: vds vdsat
 op
+let vcas_ratio = v(xlna.xcore.vcas)/v(vdd)
+print vcas_ratio
 let vds = @m.xlna.xcore.xinput.xm1.msky130_fd_pr__nfet_01v8[vds]
 let vdsat = @m.xlna.xcore.xinput.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "$&vds $&vdsat" > headroom.dat

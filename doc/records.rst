@@ -526,3 +526,149 @@ the mirror pull-down, the g3 hold and the enable inverter are taken out.
 The budget is 0.05 dB of each, and both are met. The gain step is 12.596 dB
 with the devices and 12.597 dB without. The schematic carries no wiring, so the capacitance
 of the enb route over M1 in the drawn core is not part of this record.
+
+Divider switch and the cascode headroom
+---------------------------------------
+
+The divider switch's on-resistance is in series with the top leg of the
+cascode-gate divider, and the two top units are 0.19 um shorter to give it
+back at tt. ``make budgets`` now also prints vcas/vdd, and runs at the
+corners and at the crossings of ``records/crossings.toml`` on the
+schematic. ``make powerdown-crossings`` prints the same ratio and M1's Vds
+(node x less src) on the extracted core with en high, from the operating
+point of the powerdown bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcas/vdd, schematic
+     - M1 Vds - Vdsat, schematic (mV)
+     - vcas/vdd, extracted
+     - M1 Vds, extracted (mV)
+   * - tt
+     - 0.8000
+     - 352.7
+     - 0.8000
+     - 501
+   * - slow_cold
+     - 0.7991
+     - 216.6
+     - 0.7991
+     - 333
+   * - slow_hot
+     - 0.7995
+     - 166.9
+     - 0.7995
+     - 347
+   * - fast_cold
+     - 0.8003
+     - 541.3
+     - 0.8003
+     - 654
+   * - ss, passives low, cold
+     - 0.7997
+     - 496.2
+     - 0.7997
+     - 614
+   * - ff, passives high, hot
+     - 0.8004
+     - 215.3
+     - 0.8004
+     - 389
+   * - tt, res high, cap low
+     - 0.8007
+     - 352.8
+     - 0.8007
+     - 501
+   * - tt, res low, cap high
+     - 0.7990
+     - 352.1
+     - 0.7990
+     - 501
+   * - ss, res high, cap low, cold
+     - 0.8012
+     - 497.2
+     - 0.8012
+     - 615
+
+M1 keeps at least 166.9 mV over its Vdsat, at slow_hot, against the
+architecture's budget of 100 mV. The same ``make budgets`` run in the
+copy of ``make switch-cost`` without the power-down devices gave 352.7 mV
+at tt and 167.6 mV at slow_hot, so the switch costs M1 0.7 mV of headroom
+at slow_hot. With the switch in, vcas stays within 0.2% of 0.8 vdd
+everywhere.
+
+Power-down and turn-on
+----------------------
+
+Every power-down row on the extracted core, from ``signoff sim
+signoff/bairo.toml powerdown turnon --samples 0 -j 2``. The powerdown bench
+lets en fall at 100 ns and reads the current into the IP's own vdd pin,
+through the vdd bonds and the load coil. The reference and its 1 Mohm
+hang from the bench supply outside that pin. Currents are the larger of
+the two gain states, and the last column is ff, 1.98 V, -40 C run at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_cold at 85 C
+   * - pd_off, reference off (nA)
+     - 1.20
+     - 0.94
+     - 2.14
+     - 0.41
+     - 147.8
+   * - pd_ref_on, reference left on (nA)
+     - 1.00
+     - 0.73
+     - 2.01
+     - 0.43
+     - 147.5
+   * - v(iref), reference left on (mV)
+     - 15.4
+     - 15.1
+     - 21.7
+     - 8.4
+     - 17.2
+   * - pd_turnoff, 2 us after en falls (nA)
+     - 0.62
+     - 0.71
+     - 1.88
+     - 0.40
+     - 147.5
+   * - g3 with en low, largest (mV)
+     - 0.0002
+     - 0.0002
+     - 0.0003
+     - 0.0001
+     - 0.0003
+   * - S21 with en low, high / low gain (dB)
+     - -43.3 / -43.3
+     - -45.5 / -45.5
+     - -43.4 / -43.4
+     - -42.1 / -42.1
+     - -40.2 / -40.2
+   * - S11 with en low (dB)
+     - -1.45
+     - -1.55
+     - -1.56
+     - -1.37
+     - -1.36
+   * - pd_on_error, high / low gain (dB)
+     - 0.0001 / 0.0004
+     - 0.0001 / 0.0122
+     - 0.0000 / 0.0034
+     - 0.0000 / 0.0000
+     -
+
+The limits are 1000 nA for the standing currents, 10000 nA for turn-off
+and 0.5 dB for the gain 2 us after en rises, and every row is met. At the
+five crossings (``make powerdown-crossings``) the reference-off current is
+at most 71.9 nA, at ff, 1.62 V, 85 C with res and cap high. Run at 85 C,
+the other four crossings stay at or below 13.0 nA.

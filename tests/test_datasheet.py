@@ -62,6 +62,8 @@ def make_run(root, values=None):
         write_sparam(spec / "sparam" / corner, GAIN[corner])
         write_noise(spec / "noise" / corner, temp_c, 1.5 if corner == "tt" else 2.0)
         write_compression(spec / "compression" / corner, GAIN[corner])
+    (spec / "turnon" / "tt").mkdir(parents=True)
+    shutil.copy(CASES / "turnon" / "turnon_curve.dat", spec / "turnon" / "tt" / "turnon_curve.dat")
     shutil.copy(CASE / "table.md", spec / "table.md")
     if values is None:
         shutil.copy(CASE / "values.csv", spec / "values.csv")
@@ -95,7 +97,7 @@ def test_datasheet_of_a_complete_run(tmp_path):
     (run_dir / "report.json").write_text(json.dumps({"name": "bairo"}))
     assert run_main(run_dir, tmp_path) == 0
 
-    for name in ("sparameters", "noise_figure", "stability", "band", "compression"):
+    for name in ("sparameters", "noise_figure", "stability", "band", "compression", "turnon"):
         path = tmp_path / "figures" / f"{name}.png"
         assert path.read_bytes().startswith(b"\x89PNG")
         assert path.stat().st_size < 100_000
@@ -181,6 +183,28 @@ def test_missing_corner_folder_fails_before_any_plot(tmp_path, capsys):
     assert "no run of bench sparam at corner slow_hot" in capsys.readouterr().err
     assert not (tmp_path / "figures").exists()
     assert not (tmp_path / "rows.rst").exists()
+
+
+def test_turnon_plot_alone_from_a_run_of_the_turnon_bench(tmp_path, capsys):
+    run_dir = tmp_path / "run"
+    (run_dir / "spec" / "turnon" / "tt").mkdir(parents=True)
+    shutil.copy(CASES / "turnon" / "turnon_curve.dat", run_dir / "spec" / "turnon" / "tt")
+    assert datasheet.main([str(run_dir), "--turnon-only", "--figures", str(tmp_path / "figures")]) == 0
+    assert f"signoff sim run in {run_dir}: turn-on plot" in capsys.readouterr().out
+    assert sorted(path.name for path in (tmp_path / "figures").iterdir()) == ["turnon.png"]
+    assert (tmp_path / "figures" / "turnon.png").read_bytes().startswith(b"\x89PNG")
+
+    shutil.rmtree(run_dir / "spec" / "turnon" / "tt")
+    assert datasheet.main([str(run_dir), "--turnon-only", "--figures", str(tmp_path / "figures")]) == 1
+    assert "no run of bench turnon at corner tt" in capsys.readouterr().err
+
+
+def test_missing_turnon_curve_fails_before_any_plot(tmp_path, capsys):
+    run_dir = make_run(tmp_path / "run")
+    (run_dir / "spec" / "turnon" / "tt" / "turnon_curve.dat").unlink()
+    assert run_main(run_dir, tmp_path) == 1
+    assert "turnon_curve.dat: file is missing" in capsys.readouterr().err
+    assert not (tmp_path / "figures").exists()
 
 
 def test_missing_vector_fails(tmp_path, capsys):

@@ -265,6 +265,11 @@ def read_band(run_dir, corners, limits):
     return band
 
 
+def read_turnon(run_dir):
+    """Gain against time after en rises in both gain states, from the turnon bench at the typical corner."""
+    return post.read_turnon_curve(bench_folder(run_dir, "turnon", TYPICAL) / post.TURNON_CURVE)
+
+
 def read_compression(run_dir, corners):
     sweeps = {}
     for corner in corners:
@@ -414,6 +419,32 @@ def plot_compression(sweeps, corners, path, footer):
     finish(figure, path, footer)
 
 
+def plot_turnon(curve, path, footer):
+    """Gain from its settled value after en rises, whole and near the settled gain.
+
+    The bench's absolute gain is not plotted: at its 32 points a period it
+    moves with the integration method, while the difference does not.
+    """
+    settled, time_ns, gains = curve
+    figure, axes = new_figure(2)
+    colours = {"hg": "tab:blue", "lg": "tab:orange"}
+    for mode, name in MODES.items():
+        for axis in axes:
+            axis.plot(time_ns, gains[mode] - settled[mode], color=colours[mode], linewidth=1.0, label=name)
+    band = post.TURNON_BAND_DB
+    for level in (-band, band):
+        axes[1].axhline(level, color="black", linewidth=0.8, linestyle="--")
+    axes[1].set_ylim(-4 * band, 2 * band)
+    axes[0].set_title("gain from its settled value (dB)", fontsize=10)
+    axes[1].set_title(f"near the settled gain, dashed: {band:g} dB either side", fontsize=10)
+    for axis in axes:
+        axis.axvline(0, color="0.5", linewidth=0.8, linestyle=":")
+        axis.set_xlabel("time after en rises (ns)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=8, loc="lower right")
+    finish(figure, path, footer)
+
+
 # TABLE
 
 def corner_cell(values):
@@ -487,6 +518,23 @@ def write_touchstone_files(run_dir, corners, folder, label):
     return written
 
 
+def turnon_footer(label):
+    return footer_text(label, "turnon", "extracted core", [TYPICAL], carrier=False) + ", -40 dBm at 1575.42 MHz"
+
+
+def build_turnon(run_dir, figure_dir=FIGURES):
+    """The turn-on plot alone, from a run that need hold only the turnon bench at the typical corner."""
+    run_dir = Path(run_dir)
+    if not run_dir.is_dir():
+        raise MeasurementError(f"run folder {run_dir} does not exist")
+    turnon = read_turnon(run_dir)
+    figure_dir = Path(figure_dir)
+    figure_dir.mkdir(parents=True, exist_ok=True)
+    label = run_label(run_dir)
+    plot_turnon(turnon, figure_dir / "turnon.png", turnon_footer(label))
+    return label
+
+
 def build(run_dir, limits_path=LIMITS, figure_dir=FIGURES, rows=ROWS, project_path=PROJECT,
           touchstone_dir=TOUCHSTONE):
     run_dir = Path(run_dir)
@@ -517,6 +565,7 @@ def build(run_dir, limits_path=LIMITS, figure_dir=FIGURES, rows=ROWS, project_pa
               for corner in noise_corners}
     sweeps = read_compression(run_dir, corners)
     band = read_band(run_dir, corners, limits)
+    turnon = read_turnon(run_dir)
 
     figure_dir = Path(figure_dir)
     figure_dir.mkdir(parents=True, exist_ok=True)
@@ -530,6 +579,7 @@ def build(run_dir, limits_path=LIMITS, figure_dir=FIGURES, rows=ROWS, project_pa
               + ", 1559 to 1610 MHz")
     plot_compression(sweeps, corners, figure_dir / "compression.png",
                      footer_text(label, "compression", source, corners, carrier=False))
+    plot_turnon(turnon, figure_dir / "turnon.png", turnon_footer(label))
     Path(rows).write_text(rows_text(limits, values, table, label))
     write_touchstone_files(run_dir, corners, touchstone_dir, label)
     return {"label": label, "gain_corner": gain_corner, "noise_corner": noise_corner}
@@ -545,7 +595,18 @@ def main(argv=None):
     parser.add_argument("--rows", default=str(ROWS), help="reStructuredText table of the rows")
     parser.add_argument("--project", default=str(PROJECT), help="configuration with the project's own rows ('' for none)")
     parser.add_argument("--touchstone", default=str(TOUCHSTONE), help="folder of the Touchstone files")
+    parser.add_argument("--turnon-only", action="store_true",
+                        help="draw only the turn-on plot, from a run of the turnon bench at tt")
     arguments = parser.parse_args(argv)
+
+    if arguments.turnon_only:
+        try:
+            label = build_turnon(arguments.run_dir, arguments.figures)
+        except (MeasurementError, OSError) as error:
+            print(f"bairo.datasheet: error: {error}", file=sys.stderr)
+            return 1
+        print(f"{label}: turn-on plot")
+        return 0
 
     try:
         chosen = build(arguments.run_dir, arguments.limits, arguments.figures, arguments.rows, arguments.project,

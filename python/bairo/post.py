@@ -8,7 +8,7 @@ import numpy as np
 
 from bairo import F0_HZ, MeasurementError
 from bairo import noise, rf, spectrum
-from bairo.ngspice_data import read_edges, read_number_rows, read_steps, read_wrdata
+from bairo.ngspice_data import parse_number, read_edges, read_lines, read_number_rows, read_steps, read_wrdata
 
 MODES = ("hg", "lg")
 SETTLE_S = 500e-9  # wait after a gain-pin edge before the low-gain or second high-gain window
@@ -384,6 +384,62 @@ def powerdown(run_dir):
 
 # TURN-ON
 
+TURNON_CURVE = "turnon_curve.dat"
+TURNON_STEP_S = 10e-9  # one curve point a window of this length
+TURNON_SETTLED = "settled_db"
+TURNON_COLUMNS = ("time_ns", "hg_gain_db", "lg_gain_db")
+TURNON_BAND_DB = 0.5  # the pd_on_error row's limit
+
+
+def turnon_curve(time, load, emf, stop):
+    """Gain in adjacent windows of TURNON_STEP_S from the start of the record to `stop`."""
+    starts = np.arange(round(stop / TURNON_STEP_S)) * TURNON_STEP_S
+    return starts, np.array([window_gain_db(time, load, emf, start, start + TURNON_STEP_S) for start in starts])
+
+
+def write_turnon_curve(path, settled, rising, starts, gains):
+    """Settled gains on the first line, then gain against time after en rises, one window a line."""
+    lines = [f"{TURNON_SETTLED} {settled['hg']:.4f} {settled['lg']:.4f}", " ".join(TURNON_COLUMNS)]
+    for index, start in enumerate(starts):
+        lines.append(f"{(start + TURNON_STEP_S - rising) * 1e9:.1f} {gains['hg'][index]:.4f} {gains['lg'][index]:.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_turnon_curve(path):
+    """Settled gains by mode, and the columns of time after en rises (ns) and gain in each mode (dB)."""
+    path = Path(path)
+    lines = [line.split() for line in read_lines(path) if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: expected the settled gains, a header and at least one line of data")
+    if lines[0][0] != TURNON_SETTLED or len(lines[0]) != 3:
+        raise MeasurementError(f"{path}:1: expected '{TURNON_SETTLED} HG LG'")
+    if tuple(lines[1]) != TURNON_COLUMNS:
+        raise MeasurementError(f"{path}:2: header is '{' '.join(lines[1])}', expected '{' '.join(TURNON_COLUMNS)}'")
+    settled = dict(zip(MODES, (parse_number(text, path, 1) for text in lines[0][1:])))
+    rows = []
+    for number, fields in enumerate(lines[2:], start=3):
+        if len(fields) != len(TURNON_COLUMNS):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} numbers, expected {len(TURNON_COLUMNS)}")
+        rows.append([parse_number(text, path, number) for text in fields])
+    columns = np.array(rows).T
+    if np.any(np.diff(columns[0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return settled, columns[0], {"hg": columns[1], "lg": columns[2]}
+
+
+def settling_time_ns(time_ns, gain, settled):
+    """End of the first window from which on every window lies within TURNON_BAND_DB of the settled gain.
+
+    None if the last window still lies outside, which the on_error_db row reports.
+    """
+    outside = np.flatnonzero(np.abs(gain - settled) > TURNON_BAND_DB)
+    if not outside.size:
+        return float(time_ns[0])
+    if outside[-1] == time_ns.size - 1:
+        return None
+    return float(time_ns[outside[-1] + 1])
+
+
 def turnon(run_dir):
     """Gain 2 us after en rises, against the settled gain, in both gain states.
 
@@ -391,19 +447,32 @@ def turnon(run_dir):
     in the settled run, the settling time after it, the time at which en
     rises in the turn-on runs, and the delay after it at which the gain is
     read. The settled run holds en high, so its gains are those of the
-    function bench.
+    function bench. The gain against time after en rises is written to
+    turnon_curve.dat for the datasheet.
     """
     window, gain_falls, settle, rising, delay = read_timing(run_dir / "turnon_times.dat", 5)
     time, load, emf = load_and_source(read_wrdata(run_dir / "turnon_settled.dat"))
     settled = {"hg": window_gain_db(time, load, emf, gain_falls - window, gain_falls),
                "lg": window_gain_db(time, load, emf, gain_falls + settle, gain_falls + settle + window)}
     figures = []
+    gains = {}
     for mode in MODES:
         time, load, emf = load_and_source(read_wrdata(run_dir / f"turnon_{mode}.dat"))
         gain = window_gain_db(time, load, emf, rising + delay, rising + delay + window)
+        starts, gains[mode] = turnon_curve(time, load, emf, rising + delay + window)
         figures += [(f"{mode}_settled_db", settled[mode], DB),
                     (f"{mode}_turnon_db", gain, DB),
                     ("on_error_db", abs(gain - settled[mode]), SIX_DIGITS)]
+    write_turnon_curve(run_dir / TURNON_CURVE, settled, rising, starts, gains)
+    _, time_ns, curves = read_turnon_curve(run_dir / TURNON_CURVE)
+    after = time_ns > 0
+    for mode in MODES:
+        settling = settling_time_ns(time_ns[after], curves[mode][after], settled[mode])
+        if settling is None:
+            print(f"bairo.post turnon: {mode} gain is outside {TURNON_BAND_DB:g} dB of its settled value "
+                  f"at the end of the record, so {mode}_turnon_ns is not printed", file=sys.stderr)
+        else:
+            figures.append((f"{mode}_turnon_ns", settling, "%.0f"))
     return figures
 
 

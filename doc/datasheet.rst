@@ -79,6 +79,11 @@ modelled in the board fixture.
      - 1
      - input
      - 1 selects high gain, 0 low gain (vdd-level CMOS)
+   * - en
+     - 7
+     - 1
+     - input
+     - 1 turns the amplifier on, 0 powers it down (vdd-level CMOS)
    * - rfout
      - 10
      - 1
@@ -100,8 +105,8 @@ modelled in the board fixture.
      - ground
      - returns of the cascode-gate bypass, mode capacitor, match shunt, bias and decoupling
 
-Leads 1, 4, 7 to 9, 11, 15 and 16 are not connected and go to board
-ground. Lead 11 keeps rfout and drain apart. The source degeneration is the
+Leads 1, 4, 8, 11, 15 and 16 are not connected and go to board ground,
+and lead 9 carries the match's return, rfgnd. Lead 11 keeps rfout and drain apart. The source degeneration is the
 1 nH src bond and its via, so no source coil is placed on the board.
 
 Operating conditions
@@ -120,6 +125,8 @@ Operating conditions
      - 200 uA
    * - gain pin
      - vdd-level CMOS, 1 for high gain
+   * - enable pin
+     - vdd-level CMOS, 1 for on
    * - source and load
      - 50 ohm
    * - board parts
@@ -224,6 +231,76 @@ the carrier.
    Transducer gain against available input power in both modes at every
    corner, from the compression bench of the run, with the input P1dB
    circled.
+
+Power-down
+----------
+
+Pulling en low powers the amplifier down in either gain state. An enable
+inverter in the mode driver makes enb, which:
+
+- opens a p-channel switch at the top of the cascode-gate divider, so the
+  bottom leg takes vcas and both cascodes to vss,
+- turns on a pull-down on the bias mirror node, so M1's gate follows it to
+  vss through the bias feed,
+- holds g3 at vss, so no steering unit is left partly on.
+
+The gain pin's buffer and the enable inverter are static CMOS. With the
+reference source left on, the iref pin sinks its 200 uA through the
+pull-down at 8 to 22 mV, and the stack stays off. That current is drawn
+from the reference source, not from vdd.
+
+The currents below flow into the IP's own vdd pin, through the vdd bonds
+and the load coil, with en low. They are the larger of the two gain states,
+from ``make powerdown-crossings`` on the extracted core. Leakage is largest
+at ff, 1.98 V and 85 C, which is run beside the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit
+     - worst of the four corners
+     - ff, 1.98 V, 85 C
+   * - supply current, reference off (nA)
+     - at most 1000
+     - 2.14 at slow_hot
+     - 147.8
+   * - supply current, reference left on (nA)
+     - at most 1000
+     - 2.01 at slow_hot
+     - 147.5
+   * - supply current 2 us after en falls, reference on (nA)
+     - at most 10000
+     - 1.88 at slow_hot
+     - 147.5
+   * - S21 at 1575.42 MHz, en low (dB)
+     - printed
+     - -42.1 at fast_cold
+     - -40.2
+   * - S11 at 1575.42 MHz, en low (dB)
+     - printed
+     - -1.37 at fast_cold
+     - -1.36
+
+With en low the input is nearly reflective. The isolation from rfin to
+rfout is 41.3 to 45.5 dB at the corners and the crossings, and at least
+39.6 dB with each of them run at 85 C.
+
+When en rises, the gain settles as M1's gate recharges through the bias
+feed and the DC block, and vcas through the divider. The turnon bench
+applies a -40 dBm tone at 1575.42 MHz and compares the gain 2 us after en
+rises with the gain of the same bench held on (row pd_on_error, at most
+0.5 dB). In the turnon run of ``signoff sim signoff/bairo.toml turnon
+--samples 0 -j 2`` the gain comes within 0.5 dB of its settled value
+220 to 420 ns after en rises at the four corners (300 ns in high gain and
+280 ns in low gain at tt), and lies within 0.013 dB of it at 2 us.
+
+.. figure:: figures/turnon.png
+   :alt: gain from its settled value against time after en rises in both gain states
+
+   Transducer gain from its settled value against time after en rises, in
+   10 ns windows, in both gain states at tt, from the turnon bench of the
+   run named in the footer.
 
 Model
 -----

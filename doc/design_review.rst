@@ -243,3 +243,44 @@ on the extracted core unless they say otherwise.
      - ``make package-long`` and ``make wideband`` on the extracted core.
        The failing case itself (0.3 nH via and the extra 20 fF) is no
        target of the tree; it was run only in the review's own decks.
+   * - R21
+     - high
+     - The bench's vdd source also feeds the reference's 1 Mohm, which
+       alone draws 1.6 to 2.0 uA with iref pulled to vss, over the 1 uA
+       power-down budget. With the reference left on, M1's gate sits at
+       v(iref) through the feed, and at ff, 85 C the stack stays under
+       1 uA only if v(iref) is below about 30 mV at 200 uA.
+     - The powerdown bench reads the current into the IP's own vdd pin,
+       after the vdd bonds and the load coil, and the reference hangs from
+       the bench supply outside it. With the reference off, its source is
+       zero and its 1 Mohm is 1e15 ohm. A 10 um pull-down on the mirror
+       node sinks the reference while en is low, and M1's gate follows
+       through the feed.
+     - ``make powerdown-crossings`` on the extracted core: with the
+       reference off at most 2.14 nA at the corners and 147.8 nA at ff,
+       1.98 V, 85 C; with it left on at most 147.5 nA, with v(iref) of 8.4
+       to 21.7 mV. The planted fault ``tests/faults/divider_switch_on.patch``
+       fails pd_off at tt (300.6 uA in high gain, 516.3 uA in low gain).
+   * - R23
+     - medium
+     - A divider switch of a few um has about 1 kohm at slow_hot. After a
+       retrim at tt, vcas and node x would fall about 80 mV there, and M1's
+       168 mV over Vdsat would drop to about 85 mV, under the 100 mV
+       budget.
+     - The switch is 120 um of pfet at L 0.25 um, and the two top divider
+       units are 0.19 um shorter to give its resistance back at tt.
+     - ``make budgets`` at the corners and crossings on the schematic:
+       vcas/vdd 0.7990 to 0.8012, and M1 at least 166.9 mV over Vdsat at
+       slow_hot (167.6 mV without the switch). ``make
+       powerdown-crossings`` on the extracted core: vcas/vdd 0.7990 to
+       0.8012, M1's Vds at least 333 mV.
+   * - R24
+     - medium
+     - With gain low, en low left g3 floating. It discharged through p3
+       only to about p3's threshold and was still 0.4 to 0.7 V 2 us later,
+       so 600 um of M3 stayed partly on and charged x.
+     - A 4 um n-channel hold, driven by the enable inverter, takes g3 to
+       vss whenever en is low, in either gain state.
+     - ``make powerdown-crossings`` in both gain states at the corners, the
+       crossings and 85 C: g3 at most 0.0004 mV with en low, and the
+       low-gain current with the reference off at most 147.8 nA.

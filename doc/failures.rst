@@ -399,3 +399,18 @@ Bottom plate of C1 on the drain
   0.01 dB more at tt. The two orientations were compared with the
   extracted capacitances put into the schematic match, in tuning
   configurations that are not part of the project.
+
+Divider switch leaking at ff, 85 C
+----------------------------------
+
+- Symptom: with the divider switch drawn as 80 um of pfet at L 0.15 um,
+  the IP's supply current with en low was 3.44 to 3.49 uA at ff, 1.98 V,
+  85 C on the schematic, over the 1 uA of pd_off_fast_hot and pd_ref_on.
+- Cause: the switch alone holds off the supply across the divider, and
+  the kit's pfet at its least length leaks about 44 nA/um there.
+- Fix: 120 um at L 0.25 um in 12 fingers. The same case now reads 97 to
+  148 nA, and ``make budgets`` still finds vcas within 0.2% of 0.8 vdd and
+  M1 at least 166.9 mV over its Vdsat.
+- Runs: ``signoff sim signoff/bairo.toml powerdown --schematic --corner
+  fast_cold --at temp=85 --samples 0``, in a copy of the tree with the
+  shorter switch and in this tree.

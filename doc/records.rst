@@ -672,3 +672,54 @@ and 0.5 dB for the gain 2 us after en rises, and every row is met. At the
 five crossings (``make powerdown-crossings``) the reference-off current is
 at most 71.9 nA, at ff, 1.62 V, 85 C with res and cap high. Run at 85 C,
 the other four crossings stay at or below 13.0 nA.
+
+Turn-on convergence
+-------------------
+
+The turnon bench steps at 32 points a period with the trapezoidal rule.
+Its row, pd_on_error, is the difference between two gains taken at the
+same step, the gain 2 us after en rises and the gain of the same bench
+held on. The trap column is the tt run of ``signoff sim signoff/bairo.toml
+turnon --samples 0 -j 2``. The bench was rerun at tt with gear (``--at
+tran_gear=1``) and with half the step (``--at tran_half=1``), each with
+``signoff sim signoff/bairo.toml turnon --corner tt --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - trap
+     - gear
+     - trap, half step
+   * - pd_on_error, high gain (dB)
+     - 0.00008
+     - 0.00003
+     - 0.00003
+   * - pd_on_error, low gain (dB)
+     - 0.00044
+     - 0.00050
+     - 0.00045
+   * - time to within 0.5 dB, high / low gain (ns)
+     - 300 / 280
+     - 300 / 280
+     - 300 / 280
+   * - settled high gain (dB)
+     - 18.904
+     - 18.455
+     - 18.975
+   * - settled low gain (dB)
+     - 6.466
+     - 6.096
+     - 6.523
+
+pd_on_error moves by less than 0.0001 dB and the turn-on time not at all,
+so both count. The absolute gains
+do not: gear at 32 points a period damps the tone by 0.45 dB, and half the
+step moves them by 0.07 dB. The function bench, at 64 points a period,
+gave 18.975 dB of high gain at tt in a run of the same tree, the value of
+the half step here. For this reason the datasheet's turn-on plot shows
+only the gain's distance from its settled value.
+
+The turnon bench is not part of ``make convergence``. On the extracted
+core it takes about five minutes a corner with the trapezoidal rule and
+nine with half the step.

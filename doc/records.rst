@@ -523,9 +523,10 @@ the mirror pull-down, the g3 hold and the enable inverter are taken out.
      - 1.9787
      - 0.0000
 
-The budget is 0.05 dB of each, and both are met. The gain step is 12.596 dB
-with the devices and 12.597 dB without. The schematic carries no wiring, so the capacitance
-of the enb route over M1 in the drawn core is not part of this record.
+The budget is 0.05 dB of each, and both are met. The gain step is
+12.596 dB with the devices and 12.597 dB without. The schematic carries no
+wiring, so the capacitance of the enb route over M1 in the drawn core is
+not part of this record.
 
 Divider switch and the cascode headroom
 ---------------------------------------
@@ -593,10 +594,10 @@ point of the powerdown bench.
      - 615
 
 M1 keeps at least 166.9 mV over its Vdsat, at slow_hot, against the
-architecture's budget of 100 mV. The same ``make budgets`` run in the
-copy of ``make switch-cost`` without the power-down devices gave 352.7 mV
-at tt and 167.6 mV at slow_hot, so the switch costs M1 0.7 mV of headroom
-at slow_hot. With the switch in, vcas stays within 0.2% of 0.8 vdd
+architecture's budget of 100 mV. The budgets bench of ``make budgets``,
+run at tt and slow_hot in the copy that ``make switch-cost`` makes without
+the power-down devices, gave 352.7 mV and 167.6 mV, so the switch costs M1
+0.7 mV of headroom at slow_hot. With the switch in, vcas stays within 0.2% of 0.8 vdd
 everywhere.
 
 Power-down and turn-on

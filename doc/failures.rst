@@ -416,3 +416,18 @@ Stability above 10 GHz with the smaller Cex
 - Fix: M1's p-well drawn tight round its diffusion took K to 0.72, and the
   src damper cut from 190 to about 100 ohm took it to 1.13. The damper
   costs 0.03 dB of noise figure at slow_hot.
+
+Divider switch leaking at ff, 85 C
+----------------------------------
+
+- Symptom: with the divider switch drawn as 80 um of pfet at L 0.15 um,
+  the IP's supply current with en low was 3.44 to 3.49 uA at ff, 1.98 V,
+  85 C on the schematic, over the 1 uA of pd_off_fast_hot and pd_ref_on.
+- Cause: the switch alone holds off the supply across the divider, and
+  the kit's pfet at its least length leaks about 44 nA/um there.
+- Fix: 120 um at L 0.25 um in 12 fingers. The same case now reads 97 to
+  148 nA, and ``make budgets`` still finds vcas within 0.2% of 0.8 vdd and
+  M1 at least 166.9 mV over its Vdsat.
+- Runs: ``signoff sim signoff/bairo.toml powerdown --schematic --corner
+  fast_cold --at temp=85 --samples 0``, in a copy of the tree with the
+  shorter switch and in this tree.

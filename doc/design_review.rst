@@ -85,17 +85,20 @@ on the extracted core unless they say otherwise.
        the capacitor already holds the plate's own perimeter capacitance.
        The gate strip also keeps clear of the src bar beside Cex. A src
        damper and an rfin snubber damp what is left (R17, R18).
-     - ``make layout-report``: src carries 93.7 fF in the extraction (vdd
-       33.3, x 31.9, gate 26.6, vss 1.7), or 62.0 fF without the 31.7 fF
+     - ``make layout-report``: src carries 91.3 fF in the extraction (vdd
+       33.3, x 31.9, gate 23.3, vss 2.4), or 59.6 fF without the 31.7 fF
        overlap of M1's well. ``make junction`` gives 81.6 fF for that well
-       at tt, so the src total is 143.6 fF against 207.9 fF before, and the
+       at tt, so the src total is 141.2 fF against 207.9 fF before, and the
        budget is met at tt. The kit's junction grows at the slow corners
        (96.6 fF at slow_cold and 102.8 fF at slow_hot from ``signoff sim
-       records/junction.toml junction``), which puts the total at 158.6
-       and 164.8 fF there, over the budget. At fast_cold it is 122.2 fF.
+       records/junction.toml junction``), which puts the total at 156.2
+       and 162.4 fF there, over the budget. At fast_cold it is 119.8 fF.
        M1's drain junction joins x to src, because the bulk is src. It
        lies in the device model, so every bench simulates it, but it is
-       outside this count.
+       outside this count. It is about 133 fF at tt by the kit's
+       parameters at the drawn ad and pd, so the budget as the plan wrote
+       it, with that junction, is not met at any corner. The item stays
+       in the pending list.
        ``sparam`` K and delta at every corner and ``make wideband`` to
        30 GHz, both layouts side by side in the records' section on the
        capacitance on src.

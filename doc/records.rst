@@ -453,6 +453,12 @@ m1_perimeter=81.5``.
      - 60.2
      - 122.2
 
+Both layouts in these tables carry Cex at 0.40 pF and the 190 ohm src
+damper. The present core has Cex at 0.16 pF and the damper at about
+100 ohm, and ``make layout-report`` finds 91.3 fF on src, or 59.6 fF less
+the overlap, so the totals are 141.2, 156.2, 162.4 and 119.8 fF at tt,
+slow_cold, slow_hot and fast_cold.
+
 The budget is met at tt and fast_cold and missed at the slow corners,
 where the well has only 1.61 V of reverse bias and the kit's junction is
 larger. Most of the extracted part now lies between M1's own stripes and
@@ -540,7 +546,9 @@ wideband``.
      - 0.929047, 0.928983
      - 1.192, 1.220
 
-Below 10 GHz the two layouts differ by less than 0.1 dB in S21 and
+The present core's figures are those of the sign-off run, and its least
+K to 30 GHz is in the wideband record. Below 10 GHz the two layouts differ
+by less than 0.1 dB in S21 and
 0.4 dB in S11. The wideband margin grows most where it was thinnest, at
 slow_cold and fast_cold in high gain. The noise bench (``signoff sim
 signoff/bairo.toml noise --samples 0 -j 2``) gives 0.02 to 0.05 dB less

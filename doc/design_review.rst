@@ -95,10 +95,10 @@ on the extracted core unless they say otherwise.
        and 162.4 fF there, over the budget. At fast_cold it is 119.8 fF.
        M1's drain junction joins x to src, because the bulk is src. It
        lies in the device model, so every bench simulates it, but it is
-       outside this count. It is about 133 fF at tt by the kit's
-       parameters at the drawn ad and pd, so the budget as the plan wrote
-       it, with that junction, is not met at any corner. The item stays
-       in the pending list.
+       outside this count. The junction bench gives it as 137 fF at tt
+       and 172 fF at slow_hot (m1_drain_ff, a copy of M1 at x's bias over
+       src), so the budget as the plan wrote it, with that junction, is
+       not met at any corner. The item stays in the pending list.
        ``sparam`` K and delta at every corner and ``make wideband`` to
        30 GHz, both layouts side by side in the records' section on the
        capacitance on src.

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
 .PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long \
-  noise-breakdown budgets wideband records records-transistor clean
+  noise-breakdown budgets wideband records records-transistor loss-elements clean
 
 all: setup
 
@@ -75,6 +75,10 @@ wideband: setup
 noise-breakdown: setup
 	$(SIGNOFF) sim records/schematic.toml noise_breakdown --schematic --corner slow_hot --samples 0 \
 	  --out build/noise-breakdown
+
+# sparam and noise at every corner on the schematic, as drawn and with each loss element removed or resized
+loss-elements: setup
+	bash records/loss_elements.sh
 
 # the model bench on the schematic core, beside the extracted one that CI runs
 model-schematic: setup

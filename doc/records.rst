@@ -497,3 +497,67 @@ target fails without looking at the drawn cells.
   no test of the check.
 - Drawing the cell without its n implant still gives the violation.
 - bairo_core and bairo_match: no violation.
+
+Loss elements
+-------------
+
+``make loss-elements`` (``records/loss_elements.sh``) runs sparam and noise
+at every corner once as drawn and once for each variant of the loss
+elements that were added for stability. Each variant is an edit of a copy
+of the netlists: nothing in the tree is drawn without the element. Every
+variant runs on the schematic core and match, with the nominal package and
+with every bond 50% longer (``--at bond_scale=1.5``, as ``make
+package-long``). The variants that can be drawn also run on the extracted
+core and match. The match's layout follows its netlist, and the core is
+drawn from a patch of ``layout/bairo_core.py`` in ``records/loss``, applied
+to the copy. The variants are:
+
+- C2's return resistor removed (C2 straight to rfgnd), and C2's return with
+  6, 8 and 12 bars in place of 3 (17, 12.5 and 8.3 ohm in place of 34 ohm).
+  A bar is 0.51 um long and its heads make about 60% of its 100 ohm, so a
+  shorter bar saves little, and a smaller value takes more bars side by
+  side.
+- The 2.1 kohm rfout shunt removed.
+- The rfin snubber removed.
+- The src damper removed.
+- The drain stoppers removed, with the main units' drains on the drain
+  net.
+- The snubber and the stoppers removed together.
+
+The moves are against the first row of the same corner in the same table.
+The least K lies at the top of the sweep (10.01 GHz) wherever it is not the
+in-band minimum near 1.5 GHz, and abs(delta) is largest at the bottom of
+the sweep (94.5 MHz) wherever the return's resonance does not set it.
+
+.. include:: records_loss.rst
+
+We hold the loss elements to this margin: K at least 1.2 and abs(delta)
+below 0.97 at every corner in both modes, on the extracted core and match,
+with the nominal package and with every bond 50% longer. The bond lengths
+are our own estimates, since no package maker's table was found, and the
+src resonance near 10 GHz moves down fast with the src bond, so the long
+bonds are the case that the damping has to cover.
+
+- C2's return is cut to 8 bars, 12.5 ohm. Without any resistor, C2 and the
+  rfgnd bonds resonate near 4.9 GHz, where abs(delta) reaches 0.99 on the
+  schematic and K falls to 0.51 with long bonds. With 8 bars the least K
+  with long bonds on the extracted core is 1.22 (slow_cold, 10 GHz), and
+  with 12 bars it is 1.06. The 8 bars give back 0.6 to 1.1 dB of high-gain
+  S21 on the extracted core.
+- The rfout shunt is kept. It costs about 0.09 dB of S21, and without it
+  abs(delta) at 94.5 MHz rises from 0.94 to 0.985.
+- The rfin snubber is kept. It costs 0.34 dB of noise figure at slow_hot on
+  the extracted core, but without it the least high-gain K with long bonds
+  is -1.34 (slow_cold).
+- The src damper is kept. It costs 0.04 dB of S21 and of noise figure,
+  below what the other choices move, and there is no drawn variant without
+  it, so its removal is not shown on the extracted core.
+- The drain stoppers are kept. They cost 1.0 to 1.4 dB of S21 at the slow
+  corners on the extracted core, but without them the least high-gain K
+  with long bonds is 0.52 (slow_cold). Without both the snubber and the
+  stoppers it is -1.69.
+
+On the schematic, every single removal and the removal of both the snubber
+and the stoppers still hold K above 3 with long bonds. Only the extraction
+shows the need for them, so a decision on these elements must be made on
+the extracted core.

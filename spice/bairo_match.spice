@@ -8,14 +8,19 @@
 xc1 drain rfout sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 xc2 rfout shunt sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 
-* C2 RETURN, 3 x 100 ohm
-* About 34 ohm in series with C2. The return pad's bonds resonate with C2
-* above the band, and without this loss the high-gain output resistance
-* turns negative there and K falls below 0. Costs about 1.5 dB of S21.
+* C2 RETURN, 8 x 100 ohm
+* About 12.5 ohm in series with C2 damps its resonance with the rfgnd bonds
+* near 4.9 GHz. With every bond 50% longer than nominal, the extracted stack
+* keeps K at 1.22 at slow_cold with 8 bars, and at 1.06 with 12.
 * 0.51 um long, because Magic reads a 0.5 um body back as 0.34 um.
 xrs1 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrs2 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrs3 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs4 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs5 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs6 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs7 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs8 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * output load, about 2.1 kohm
 * Keeps abs(delta) near 0.94 at 100 MHz, where the DC-blocked output is

@@ -22,11 +22,12 @@ xrsd src vss vss sky130_fd_pr__res_high_po w=5.73 l=2
 xcex src gate sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 
 * rfin snubber, 0.08 pF and about 210 ohm to vss
-* With a vss return and a src bond a little longer than nominal, the gate
-* shows a negative resistance near 10 GHz at the ss corners, where the src
-* damper alone no longer holds K above 1. The series capacitor keeps the
-* resistor off the input in the band, for 0.3 dB of noise figure, most of
-* it from the extra capacitance at the pad.
+* With a src bond longer than nominal, the gate shows a negative resistance
+* near 10 GHz at the ss corners, where the src damper alone no longer holds
+* K above 1. With every bond 50% longer, the extracted stack without the
+* snubber falls to K -1.34 at slow_cold. The series capacitor keeps the
+* resistor off the input in the band, for 0.13 to 0.34 dB of noise figure,
+* most of it from the extra capacitance at the pad.
 xcsn rfin snub sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 xrsn snub vss vss sky130_fd_pr__res_high_po w=5.73 l=2.5
 

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
 .PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long \
-  noise-breakdown budgets wideband records records-transistor loss-elements clean
+  noise-breakdown budgets wideband records records-transistor loss-elements match-tune clean
 
 all: setup
 
@@ -79,6 +79,11 @@ noise-breakdown: setup
 # sparam and noise at every corner on the schematic, as drawn and with each loss element removed or resized
 loss-elements: setup
 	bash records/loss_elements.sh
+
+# sparam and noise at every corner on the extracted core and match, with S22, as the match's retune is judged
+match-tune: setup layout
+	$(SIGNOFF) sim $(CONFIG) sparam noise --samples 0 -j 2 --out build/final
+	env PYTHONPATH=python $(PYTHON) -m bairo.loss summary build/final
 
 # the model bench on the schematic core, beside the extracted one that CI runs
 model-schematic: setup

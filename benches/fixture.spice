@@ -4,7 +4,7 @@
 * pessimistic case for the stability rows.
 .subckt bairo_fixture in srcret rfout iref gain en vdd board
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
-+ lg=5.1n srf=4.8g srf_scale=1 ls=0.1n ld=15.3n bond_scale=1 via_paddle=0 via_rfgnd=0.1n
++ lg=5.1n srf=4.8g srf_scale=1 ls=0.1n ld=14.6n bond_scale=1 via_paddle=0 via_rfgnd=0.1n
 
 * GATE COIL, Q 30
 * Coilcraft 0402CS-5N1, SRF typ 4.8 GHz (Chip Inductors 0402CS Series,
@@ -27,8 +27,9 @@ lls pad_src source_coil {ls + 1n*bond_scale}
 rls source_coil srcret {9.898656e9*(ls + 1n*bond_scale)/10}
 
 * LOAD COIL, Q 10
-* Tuned once on the extracted core at tt for S21 and S22, then frozen. With
-* the 1 nH drain bond the load is 16.3 nH.
+* Tuned once with C1 and C2 on the extracted core and match, for the
+* high-gain S21 of the worst corner (slow_hot), then frozen. With the 1 nH
+* drain bond the load is 15.6 nH.
 lld vdd load_coil {ld}
 rld load_coil lead_drain {9.898656e9*ld/10}
 

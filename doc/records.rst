@@ -561,3 +561,94 @@ On the schematic, every single removal and the removal of both the snubber
 and the stoppers still hold K above 3 with long bonds. Only the extraction
 shows the need for them, so a decision on these elements must be made on
 the extracted core.
+
+Match retune on the rfgnd return
+--------------------------------
+
+With C2's return cut to 8 bars, the load coil and the match were retuned
+once on the extracted core and match, judged at every corner. The aim was
+the high-gain S21 at 1575.42 MHz of the worst corner, which is slow_hot
+throughout, while the band rows, S11 and the gain step held at every
+corner. The search covered ld from 12.3 to 15.3 nH, C1 sides from 15 to
+18 um and C2 sides from 16 to 29.8 um. The result is frozen at:
+
+- ld 14.6 nH on the board (15.6 nH with the drain bond), from 15.3 nH;
+- C1 15.5 um square (0.48 pF), from 16.5 um (0.54 pF);
+- C2 18 um square (0.65 pF), from 29.8 um (1.78 pF).
+
+The smaller C2 lowers the resistance that the drain sees, and the wider
+tank loses less where the cap corners detune it. This raises the slow
+corners by 2.2 to 2.4 dB and costs 0.6 dB at fast_cold. The output match
+is traded for it: S22 at 1575.42 MHz is now -6 to -10 dB. The drawn match
+is 2770 um2, against 3714 um2 with the larger C2 (``signoff run
+signoff/bairo_match.toml --only drc,lvs``).
+
+``make match-tune`` gives the figures after the retune (``signoff sim
+signoff/bairo.toml sparam noise --samples 0 -j 2 --out build/final`` on the
+extracted core and match, then ``python3 -m bairo.loss summary``). The
+figures before come from the same run with ld 15.3 nH, C1 16.5 um and C2
+29.8 um. Each cell gives the value before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - high-gain S21 (dB)
+     - 20.08 / 20.72
+     - 18.83 / 20.99
+     - 16.83 / 19.23
+     - 21.70 / 21.08
+   * - least high-gain S21 over the band (dB)
+     - 19.44 / 20.62
+     - 17.88 / 20.77
+     - 15.87 / 18.94
+     - 21.54 / 20.80
+   * - high-gain S22 (dB)
+     - -24.8 / -9.0
+     - -19.1 / -9.1
+     - -17.2 / -9.9
+     - -9.6 / -6.0
+   * - largest S11 over the band, high gain (dB)
+     - -12.2 / -11.6
+     - -12.8 / -12.0
+     - -10.4 / -9.7
+     - -13.3 / -13.0
+   * - largest S11 over the band, low gain (dB)
+     - -12.4 / -12.5
+     - -13.6 / -13.6
+     - -11.3 / -11.3
+     - -12.8 / -12.9
+   * - gain step over the band (dB)
+     - 12.53 to 12.70 / 12.26 to 12.34
+     - 12.54 to 12.79 / 12.51 to 12.54
+     - 11.67 to 11.89 / 11.77 to 11.79
+     - 13.01 to 13.13 / 12.39 to 12.58
+   * - high-gain NF (dB)
+     - 2.24 / 2.24
+     - 1.78 / 1.77
+     - 3.13 / 3.11
+     - 1.48 / 1.48
+   * - largest high-gain NF over the band (dB)
+     - 2.34 / 2.33
+     - 1.87 / 1.85
+     - 3.27 / 3.24
+     - 1.54 / 1.54
+   * - least K, high gain
+     - 7.83 / 6.74
+     - 6.32 / 6.83
+     - 7.88 / 6.53
+     - 6.50 / 6.69
+   * - largest abs(delta)
+     - 0.9406 / 0.9418
+     - 0.9445 / 0.9462
+     - 0.9476 / 0.9494
+     - 0.9307 / 0.9315
+
+Every row of sparam and noise is met at every corner after the retune.
+With every bond 50% longer (``make package-long``) the least high-gain K is
+1.52 (slow_cold, at 10 GHz) and the least high-gain S21 is 18.20 dB
+(slow_hot).

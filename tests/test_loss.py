@@ -81,3 +81,16 @@ def test_missing_touchstone_fails(tmp_path):
     (root / "as_drawn" / "run" / "spec" / "sparam" / "tt" / "lg.s2p").unlink()
     with pytest.raises(MeasurementError):
         loss.table(root, VARIANTS, corners=("tt",))
+
+
+def test_summary_reads_s22_and_both_ends_of_the_step(tmp_path):
+    for bench, log in (("sparam", "sparam.log"), ("noise", "noise.log")):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "summary" / log, folder / "post.log")
+    for name in ("hg.s2p", "lg.s2p"):
+        shutil.copy(CASES / "summary" / name, tmp_path / "spec" / "sparam" / "tt" / name)
+    header, row = rows(loss.summary(tmp_path, corners=("tt",)))
+    assert header[3] == "hg S22 (dB)"
+    assert row == ["tt", "20.00", "19.50", "-20.0", "-5.9 / -5.8", "12.00", "11.90 to 12.30", "2.20", "2.30",
+                   "2.61 / 13.82", "0.2300"]

@@ -81,16 +81,50 @@ def table(folder, variants, run="run", noise=True, caption="", corners=CORNERS):
     return rst_table(caption, header, rows)
 
 
+def summary(run, corners=CORNERS):
+    """The sparam and noise rows of one run at each corner, with S22 at 1575.42 MHz beside them."""
+    run = Path(run)
+    names = ("hg_s21_db", "band_hg_s21_db", "band_hg_s11_db", "band_lg_s11_db", "gain_step_db")
+    rows = []
+    for corner in corners:
+        folder = corner_folder(run, "sparam", corner)
+        figures = read_figures(folder / "post.log")
+        sparam = pick(figures, names + ("band_step_db",), folder / "post.log")
+        steps = figures["band_step_db"]
+        log = corner_folder(run, "noise", corner) / "post.log"
+        noise = pick(read_figures(log), NOISE_FIGURES + ("band_hg_nf_db",), log)
+        network = rf.read_touchstone(folder / "hg.s2p")
+        s22 = rf.s_db_at(network, 1, 1)
+        (hg_k, _), (hg_delta, _) = extremes(folder / "hg.s2p")
+        (lg_k, _), (lg_delta, _) = extremes(folder / "lg.s2p")
+        rows.append([corner, f"{sparam['hg_s21_db']:.2f}", f"{sparam['band_hg_s21_db']:.2f}", f"{s22:.1f}",
+                     f"{sparam['band_hg_s11_db']:.1f} / {sparam['band_lg_s11_db']:.1f}",
+                     f"{sparam['gain_step_db']:.2f}", f"{min(steps):.2f} to {max(steps):.2f}",
+                     f"{noise['hg_nf_db']:.2f}", f"{noise['band_hg_nf_db']:.2f}",
+                     f"{hg_k:.2f} / {lg_k:.2f}", f"{max(hg_delta, lg_delta):.4f}"])
+    header = ["corner", "hg S21 (dB)", "band hg S21 (dB)", "hg S22 (dB)", "band S11 hg / lg (dB)",
+              "gain step (dB)", "band gain step (dB)", "hg NF (dB)", "band hg NF (dB)", "least K hg / lg", "largest abs(delta)"]
+    return rst_table("", header, rows)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="with-and-without table of the loss elements")
-    parser.add_argument("folder")
-    parser.add_argument("variants", nargs="+", help="variant folders under FOLDER, the reference first")
-    parser.add_argument("--run", default="run", help="run folder inside each variant")
-    parser.add_argument("--no-noise", action="store_true", help="the runs hold sparam only")
-    parser.add_argument("--caption", default="")
+    parser = argparse.ArgumentParser(description="tables of the loss-element and match records")
+    commands = parser.add_subparsers(dest="command", required=True)
+    variants = commands.add_parser("table", help="with-and-without table of the loss elements")
+    variants.add_argument("folder")
+    variants.add_argument("variants", nargs="+", help="variant folders under FOLDER, the reference first")
+    variants.add_argument("--run", default="run", help="run folder inside each variant")
+    variants.add_argument("--no-noise", action="store_true", help="the runs hold sparam only")
+    variants.add_argument("--caption", default="")
+    one = commands.add_parser("summary", help="the sparam and noise rows of one run, with S22")
+    one.add_argument("run")
     arguments = parser.parse_args(argv)
     try:
-        print(table(arguments.folder, arguments.variants, arguments.run, not arguments.no_noise, arguments.caption))
+        if arguments.command == "table":
+            print(table(arguments.folder, arguments.variants, arguments.run, not arguments.no_noise,
+                        arguments.caption))
+        else:
+            print(summary(arguments.run))
     except MeasurementError as error:
         print(f"loss: {error}", file=sys.stderr)
         return 1

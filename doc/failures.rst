@@ -399,3 +399,17 @@ Bottom plate of C1 on the drain
   0.01 dB more at tt. The two orientations were compared with the
   extracted capacitances put into the schematic match, in tuning
   configurations that are not part of the project.
+
+Loss elements that only the extraction needs
+--------------------------------------------
+
+- Symptom: on the schematic core and match, removing the rfin snubber, the
+  drain stoppers or both still held the least high-gain K above 2 at every
+  corner with every bond 50% longer. The same removals on the extracted
+  core and match took it to -0.92, 0.18 and -1.23 at slow_cold, all at the
+  top of the sweep (``make loss-elements``).
+- Cause: not isolated. The extraction adds the wiring and well capacitance
+  on src and x that the schematic lacks, and the design review's R4 row
+  ties that capacitance to the src resonance near 10 GHz.
+- Fix: the snubber and the stoppers stay, and every decision on a loss
+  element is taken on the extracted core with long bonds.

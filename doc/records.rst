@@ -504,30 +504,35 @@ Loss elements
 ``make loss-elements`` (``records/loss_elements.sh``) runs sparam and noise
 at every corner once as drawn and once for each variant of the loss
 elements that were added for stability. Each variant is an edit of a copy
-of the netlists: nothing in the tree is drawn without the element. Every
-variant runs on the schematic core and match, with the nominal package and
-with every bond 50% longer (``--at bond_scale=1.5``, as ``make
+of the netlists, and nothing in the tree is drawn without the element.
+Every variant runs on the schematic core and match, with the nominal
+package and with every bond 50% longer (``--at bond_scale=1.5``, as ``make
 package-long``). The variants that can be drawn also run on the extracted
-core and match. The match's layout follows its netlist, and the core is
-drawn from a patch of ``layout/bairo_core.py`` in ``records/loss``, applied
-to the copy. The variants are:
+core and match. The match's layout follows its netlist, and a core variant
+is drawn from a patch of ``layout/bairo_core.py`` in ``records/loss`` or an
+edit of its sizes, applied to the copy. The variants are:
 
 - C2's return resistor removed (C2 straight to rfgnd), and C2's return with
-  6, 8 and 12 bars in place of 3 (17, 12.5 and 8.3 ohm in place of 34 ohm).
-  A bar is 0.51 um long and its heads make about 60% of its 100 ohm, so a
-  shorter bar saves little, and a smaller value takes more bars side by
-  side.
+  3, 12 and 16 bars in place of 8 (34, 8.3 and 6.3 ohm in place of
+  12.5 ohm). A bar is 0.51 um long and its heads make about 60% of its
+  100 ohm, so a shorter bar saves little, and a smaller value takes more
+  bars side by side.
 - The 2.1 kohm rfout shunt removed.
-- The rfin snubber removed.
+- The rfin snubber removed, its resistor at 210 ohm in place of 100 ohm,
+  and its capacitor at 0.04 pF in place of 0.08 pF.
 - The src damper removed.
 - The drain stoppers removed, with the main units' drains on the drain
   net.
 - The snubber and the stoppers removed together.
 
-The moves are against the first row of the same corner in the same table.
-The least K lies at the top of the sweep (10.01 GHz) wherever it is not the
-in-band minimum near 1.5 GHz, and abs(delta) is largest at the bottom of
-the sweep (94.5 MHz) wherever the return's resonance does not set it.
+The tables below were made on the tree as it now stands, after the retune
+and the snubber's new resistor described in the next sections. The
+decisions were first taken on the same variants before the retune, and
+they hold after it. The moves are against the first row of the same corner
+in the same table. The least K lies at the top of the sweep (10.01 GHz)
+wherever it is not the minimum between 1.5 and 1.9 GHz, and abs(delta) is
+largest at the bottom of the sweep (94.5 MHz) wherever the return's
+resonance does not set it.
 
 .. include:: records_loss.rst
 
@@ -538,28 +543,31 @@ are our own estimates, since no package maker's table was found, and the
 src resonance near 10 GHz moves down fast with the src bond, so the long
 bonds are the case that the damping has to cover.
 
-- C2's return is cut to 8 bars, 12.5 ohm. Without any resistor, C2 and the
-  rfgnd bonds resonate near 4.9 GHz, where abs(delta) reaches 0.99 on the
-  schematic and K falls to 0.51 with long bonds. With 8 bars the least K
-  with long bonds on the extracted core is 1.22 (slow_cold, 10 GHz), and
-  with 12 bars it is 1.06. The 8 bars give back 0.6 to 1.1 dB of high-gain
-  S21 on the extracted core.
-- The rfout shunt is kept. It costs about 0.09 dB of S21, and without it
-  abs(delta) at 94.5 MHz rises from 0.94 to 0.985.
-- The rfin snubber is kept. It costs 0.34 dB of noise figure at slow_hot on
-  the extracted core, but without it the least high-gain K with long bonds
-  is -1.34 (slow_cold).
-- The src damper is kept. It costs 0.04 dB of S21 and of noise figure,
-  below what the other choices move, and there is no drawn variant without
-  it, so its removal is not shown on the extracted core.
-- The drain stoppers are kept. They cost 1.0 to 1.4 dB of S21 at the slow
-  corners on the extracted core, but without them the least high-gain K
-  with long bonds is 0.52 (slow_cold). Without both the snubber and the
-  stoppers it is -1.69.
+- C2's return keeps 8 bars, 12.5 ohm, cut from 3 bars. Without any
+  resistor, C2 and the rfgnd bonds resonate at 5.3 to 6.1 GHz, where
+  abs(delta) reaches 0.966 on the schematic, and K falls to 0.68 with long
+  bonds. With long bonds on the extracted core the least high-gain K is
+  1.37 with 8 bars, 1.06 with 12 and 0.90 with 16 (fast_cold). After the retune the
+  return costs little: 3 bars in place of 8 lose 0.10 to 0.29 dB of
+  high-gain S21, and 16 bars would gain at most 0.09 dB.
+- The rfout shunt is kept. It costs 0.06 to 0.15 dB of S21 on the
+  schematic, and without it abs(delta) at 94.5 MHz rises from 0.94 to
+  0.99.
+- The rfin snubber is kept. Without it the least high-gain K with long
+  bonds on the extracted core is -0.92 (slow_cold). Its resistor is now
+  100 ohm, and its capacitor stays at 0.08 pF because 0.04 pF gives K
+  -0.04 there (see the aims below).
+- The src damper is kept. It costs 0.03 to 0.04 dB of S21 and of noise
+  figure on the schematic, and there is no drawn variant without it, so
+  its removal is not shown on the extracted core.
+- The drain stoppers are kept. They cost up to 0.6 dB of high-gain S21
+  (slow_hot) on the extracted core, but without them the least high-gain K
+  with long bonds is 0.18 (slow_cold). Without both the snubber and the
+  stoppers it is -1.23.
 
-On the schematic, every single removal and the removal of both the snubber
-and the stoppers still hold K above 3 with long bonds. Only the extraction
-shows the need for them, so a decision on these elements must be made on
+On the schematic, every removal but that of C2's resistor still holds K
+above 2 with long bonds. Only the extraction shows the need for the
+snubber and the stoppers, so a decision on these elements must be made on
 the extracted core.
 
 Match retune on the rfgnd return
@@ -583,7 +591,7 @@ is traded for it: S22 at 1575.42 MHz is now -6 to -10 dB. The drawn match
 is 2770 um2, against 3714 um2 with the larger C2 (``signoff run
 signoff/bairo_match.toml --only drc,lvs``).
 
-``make match-tune`` gives the figures after the retune (``signoff sim
+``make match-tune`` gave the figures after the retune (``signoff sim
 signoff/bairo.toml sparam noise --samples 0 -j 2 --out build/final`` on the
 extracted core and match, then ``python3 -m bairo.loss summary``). The
 figures before come from the same run with ld 15.3 nH, C1 16.5 um and C2
@@ -649,6 +657,114 @@ figures before come from the same run with ld 15.3 nH, C1 16.5 um and C2
      - 0.9307 / 0.9315
 
 Every row of sparam and noise is met at every corner after the retune.
-With every bond 50% longer (``make package-long``) the least high-gain K is
-1.52 (slow_cold, at 10 GHz) and the least high-gain S21 is 18.20 dB
-(slow_hot).
+With every bond 50% longer the least high-gain K is 1.52 (slow_cold, at
+10 GHz), as the "snubber 210 ohm" rows of the loss-element tables show,
+since the snubber then still had its 210 ohm.
+
+Aims
+----
+
+``signoff/bairo.toml`` holds two aims of the project at every corner:
+high-gain S21 of at least 18.5 dB and a high-gain noise figure of at most
+2.8 dB, both at 1575.42 MHz on the extracted core and match. After the
+retune the S21 aim is met with 0.8 dB to spare at slow_hot. The noise
+figure at slow_hot was 3.11 dB, so three changes of the rfin snubber, the
+one loss element that costs noise figure in the band, were tried. Each is
+a variant of ``make loss-elements``, and its figures are in the tables of
+the loss-element section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - high-gain NF at slow_hot (dB)
+     - least high-gain K, bonds 50% longer
+     - outcome
+   * - snubber resistor 100 ohm in place of 210 ohm
+     - 3.04, from 3.11
+     - 1.37 (fast_cold), from 1.52
+     - kept
+   * - snubber capacitor 0.04 pF in place of 0.08 pF, with 100 ohm
+     - 2.89
+     - -0.04 (slow_cold)
+     - dropped
+   * - snubber removed
+     - 2.77
+     - -0.92 (slow_cold)
+     - dropped
+
+The first attempt lowers the noise figure by 0.03 to 0.07 dB and raises
+the high-gain S21 by 0.03 to 0.06 dB at every corner, and it holds every
+row and the margin of the loss-element section. The noise figure that the snubber costs comes
+mostly from its capacitance at the pad, which pulls the input match down
+in frequency, and that capacitance is what holds K near 10 GHz with long
+bonds. Only the third attempt meets the aim, and it loses that margin.
+
+With the first attempt in place, ``make match-tune`` gives these figures
+on the extracted core and match, and ``make package-long`` gives the least
+high-gain K with long bonds as 1.37 (fast_cold) and the least high-gain
+S21 as 18.27 dB (slow_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - high-gain S21 (dB)
+     - 20.77
+     - 21.05
+     - 19.30
+     - 21.11
+   * - least high-gain S21 over the band (dB)
+     - 20.66
+     - 20.83
+     - 19.01
+     - 20.83
+   * - high-gain S22 (dB)
+     - -9.0
+     - -9.1
+     - -10.0
+     - -6.0
+   * - largest S11 over the band, high / low gain (dB)
+     - -11.4 / -12.2
+     - -11.8 / -13.2
+     - -9.5 / -11.0
+     - -12.9 / -12.7
+   * - gain step (dB)
+     - 12.29
+     - 12.52
+     - 11.78
+     - 12.45
+   * - gain step over the band (dB)
+     - 12.25 to 12.33
+     - 12.50 to 12.54
+     - 11.76 to 11.78
+     - 12.39 to 12.58
+   * - high-gain NF (dB)
+     - 2.19
+     - 1.72
+     - 3.04
+     - 1.45
+   * - largest high-gain NF over the band (dB)
+     - 2.28
+     - 1.80
+     - 3.17
+     - 1.51
+   * - least K, high / low gain
+     - 6.68 / 45.92
+     - 6.76 / 39.56
+     - 6.44 / 45.21
+     - 6.65 / 47.56
+   * - largest abs(delta)
+     - 0.9418
+     - 0.9462
+     - 0.9494
+     - 0.9315
+
+The noise-figure aim stays unmet at 3.04 dB (slow_hot). At slow_hot the
+noise figure is least at 1235 MHz (2.50 dB), so the input network is tuned
+below the band there. The gate coil, Cex and M1 set that tuning, and they
+were not changed here.

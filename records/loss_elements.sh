@@ -5,8 +5,8 @@
 # and match, with the nominal package and with every bond 50% longer. The
 # variants that can be drawn also run on the extracted core and match: the
 # match's layout follows its netlist, and a core variant is drawn from a patch
-# of the layout script in records/loss. The removals exist only in these
-# copies.
+# of the layout script in records/loss or an edit of its sizes. The variants
+# exist only in these copies.
 set -euo pipefail
 out=build/loss
 rst=doc/records_loss.rst
@@ -28,8 +28,11 @@ variants=(
     "c2_loss|spice/bairo_match.spice|/^xrs[0-9]* /d; s/^xc2 rfout shunt /xc2 rfout rfgnd /|^xrs[0-9]* =0;^xc2 rfout rfgnd =1|none|no"
     "c2_three_bars|spice/bairo_match.spice|$(bars 3)|^xrs[0-9]+ shunt rfgnd rfgnd =3|none|yes"
     "c2_twelve_bars|spice/bairo_match.spice|$(bars 12)|^xrs[0-9]+ shunt rfgnd rfgnd =12|none|yes"
+    "c2_sixteen_bars|spice/bairo_match.spice|$(bars 16)|^xrs[0-9]+ shunt rfgnd rfgnd =16|none|yes"
     "rfout_shunt|spice/bairo_match.spice|/^xrl /d|^xrl =0|none|no"
     "rfin_snubber|spice/bairo_input.spice|/^xcsn /d; /^xrsn /d|^xcsn =0;^xrsn =0|records/loss/core_without_snubber.patch|yes"
+    "snubber_210_ohm|spice/bairo_input.spice layout/bairo_core.py|s/^\(xrsn snub vss vss sky130_fd_pr__res_high_po w=5.73\) l=0.51$/\1 l=2.5/; s/^SNUBBER_RESISTOR_LENGTH = 0.51$/SNUBBER_RESISTOR_LENGTH = 2.5/|^xrsn .* l=2.5$=1;^SNUBBER_RESISTOR_LENGTH = 2.5$=1|none|yes"
+    "snubber_40_ff|spice/bairo_input.spice layout/bairo_core.py|s/^\(xcsn rfin snub sky130_fd_pr__cap_mim_m3_1\) w=6.3 l=6.3$/\1 w=4.47 l=4.47/; s/^SNUBBER_SIDE = 6.3$/SNUBBER_SIDE = 4.47/|^xcsn .* w=4.47 l=4.47$=1;^SNUBBER_SIDE = 4.47$=1|none|yes"
     "src_damper|spice/bairo_input.spice|/^xrsd /d|^xrsd =0|none|no"
     "drain_stoppers|spice/bairo_cascode.spice|/^xrd[ab][12] /d; s/^xm2a da /xm2a drain /; s/^xm2b db /xm2b drain /|^xrd[ab][12] =0;^xm2[ab] drain =2|records/loss/core_without_stoppers.patch|yes"
     "snubber_and_stoppers|spice/bairo_input.spice spice/bairo_cascode.spice|/^xcsn /d; /^xrsn /d; /^xrd[ab][12] /d; s/^xm2a da /xm2a drain /; s/^xm2b db /xm2b drain /|^xcsn =0;^xrsn =0;^xrd[ab][12] =0;^xm2[ab] drain =2|records/loss/core_without_snubber_and_stoppers.patch|yes"

@@ -14,9 +14,8 @@ xm2b db vcas x x sky130_fd_pr__nfet_01v8 l=0.25 w=100 nf=20
 * drain stoppers, about 45 ohm in all
 * They damp the negative drain resistance that the high-gain stack shows
 * from 4 to 10 GHz. With every bond 50% longer than nominal, the extracted
-* stack without them falls to K 0.52 at slow_cold. They cost 1.0 to 1.4 dB
-* of high-gain S21 at the slow corners. Each bar carries 1.75 mA,
-* 0.3 mA/um.
+* stack without them falls to K 0.18 at slow_cold. They cost up to 0.6 dB
+* of high-gain S21 (slow_hot). Each bar carries 1.75 mA, 0.3 mA/um.
 xrda1 da drain vss sky130_fd_pr__res_high_po w=5.73 l=1.9
 xrda2 da drain vss sky130_fd_pr__res_high_po w=5.73 l=1.9
 xrdb1 db drain vss sky130_fd_pr__res_high_po w=5.73 l=1.9

@@ -21,15 +21,16 @@ xrsd src vss vss sky130_fd_pr__res_high_po w=5.73 l=2
 * gate swing for a given input power, which the compression bench judges.
 xcex src gate sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 
-* rfin snubber, 0.08 pF and about 210 ohm to vss
+* rfin snubber, 0.08 pF and about 100 ohm to vss
 * With a src bond longer than nominal, the gate shows a negative resistance
 * near 10 GHz at the ss corners, where the src damper alone no longer holds
-* K above 1. With every bond 50% longer, the extracted stack without the
-* snubber falls to K -1.34 at slow_cold. The series capacitor keeps the
-* resistor off the input in the band, for 0.13 to 0.34 dB of noise figure,
-* most of it from the extra capacitance at the pad.
+* K above 1. The series capacitor keeps the resistor off the input in the
+* band. Most of the noise figure that the snubber costs comes from its
+* capacitance at the pad, but at 0.04 pF K fell below 1 with every bond
+* 50% longer. 100 ohm rather than 210: the noise it adds in the band goes
+* with R, while its conductance at 10 GHz falls only from 2.5 to 2.0 mS.
 xcsn rfin snub sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xrsn snub vss vss sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrsn snub vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * DC block, 8 pF: large against Cgs + Cex, bottom plate on rfin
 xcdc gate rfin sky130_fd_pr__cap_mim_m3_1 w=63 l=63

@@ -11,8 +11,8 @@ xc2 rfout shunt sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * C2 RETURN, 8 x 100 ohm
 * About 12.5 ohm in series with C2 damps its resonance with the rfgnd bonds
-* near 4.9 GHz. With every bond 50% longer than nominal, the extracted stack
-* keeps K at 1.22 at slow_cold with 8 bars, and at 1.06 with 12.
+* at 5.3 to 6.1 GHz. With every bond 50% longer than nominal, the extracted
+* stack keeps K at 1.37 at fast_cold with 8 bars, and at 1.06 with 12.
 * 0.51 um long, because Magic reads a 0.5 um body back as 0.34 um.
 xrs1 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrs2 shunt rfgnd rfgnd sky130_fd_pr__res_high_po w=5.73 l=0.51

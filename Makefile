@@ -76,7 +76,8 @@ noise-breakdown: setup
 	$(SIGNOFF) sim records/schematic.toml noise_breakdown --schematic --corner slow_hot --samples 0 \
 	  --out build/noise-breakdown
 
-# sparam and noise at every corner on the schematic, as drawn and with each loss element removed or resized
+# sparam and noise at every corner, as drawn and with each loss element removed or resized, on the schematic and
+# the extracted netlists, with the nominal bonds and 50% longer ones
 loss-elements: setup
 	bash records/loss_elements.sh
 

@@ -3,9 +3,9 @@
 
 * C1 0.48 pF and C2 0.65 pF: with the rfout and rfgnd bonds, 50 ohm is
 * seen as about 1.0 kohm at the drain
-* C1's bottom plate, with its 7 fF to the substrate, is on rfout. On the
-* drain it detuned the load tank and cost 0.15 to 0.19 dB of high-gain S21
-* at tt and the slow corners. C2's is on the return side.
+* C1's bottom plate, with the larger capacitance to the substrate, is on
+* rfout. On the drain it detuned the load tank and cost 0.15 to 0.19 dB of
+* high-gain S21 at tt and the slow corners. C2's is on the return side.
 xc1 drain rfout sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xc2 rfout shunt sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 

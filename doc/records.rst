@@ -527,8 +527,8 @@ edit of its sizes, applied to the copy. The variants are:
 
 The tables below were made on the tree as it now stands, after the retune
 and the snubber's new resistor described in the next sections. The
-decisions were first taken on the same variants before the retune, and
-they hold after it. The moves are against the first row of the same corner
+decisions were first taken on a run of the same kind before the retune,
+with 3 bars in C2's return, and they hold after it. The moves are against the first row of the same corner
 in the same table. The least K lies at the top of the sweep (10.01 GHz)
 wherever it is not the minimum between 1.5 and 1.9 GHz, and abs(delta) is
 largest at the bottom of the sweep (94.5 MHz) wherever the return's
@@ -547,9 +547,9 @@ bonds are the case that the damping has to cover.
   resistor, C2 and the rfgnd bonds resonate at 5.3 to 6.1 GHz, where
   abs(delta) reaches 0.966 on the schematic, and K falls to 0.68 with long
   bonds. With long bonds on the extracted core the least high-gain K is
-  1.37 with 8 bars, 1.06 with 12 and 0.90 with 16 (fast_cold). After the retune the
-  return costs little: 3 bars in place of 8 lose 0.10 to 0.29 dB of
-  high-gain S21, and 16 bars would gain at most 0.09 dB.
+  1.37 with 8 bars, 1.06 with 12 and 0.90 with 16 (fast_cold). After the
+  retune the return costs little: 3 bars in place of 8 lose 0.10 to
+  0.29 dB of high-gain S21, and 16 bars would gain at most 0.09 dB.
 - The rfout shunt is kept. It costs 0.06 to 0.15 dB of S21 on the
   schematic, and without it abs(delta) at 94.5 MHz rises from 0.94 to
   0.99.
@@ -669,7 +669,7 @@ high-gain S21 of at least 18.5 dB and a high-gain noise figure of at most
 2.8 dB, both at 1575.42 MHz on the extracted core and match. After the
 retune the S21 aim is met with 0.8 dB to spare at slow_hot. The noise
 figure at slow_hot was 3.11 dB, so three changes of the rfin snubber, the
-one loss element that costs noise figure in the band, were tried. Each is
+loss element that costs the most noise figure in the band, were tried. Each is
 a variant of ``make loss-elements``, and its figures are in the tables of
 the loss-element section.
 
@@ -695,10 +695,11 @@ the loss-element section.
 
 The first attempt lowers the noise figure by 0.03 to 0.07 dB and raises
 the high-gain S21 by 0.03 to 0.06 dB at every corner, and it holds every
-row and the margin of the loss-element section. The noise figure that the snubber costs comes
-mostly from its capacitance at the pad, which pulls the input match down
-in frequency, and that capacitance is what holds K near 10 GHz with long
-bonds. Only the third attempt meets the aim, and it loses that margin.
+row and the margin of the loss-element section. The second attempt shows
+that most of the noise figure that the snubber costs comes from its
+capacitance at the pad, and that capacitance is what holds K near 10 GHz
+with long bonds. Only the third attempt meets the aim, and it loses that
+margin.
 
 With the first attempt in place, ``make match-tune`` gives these figures
 on the extracted core and match, and ``make package-long`` gives the least

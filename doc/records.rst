@@ -531,8 +531,8 @@ decisions were first taken on a run of the same kind before the retune,
 with 3 bars in C2's return, and they hold after it. The moves are against
 the first row of the same corner in the same table. The least K lies at the
 top of the sweep (10.01 GHz) wherever it is not the minimum between 1.5 and
-1.9 GHz, and abs(delta) is largest at the bottom of the sweep (94.5 MHz)
-wherever the return's resonance does not set it.
+1.9 GHz, and abs(delta) is largest at the bottom of the sweep (94.5 MHz) in
+most rows.
 
 .. include:: records_loss.rst
 

@@ -3,7 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
 .PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long \
-  noise-breakdown budgets switch-cost powerdown-crossings wideband board-via records records-transistor clean
+  noise-breakdown budgets switch-cost powerdown-crossings wideband board-via records records-transistor \
+  loss-elements match-tune clean
 
 all: setup
 
@@ -82,6 +83,17 @@ wideband: setup
 noise-breakdown: setup
 	$(SIGNOFF) sim records/schematic.toml noise_breakdown --schematic --corner slow_hot --samples 0 \
 	  --out build/noise-breakdown
+
+# sparam and noise at every corner, as drawn and with each loss element removed or resized, on the schematic and
+# the extracted netlists, with the nominal bonds and 50% longer ones
+loss-elements: setup
+	bash records/loss_elements.sh
+
+# sparam and noise at every corner on the extracted core and match, with S22, as the match's retune is judged.
+# A missed aim makes signoff exit with 1, so the table is made anyway and fails on any figure that is missing.
+match-tune: setup layout
+	-$(SIGNOFF) sim $(CONFIG) sparam noise --samples 0 -j 2 --out build/final
+	env PYTHONPATH=python $(PYTHON) -m bairo.loss summary build/final
 
 # the model bench on the schematic core, beside the extracted one that CI runs
 model-schematic: setup

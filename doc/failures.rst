@@ -431,3 +431,17 @@ Divider switch leaking at ff, 85 C
 - Runs: ``signoff sim signoff/bairo.toml powerdown --schematic --corner
   fast_cold --at temp=85 --samples 0``, in a copy of the tree with the
   shorter switch and in this tree.
+
+Loss elements that only the extraction needs
+--------------------------------------------
+
+- Symptom: on the schematic core and match, removing the rfin snubber, the
+  drain stoppers or both still held the least high-gain K above 2 at every
+  corner with every bond 50% longer. The same removals on the extracted
+  core and match took it to -0.92, 0.18 and -1.23 at slow_cold, all at the
+  top of the sweep (``make loss-elements``).
+- Cause: not isolated. The extraction adds the wiring and well capacitance
+  on src and x that the schematic lacks, and the design review's R4 row
+  ties that capacitance to the src resonance near 10 GHz.
+- Fix: the snubber and the stoppers stay, and every decision on a loss
+  element is taken on the extracted core with long bonds.

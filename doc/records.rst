@@ -888,3 +888,275 @@ only the gain's distance from its settled value.
 The turnon bench is not part of ``make convergence``. On the extracted
 core it takes about five minutes a corner with the trapezoidal rule and
 nine with half the step.
+
+Loss elements
+-------------
+
+``make loss-elements`` (``records/loss_elements.sh``) runs sparam and noise
+at every corner once as drawn and once for each variant of the loss
+elements that were added for stability. Each variant is an edit of a copy
+of the netlists, and nothing in the tree is drawn without the element.
+Every variant runs on the schematic core and match, with the nominal
+package and with every bond 50% longer (``--at bond_scale=1.5``, as ``make
+package-long``). The variants that can be drawn also run on the extracted
+core and match. The match's layout follows its netlist, and a core variant
+is drawn from a patch of ``layout/bairo_core.py`` in ``records/loss`` or an
+edit of its sizes, applied to the copy. The variants are:
+
+- C2's return resistor removed (C2 straight to rfgnd), and C2's return with
+  3, 12 and 16 bars in place of 8 (34, 8.3 and 6.3 ohm in place of
+  12.5 ohm). A bar is 0.51 um long and its heads make about 60% of its
+  100 ohm, so a shorter bar saves little, and a smaller value takes more
+  bars side by side.
+- The 2.1 kohm rfout shunt removed.
+- The rfin snubber removed, its resistor at 210 ohm in place of 100 ohm,
+  and its capacitor at 0.04 pF in place of 0.08 pF.
+- The src damper removed.
+- The drain stoppers removed, with the main units' drains on the drain
+  net.
+- The snubber and the stoppers removed together.
+
+The tables below were made on the tree as it now stands, after the retune
+and the snubber's new resistor described in the next sections. The
+decisions were first taken on a run of the same kind before the retune,
+with 3 bars in C2's return, and they hold after it. The moves are against
+the first row of the same corner in the same table. The least K lies at the
+top of the sweep (10.01 GHz) wherever it is not the minimum between 1.5 and
+1.9 GHz, and abs(delta) is largest at the bottom of the sweep (94.5 MHz) in
+most rows.
+
+.. include:: records_loss.rst
+
+We hold the loss elements to this margin: K at least 1.2 and abs(delta)
+below 0.97 at every corner in both modes, on the extracted core and match,
+with the nominal package and with every bond 50% longer. The bond lengths
+are our own estimates, since no package maker's table was found, and the
+src resonance near 10 GHz moves down fast with the src bond, so the long
+bonds are the case that the damping has to cover.
+
+- C2's return keeps 8 bars, 12.5 ohm, cut from 3 bars. Without any
+  resistor, C2 and the rfgnd bonds resonate at 5.3 to 6.1 GHz, where
+  abs(delta) reaches 0.966 on the schematic, and K falls to 0.68 with long
+  bonds. With long bonds on the extracted core the least high-gain K is
+  1.37 with 8 bars, 1.06 with 12 and 0.90 with 16 (fast_cold). After the
+  retune the return costs little: 3 bars in place of 8 lose 0.10 to
+  0.29 dB of high-gain S21, and 16 bars would gain at most 0.09 dB.
+- The rfout shunt is kept. It costs 0.06 to 0.15 dB of S21 on the
+  schematic, and without it abs(delta) at 94.5 MHz rises from 0.94 to
+  0.99.
+- The rfin snubber is kept. Without it the least high-gain K with long
+  bonds on the extracted core is -0.92 (slow_cold). Its resistor is now
+  100 ohm, and its capacitor stays at 0.08 pF because 0.04 pF gives K
+  -0.04 there (see the aims below).
+- The src damper is kept. It costs 0.03 to 0.04 dB of S21 and of noise
+  figure on the schematic, and there is no drawn variant without it, so
+  its removal is not shown on the extracted core.
+- The drain stoppers are kept. They cost up to 0.6 dB of high-gain S21
+  (slow_hot) on the extracted core, but without them the least high-gain K
+  with long bonds is 0.18 (slow_cold). Without both the snubber and the
+  stoppers it is -1.23.
+
+On the schematic, every removal but that of C2's resistor still holds K
+above 2 with long bonds. Only the extraction shows the need for the
+snubber and the stoppers, so a decision on these elements must be made on
+the extracted core.
+
+Match retune on the rfgnd return
+--------------------------------
+
+With C2's return cut to 8 bars, the load coil and the match were retuned
+once on the extracted core and match, judged at every corner. The aim was
+the high-gain S21 at 1575.42 MHz of the worst corner, which is slow_hot
+throughout, while the band rows, S11 and the gain step held at every
+corner. The search covered ld from 12.3 to 15.3 nH, C1 sides from 15 to
+18 um and C2 sides from 16 to 29.8 um. The result is frozen at:
+
+- ld 14.6 nH on the board (15.6 nH with the drain bond), from 15.3 nH;
+- C1 15.5 um square (0.48 pF), from 16.5 um (0.54 pF);
+- C2 18 um square (0.65 pF), from 29.8 um (1.78 pF).
+
+The smaller C2 lowers the resistance that the drain sees, and the wider
+tank loses less where the cap corners detune it. This raises the slow
+corners by 2.2 to 2.4 dB and costs 0.6 dB at fast_cold. The output match
+is traded for it: S22 at 1575.42 MHz is now -6 to -10 dB. The drawn match
+is 2770 um2, against 3714 um2 with the larger C2 (``signoff run
+signoff/bairo_match.toml --only drc,lvs``).
+
+``make match-tune`` gave the figures after the retune (``signoff sim
+signoff/bairo.toml sparam noise --samples 0 -j 2 --out build/final`` on the
+extracted core and match, then ``python3 -m bairo.loss summary``). The
+figures before come from the same run with ld 15.3 nH, C1 16.5 um and C2
+29.8 um. Each cell gives the value before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - high-gain S21 (dB)
+     - 20.08 / 20.72
+     - 18.83 / 20.99
+     - 16.83 / 19.23
+     - 21.70 / 21.08
+   * - least high-gain S21 over the band (dB)
+     - 19.44 / 20.62
+     - 17.88 / 20.77
+     - 15.87 / 18.94
+     - 21.54 / 20.80
+   * - high-gain S22 (dB)
+     - -24.8 / -9.0
+     - -19.1 / -9.1
+     - -17.2 / -9.9
+     - -9.6 / -6.0
+   * - largest S11 over the band, high gain (dB)
+     - -12.2 / -11.6
+     - -12.8 / -12.0
+     - -10.4 / -9.7
+     - -13.3 / -13.0
+   * - largest S11 over the band, low gain (dB)
+     - -12.4 / -12.5
+     - -13.6 / -13.6
+     - -11.3 / -11.3
+     - -12.8 / -12.9
+   * - gain step over the band (dB)
+     - 12.53 to 12.70 / 12.26 to 12.34
+     - 12.54 to 12.79 / 12.51 to 12.54
+     - 11.67 to 11.89 / 11.77 to 11.79
+     - 13.01 to 13.13 / 12.39 to 12.58
+   * - high-gain NF (dB)
+     - 2.24 / 2.24
+     - 1.78 / 1.77
+     - 3.13 / 3.11
+     - 1.48 / 1.48
+   * - largest high-gain NF over the band (dB)
+     - 2.34 / 2.33
+     - 1.87 / 1.85
+     - 3.27 / 3.24
+     - 1.54 / 1.54
+   * - least K, high gain
+     - 7.83 / 6.74
+     - 6.32 / 6.83
+     - 7.88 / 6.53
+     - 6.50 / 6.69
+   * - largest abs(delta)
+     - 0.9406 / 0.9418
+     - 0.9445 / 0.9462
+     - 0.9476 / 0.9494
+     - 0.9307 / 0.9315
+
+Every row of sparam and noise is met at every corner after the retune.
+With every bond 50% longer the least high-gain K is 1.52 (slow_cold, at
+10 GHz), as the "snubber 210 ohm" rows of the loss-element tables show,
+since the snubber then still had its 210 ohm.
+
+Aims
+----
+
+``signoff/bairo.toml`` holds two aims of the project at every corner:
+high-gain S21 of at least 18.5 dB and a high-gain noise figure of at most
+2.8 dB, both at 1575.42 MHz on the extracted core and match. After the
+retune the S21 aim is met with 0.8 dB to spare at slow_hot. The noise
+figure at slow_hot was 3.11 dB, so three changes of the rfin snubber, the
+loss element that costs the most noise figure in the band, were tried. Each is
+a variant of ``make loss-elements``, and its figures are in the tables of
+the loss-element section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - high-gain NF at slow_hot (dB)
+     - least high-gain K, bonds 50% longer
+     - outcome
+   * - snubber resistor 100 ohm in place of 210 ohm
+     - 3.04, from 3.11
+     - 1.37 (fast_cold), from 1.52
+     - kept
+   * - snubber capacitor 0.04 pF in place of 0.08 pF, with 100 ohm
+     - 2.89
+     - -0.04 (slow_cold)
+     - dropped
+   * - snubber removed
+     - 2.77
+     - -0.92 (slow_cold)
+     - dropped
+
+The first attempt lowers the noise figure by 0.03 to 0.07 dB and raises
+the high-gain S21 by 0.03 to 0.06 dB at every corner, and it holds every
+row and the margin of the loss-element section. The second attempt shows
+that most of the noise figure that the snubber costs comes from its
+capacitance at the pad, and that capacitance is what holds K near 10 GHz
+with long bonds. Only the third attempt meets the aim, and it loses that
+margin.
+
+With the first attempt in place, ``make match-tune`` gives these figures
+on the extracted core and match, and ``make package-long`` gives the least
+high-gain K with long bonds as 1.37 (fast_cold) and the least high-gain
+S21 as 18.27 dB (slow_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - high-gain S21 (dB)
+     - 20.77
+     - 21.05
+     - 19.30
+     - 21.11
+   * - least high-gain S21 over the band (dB)
+     - 20.66
+     - 20.83
+     - 19.01
+     - 20.83
+   * - high-gain S22 (dB)
+     - -9.0
+     - -9.1
+     - -10.0
+     - -6.0
+   * - largest S11 over the band, high / low gain (dB)
+     - -11.4 / -12.2
+     - -11.8 / -13.2
+     - -9.5 / -11.0
+     - -12.9 / -12.7
+   * - gain step (dB)
+     - 12.29
+     - 12.52
+     - 11.78
+     - 12.45
+   * - gain step over the band (dB)
+     - 12.25 to 12.33
+     - 12.50 to 12.54
+     - 11.76 to 11.78
+     - 12.39 to 12.58
+   * - high-gain NF (dB)
+     - 2.19
+     - 1.72
+     - 3.04
+     - 1.45
+   * - largest high-gain NF over the band (dB)
+     - 2.28
+     - 1.80
+     - 3.17
+     - 1.51
+   * - least K, high / low gain
+     - 6.68 / 45.92
+     - 6.76 / 39.56
+     - 6.44 / 45.21
+     - 6.65 / 47.56
+   * - largest abs(delta)
+     - 0.9418
+     - 0.9462
+     - 0.9494
+     - 0.9315
+
+The noise-figure aim stays unmet at 3.04 dB (slow_hot). At slow_hot the
+noise figure is least at 1235 MHz (2.50 dB), so the input network is tuned
+below the band there. The gate coil, Cex and M1 set that tuning, and they
+were not changed here.

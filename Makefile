@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
 .PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long \
-  noise-breakdown budgets switch-cost powerdown-crossings wideband board-via records records-transistor \
+  noise-breakdown budgets switch-cost powerdown-crossings wideband board-via noise-minimum records records-transistor \
   loss-elements match-tune clean
 
 all: setup
@@ -69,6 +69,10 @@ board-via: setup layout
 	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0 --at via_rfgnd=0.2n --out build/board-via/rfgnd
 	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0.2n --at via_rfgnd=0.2n --out build/board-via/both
 	cat build/board-via/*/spec/table.md
+
+# noise minimum against the gate coil and Cex, at tt and slow_hot on the extracted core
+noise-minimum: setup
+	bash records/noise_minimum.sh
 
 # every bond wire 50% longer
 package-long: setup

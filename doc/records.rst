@@ -1160,3 +1160,140 @@ The noise-figure aim stays unmet at 3.04 dB (slow_hot). At slow_hot the
 noise figure is least at 1235 MHz (2.50 dB), so the input network is tuned
 below the band there. The gate coil, Cex and M1 set that tuning, and they
 were not changed here.
+
+Noise minimum
+-------------
+
+The noise bench prints the frequency of the least high-gain noise figure
+from 995 to 2195 MHz. On the extracted core it lies at 1355 to 1415 MHz,
+below the band, and the figure at 1575.42 MHz sits 0.06 to 0.18 dB above
+it. ``make noise-minimum`` (``records/noise_minimum.sh``) reruns sparam and
+noise at tt and slow_hot on the extracted core and match with the gate
+coil 0.5 nH shorter or longer, and with Cex at its former 0.40 pF and at
+0.04 pF, each drawn. Each cell gives the figure and its move from the
+circuit as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - corner
+     - hg_nf_db
+     - band_hg_nf_db
+     - hg_nf_min_db
+     - hg_nf_min_mhz
+     - hg_s11_db
+     - band_hg_s11_db
+     - band_lg_s11_db
+     - hg_s21_db
+   * - as drawn
+     - tt
+     - 1.83 (+0.00)
+     - 1.87 (+0.00)
+     - 1.73 (+0.00)
+     - 1395.42 (+0.00)
+     - -10.90 (+0.00)
+     - -10.52 (+0.00)
+     - -9.47 (+0.00)
+     - 21.64 (+0.00)
+   * - as drawn
+     - slow_hot
+     - 2.48 (+0.00)
+     - 2.55 (+0.00)
+     - 2.31 (+0.00)
+     - 1355.42 (+0.00)
+     - -10.17 (+0.00)
+     - -9.90 (+0.00)
+     - -9.39 (+0.00)
+     - 20.32 (+0.00)
+   * - lg 4n6
+     - tt
+     - 1.84 (+0.02)
+     - 1.88 (+0.01)
+     - 1.78 (+0.06)
+     - 1415.42 (+20.00)
+     - -9.78 (+1.12)
+     - -9.41 (+1.11)
+     - -8.32 (+1.14)
+     - 21.55 (-0.09)
+   * - lg 4n6
+     - slow_hot
+     - 2.50 (+0.02)
+     - 2.55 (-0.00)
+     - 2.38 (+0.08)
+     - 1395.42 (+40.00)
+     - -9.39 (+0.78)
+     - -9.09 (+0.81)
+     - -8.35 (+1.04)
+     - 20.26 (-0.06)
+   * - lg 5n6
+     - tt
+     - 1.83 (+0.00)
+     - 1.89 (+0.02)
+     - 1.68 (-0.05)
+     - 1355.42 (-40.00)
+     - -11.85 (-0.95)
+     - -11.53 (-1.01)
+     - -10.73 (-1.26)
+     - 21.68 (+0.05)
+   * - lg 5n6
+     - slow_hot
+     - 2.50 (+0.01)
+     - 2.58 (+0.03)
+     - 2.24 (-0.07)
+     - 1335.42 (-20.00)
+     - -10.63 (-0.47)
+     - -10.46 (-0.56)
+     - -10.44 (-1.05)
+     - 20.33 (+0.01)
+   * - cex 0p40
+     - tt
+     - 2.18 (+0.35)
+     - 2.27 (+0.39)
+     - 1.87 (+0.15)
+     - 1275.42 (-120.00)
+     - -11.11 (-0.21)
+     - -10.96 (-0.44)
+     - -11.36 (-1.89)
+     - 20.83 (-0.81)
+   * - cex 0p40
+     - slow_hot
+     - 3.02 (+0.54)
+     - 3.14 (+0.59)
+     - 2.51 (+0.20)
+     - 1235.42 (-120.00)
+     - -9.44 (+0.73)
+     - -9.40 (+0.50)
+     - -10.49 (-1.10)
+     - 19.35 (-0.97)
+   * - cex 0p04
+     - tt
+     - 2.01 (+0.19)
+     - 2.04 (+0.17)
+     - 1.93 (+0.21)
+     - 1675.42 (+280.00)
+     - 3.99 (+14.89)
+     - 3.99 (+14.51)
+     - 3.79 (+13.25)
+     - 25.58 (+3.94)
+   * - cex 0p04
+     - slow_hot
+     - 2.53 (+0.05)
+     - 2.55 (-0.00)
+     - 2.52 (+0.21)
+     - 1635.42 (+280.00)
+     - 2.60 (+12.77)
+     - 2.77 (+12.67)
+     - 0.95 (+10.34)
+     - 24.33 (+4.02)
+
+- The gate coil moves the minimum by 20 to 40 MHz and the figure at the
+  carrier by 0.02 dB at most, while S11 moves by about 1 dB either way.
+- Cex sets where the minimum lies, because it sets the effective fT of M1.
+  Going from 0.40 to 0.16 pF moved the minimum up by 120 MHz and took
+  0.54 dB off the noise figure at slow_hot. A tenth of that, 0.04 pF, puts
+  the minimum above the band, but the input resistance then turns
+  negative at the carrier and abs(S11) exceeds 1.
+- The minimum therefore stays below the band. Between the two, the noise
+  figure at the carrier has less than 0.2 dB left to gain, and S11 and the
+  stability margin would pay for it.

@@ -19,6 +19,11 @@ schematic, most of it from the snubber's loading), S11 (at worst -9.6 dB),
 DC (24 to 33 uA in the damper) and large signal (the low-gain P1dB moved
 by 0.2 dB).
 
+R20 was found by rerunning the drawn core with a board via under the
+paddle. R21 to R25 come from a reading of the plan for power-down, the
+drawn match and the band against the netlists, and their failing cases are
+hand estimates, which the runs in the last column confirm or correct.
+
 The failing cases of R12 to R16 come from the first circuit's own decks, and
 those of R17 to R19 from the reviews' own decks, which are not targets of
 this tree. Figures named in the last column come from the targets they name,
@@ -264,6 +269,21 @@ on the extracted core unless they say otherwise.
      - ``make package-long`` and ``make wideband`` on the extracted core.
        The failing case itself (0.3 nH via and the extra 20 fF) is no
        target of the tree; it was run only in the review's own decks.
+   * - R20
+     - medium
+     - The fixture's ground port was named gnd, which ngspice takes as
+       node 0 even inside a subcircuit, so a board via under the paddle
+       changed no figure and every bench that meant to move the board
+       ground was ideal.
+     - No node of any subcircuit is named gnd. The paddle's via and the
+       via beside the rfgnd lead are fixture parameters (via_paddle,
+       via_rfgnd), and the down-bonds end on a node named paddle.
+     - ``make board-via`` with 0.2 nH under the paddle, under rfgnd and
+       under both, every corner, both modes: high-gain K at least 5.38,
+       low-gain K at least 14.0, abs(delta) at most 0.9494, S11 at most
+       -9.52 dB in high gain and -9.16 dB in low gain at 1575.42 MHz, and
+       low-gain S11 at most -8.87 dB over the band (fast_cold, 0.2 nH
+       under the paddle). Every row is met.
    * - R21
      - high
      - The bench's vdd source also feeds the reference's 1 Mohm, which
@@ -282,6 +302,24 @@ on the extracted core unless they say otherwise.
        1.98 V, 85 C; with it left on at most 147.5 nA, with v(iref) of 8.4
        to 21.7 mV. The planted fault ``tests/faults/divider_switch_on.patch``
        fails pd_off at tt (300.6 uA in high gain, 516.3 uA in low gain).
+   * - R22
+     - high
+     - The match's own return (two coupled 1 mm bonds, about 0.7 nH)
+       resonates with C2 above the band. Without C2's series loss the
+       high-gain output resistance turns negative there. The review's
+       figures (K of -0.37 at tt and -2.95 at slow_cold) were not
+       reproduced by our decks: before the retune the schematic without
+       the resistor kept K at 1.52 or more, and the failure was abs(delta)
+       reaching 0.99 near 4.9 GHz, and K of 0.68 with every bond 50%
+       longer.
+     - C2's return keeps 8 bars of 100 ohm (12.5 ohm) in place of 3
+       (34 ohm). The load coil and the match were retuned once with the
+       return in place (ld 14.6 nH, C1 0.48 pF, C2 0.65 pF) and frozen.
+       Every other loss element was kept after its own with-and-without
+       run, and the rfin snubber's resistor went from 210 to 100 ohm.
+     - ``make loss-elements`` (schematic and extracted, nominal and long
+       bonds, every corner) and ``make match-tune``; the sparam rows of
+       the sign-off run at every corner.
    * - R23
      - medium
      - A divider switch of a few um has about 1 kohm at slow_hot. After a

@@ -21,12 +21,12 @@ Block diagram
                         +------------------------------- bairo_core ---------------------------------+
    50 ohm   gate coil   |                                                                            |
    source ----LLLL---- rfin --+-- DC block --+-- gate  M1 -- x --+-- M2, 2 units ----------------- drain --+-- load coil -- vdd
-            5.1 nH      |     |              |          |        |                                   |    |   15.3 nH
+            5.1 nH      |     |              |          |        |                                   |    |   14.6 nH
                         |  snubber       bairo_bias     |        +-- M3, 6 units -- vdd              |    |
-                        |                 (mirror)      |                |                           |    +-- bairo_match -- rfout
-                        |                    |          +-- Cex to gate  g3 <-- bairo_mode <------- gain        (50 ohm)
-                        |                   iref        +-- damper                  |                |
-                        |                               |              vcas <-- bairo_vcas           |
+                        |                 (mirror)      |                |                           |    +-- bairo_match -- rfout (50 ohm)
+                        |                    |          +-- Cex to gate  g3 <-- bairo_mode <---------|--- gain        |
+                        |                   iref        +-- damper           enable buffer <------|--- en          +-- rfgnd, 2 bonds to board ground
+                        |                               |        vcas <-- bairo_vcas, open with en low|
                         |   bairo_decap, vdd to vss     |                                            |
                         +------------------------------ src -----------------------------------------+
                                                         |
@@ -38,7 +38,7 @@ cascode units share the current by count and three quarters of the signal
 current is dumped into vdd. A 12 pF capacitor holds g3 at RF ground in low
 gain.
 
-The 0.103 mm2 core (447 x 229 um) is drawn by ``layout/bairo_core.py``:
+The 0.101 mm2 core (442 x 229 um) is drawn by ``layout/bairo_core.py``:
 
 .. image:: ../layout/bairo_core.png
    :alt: layout of the drawn core
@@ -130,7 +130,7 @@ Operating conditions
    * - source and load
      - 50 ohm
    * - board parts
-     - gate coil 5.1 nH (Coilcraft 0402CS-5N1), load coil 15.3 nH
+     - gate coil 5.1 nH (Coilcraft 0402CS-5N1), load coil 14.6 nH
 
 The sign-off runs every row at these corners:
 

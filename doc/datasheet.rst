@@ -25,7 +25,7 @@ Block diagram
                         |  snubber       bairo_bias     |        +-- M3, 6 units -- vdd              |    |
                         |                 (mirror)      |                |                           |    +-- bairo_match -- rfout (50 ohm)
                         |                    |          +-- Cex to gate  g3 <-- bairo_mode <---------|--- gain        |
-                        |                   iref        +-- damper           enable buffer <------|--- en          +-- rfgnd, 2 bonds to board ground
+                        |                   iref        +-- damper           enable buffer <---------|--- en          +-- rfgnd, 2 bonds to board ground
                         |                               |        vcas <-- bairo_vcas, open with en low|
                         |   bairo_decap, vdd to vss     |                                            |
                         +------------------------------ src -----------------------------------------+

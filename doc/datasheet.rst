@@ -26,7 +26,7 @@ Block diagram
                         |                 (mirror)      |                |                           |    +-- bairo_match -- rfout (50 ohm)
                         |                    |          +-- Cex to gate  g3 <-- bairo_mode <---------|--- gain        |
                         |                   iref        +-- damper           enable buffer <---------|--- en          +-- rfgnd, 2 bonds to board ground
-                        |                               |        vcas <-- bairo_vcas, open with en low|
+                        |                               |   vcas <-- bairo_vcas, open with en low    |
                         |   bairo_decap, vdd to vss     |                                            |
                         +------------------------------ src -----------------------------------------+
                                                         |

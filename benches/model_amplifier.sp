@@ -2,7 +2,6 @@ bairo model amplifier
 * The model command puts the corner's header and the netlist under test
 * above this line.
 .include $ROOT/spice/bairo_lna.spice
-.include $ROOT/spice/bairo_match.spice
 .include $ROOT/benches/fixture.spice
 
 xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna

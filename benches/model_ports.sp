@@ -1,7 +1,6 @@
 bairo model ports
 * The model command puts the corner's header and the netlist under test
 * above this line.
-.include $ROOT/spice/bairo_match.spice
 .include $ROOT/benches/fixture.spice
 
 * CORE, PORTS RFIN SRC DRAIN

@@ -151,10 +151,13 @@ second drain-noise reading with a known impedance on src.
 The planted fault ``tests/faults/cex_to_x.patch`` ties Cex from the gate to
 node x in both the schematic and the layout. LVS still matches, and the
 fitted branches follow the new core, but the equations cannot hold the
-path from x back to the gate. The model's high-gain S21 then misses the transistors' by up to 0.64 dB
-(at fast_cold), above 0.5 dB at two of the four corners, so model_s21
-fails. The same slip also takes
-the low-gain step and S11 just out of their rows at tt.
+path from x back to the gate. With Cex at 0.16 pF the model's high-gain S21
+then misses the transistors' by 0.27 to 0.41 dB (0.41 dB at fast_cold),
+against 0.01 to 0.11 dB without the slip, in a run of the model bench on
+a copy of the tree with the patch applied. That stays under the 0.5 dB of
+model_s21, and the sparam rows stay met too, so the sign-off's fault check
+fails on it. With Cex at 0.40 pF the miss was 0.64 dB. The fault is kept
+and listed as open in the pending list.
 
 The unit test ``tests/test_model.py`` checks the equations and the fit
 against a small linear network simulated in ngspice: S21 within 0.009 dB,

@@ -75,7 +75,7 @@ Agreement with the transistors
 ------------------------------
 
 The model's figures below are from the ``model`` bench of ``signoff run
-signoff/bairo.toml`` on the extracted core. The transistor figures are from
+signoff/bairo.toml`` on the extracted core and match. The transistor figures are from
 the sparam, noise and compression benches of the same run.
 
 .. list-table::
@@ -87,59 +87,57 @@ the sparam, noise and compression benches of the same run.
      - slow_hot
      - fast_cold
    * - high-gain S21, model (dB)
-     - 19.85
-     - 18.78
-     - 16.76
-     - 21.25
+     - 21.65
+     - 21.96
+     - 20.20
+     - 21.88
    * - high-gain S21, transistors (dB)
-     - 20.12
-     - 19.18
-     - 17.17
-     - 21.27
+     - 21.64
+     - 22.02
+     - 20.32
+     - 21.84
    * - model_s21: difference (dB, at most 0.5)
-     - 0.270
-     - 0.400
-     - 0.409
-     - 0.021
+     - 0.009
+     - 0.061
+     - 0.114
+     - 0.042
    * - low-gain S21, model and transistors (dB)
-     - 7.18, 7.22
-     - 6.18, 6.18
-     - 5.06, 5.08
-     - 8.18, 8.19
+     - 9.33, 9.37
+     - 9.47, 9.52
+     - 8.50, 8.57
+     - 9.38, 9.39
    * - high-gain NF, model and noise bench (dB)
-     - 2.32, 2.24
-     - 1.86, 1.78
-     - 3.27, 3.13
-     - 1.52, 1.48
+     - 1.87, 1.83
+     - 1.43, 1.38
+     - 2.57, 2.48
+     - 1.26, 1.25
    * - low-gain input P1dB, model and compression bench (dBm)
-     - -12.1, -12.5
-     - -10.2, -11.0
-     - -10.0, -10.8
-     - -12.7, -13.0
+     - -11.7, -12.3
+     - -11.1, -11.9
+     - -11.0, -11.9
+     - -11.6, -12.1
    * - high-gain input P1dB, model and compression bench (dBm)
-     - -26.8, -27.5
-     - -25.0, -25.8
-     - -24.7, -25.6
-     - -26.5, -26.6
+     - -25.2, -25.4
+     - -25.2, -25.5
+     - -25.2, -25.6
+     - -23.8, -23.7
    * - low-gain input IP3, model (dBm, stretch: at least -4)
-     - -0.4
-     - 1.3
-     - 1.3
-     - -0.7
+     - -0.3
+     - 0.3
+     - 0.2
+     - 0.1
 
-The model reads high-gain S21 0.02 to 0.41 dB low. It leaves out the vss
-and vdd bonds and the core's reverse terms. At slow_hot the difference was
-traced to the vss down-bonds by one rerun of the amplifier deck with the
-vss pad shorted to board ground, which is not kept in the tree, so the
-other corners' share of each omission is not known. Its noise
-figure reads 0.04 to 0.14 dB high. Its P1dB lies 0.3 to 0.8 dB above the
-compression bench's in low gain and 0.1 to 1.0 dB above in high gain. The
+The model reads high-gain S21 within 0.12 dB of the transistors, low at
+every corner but fast_cold. Its match and board paths are measured, the
+match's return among them, so what is left is the core's reverse terms and
+the vss and vdd bonds, which it leaves out. Its noise figure reads 0.01 to
+0.09 dB high. Its P1dB lies 0.5 to 0.9 dB above the compression bench's in
+low gain and within 0.4 dB in high gain. The
 drain sits at the pad voltage of the amplifier in each mode, which in high
-gain is about 0.11 V below vdd because of the load coil's resistance, and
-the model's high-gain P1dB moves by 1.4 dB with it. Its harmonic balance
-settles past both P1dB figures and at every point of ``make records``.
-Deeper in compression a run can fail to settle, and it is then refused,
-never passed.
+gain is about 0.1 V below vdd because of the load coil's resistance. Its
+harmonic balance settles past both P1dB figures and at every point of
+``make records``. Deeper in compression a run can fail to settle, and it
+is then refused, never passed.
 
 One case of the unit test is a listed miss, kept as an expected failure:
 noise that the cascode puts on node x. The model sends the whole fitted

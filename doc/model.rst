@@ -127,8 +127,8 @@ the sparam, noise and compression benches of the same run.
      - 0.2
      - 0.1
 
-The model reads high-gain S21 within 0.12 dB of the transistors, low at
-every corner but fast_cold. Its match and board paths are measured, the
+The model reads high-gain S21 within 0.12 dB of the transistors, low at the
+slow corners and high at tt and fast_cold. Its match and board paths are measured, the
 match's return among them, so what is left is the core's reverse terms and
 the vss and vdd bonds, which it leaves out. Its noise figure reads 0.01 to
 0.09 dB high. Its P1dB lies 0.5 to 0.9 dB above the compression bench's in

@@ -1156,10 +1156,16 @@ S21 as 18.27 dB (slow_hot).
      - 0.9494
      - 0.9315
 
-The noise-figure aim stays unmet at 3.04 dB (slow_hot). At slow_hot the
-noise figure is least at 1235 MHz (2.50 dB), so the input network is tuned
-below the band there. The gate coil, Cex and M1 set that tuning, and they
-were not changed here.
+With the match retuned, the noise-figure aim was still unmet at 3.04 dB
+(slow_hot), where the noise figure was least at 1235 MHz (2.50 dB). A
+fourth attempt took the input network itself: Cex from 0.40 to 0.16 pF,
+with M1's p-well drawn tight round its diffusion and the src damper at
+about 100 ohm to hold the stability that the smaller Cex cost above
+10 GHz (see the noise-minimum section below and the design failures
+notes). The load coil and the match stayed frozen. In the sign-off run
+both aims are met at every corner: high-gain S21 at least 20.32 dB and
+noise figure at most 2.48 dB, both at slow_hot. With every bond 50%
+longer (``make package-long``) they are 19.25 dB and 2.63 dB.
 
 Noise minimum
 -------------

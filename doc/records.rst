@@ -965,7 +965,10 @@ Match retune on the rfgnd return
 --------------------------------
 
 With C2's return cut to 8 bars, the load coil and the match were retuned
-once on the extracted core and match, judged at every corner. The aim was
+once on the extracted core and match, judged at every corner. The core
+then still had Cex at 0.40 pF, the 190 ohm src damper and M1's wider
+p-well, so the figures of this section and of the aims' first attempts
+are those of that core. The aim was
 the high-gain S21 at 1575.42 MHz of the worst corner, which is slow_hot
 throughout, while the band rows, S11 and the gain step held at every
 corner. The search covered ld from 12.3 to 15.3 nH, C1 sides from 15 to

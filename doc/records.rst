@@ -916,14 +916,15 @@ edit of its sizes, applied to the copy. The variants are:
   net.
 - The snubber and the stoppers removed together.
 
-The tables below were made on the tree as it now stands, after the retune
-and the snubber's new resistor described in the next sections. The
-decisions were first taken on a run of the same kind before the retune,
-with 3 bars in C2's return, and they hold after it. The moves are against
-the first row of the same corner in the same table. The least K lies at the
-top of the sweep (10.01 GHz) wherever it is not the minimum between 1.5 and
-1.9 GHz, and abs(delta) is largest at the bottom of the sweep (94.5 MHz) in
-most rows.
+The tables below were made on the tree as it now stands: after the retune
+and the snubber's new resistor described in the next sections, and after
+Cex went to 0.16 pF and the src damper to about 100 ohm. The decisions
+were first taken on runs of the same kind with Cex at 0.40 pF, before the
+retune with 3 bars in C2's return, and they hold on these tables. The moves
+are against the first row of the same corner in the same table. The least
+K lies at the top of the sweep (10.01 GHz) wherever it is not the minimum
+between 1.5 and 1.9 GHz, and abs(delta) is largest at the bottom of the
+sweep (94.5 MHz) in most rows.
 
 .. include:: records_loss.rst
 
@@ -935,29 +936,32 @@ src resonance near 10 GHz moves down fast with the src bond, so the long
 bonds are the case that the damping has to cover.
 
 - C2's return keeps 8 bars, 12.5 ohm, cut from 3 bars. Without any
-  resistor, C2 and the rfgnd bonds resonate at 5.3 to 6.1 GHz, where
-  abs(delta) reaches 0.966 on the schematic, and K falls to 0.68 with long
+  resistor, C2 and the rfgnd bonds resonate at 5.4 to 6.4 GHz, where
+  abs(delta) reaches 0.967 on the schematic, and K falls to 0.39 with long
   bonds. With long bonds on the extracted core the least high-gain K is
-  1.37 with 8 bars, 1.06 with 12 and 0.90 with 16 (fast_cold). After the
-  retune the return costs little: 3 bars in place of 8 lose 0.10 to
-  0.29 dB of high-gain S21, and 16 bars would gain at most 0.09 dB.
+  1.89 with 8 bars, 1.39 with 12 and 1.14 with 16 (fast_cold). 3 bars in
+  place of 8 lose 0.10 to 0.29 dB of high-gain S21. 12 bars would also
+  hold the margin for 0.02 to 0.07 dB more, but the match was retuned with
+  8 and then frozen.
 - The rfout shunt is kept. It costs 0.06 to 0.15 dB of S21 on the
-  schematic, and without it abs(delta) at 94.5 MHz rises from 0.94 to
+  schematic, and without it abs(delta) at 94.5 MHz rises from 0.95 to
   0.99.
 - The rfin snubber is kept. Without it the least high-gain K with long
-  bonds on the extracted core is -0.92 (slow_cold). Its resistor is now
+  bonds on the extracted core is -0.28 (slow_cold). Its resistor is now
   100 ohm, and its capacitor stays at 0.08 pF because 0.04 pF gives K
-  -0.04 there (see the aims below).
-- The src damper is kept. It costs 0.03 to 0.04 dB of S21 and of noise
-  figure on the schematic, and there is no drawn variant without it, so
-  its removal is not shown on the extracted core.
-- The drain stoppers are kept. They cost up to 0.6 dB of high-gain S21
+  0.58 there (see the aims below). It costs 0.07 to 0.21 dB of noise
+  figure.
+- The src damper is kept. It costs 0.05 to 0.07 dB of noise figure on the
+  schematic. It has no drawn variant, so its removal is not shown on the
+  extracted core, but it is what holds K above 1 from 10 to 30 GHz
+  (``make wideband``, and the design failures notes).
+- The drain stoppers are kept. They cost up to 0.62 dB of high-gain S21
   (slow_hot) on the extracted core, but without them the least high-gain K
-  with long bonds is 0.18 (slow_cold). Without both the snubber and the
-  stoppers it is -1.23.
+  with long bonds is 0.55 (slow_cold). Without both the snubber and the
+  stoppers it is -0.82.
 
 On the schematic, every removal but that of C2's resistor still holds K
-above 2 with long bonds. Only the extraction shows the need for the
+above 1.8 with long bonds. Only the extraction shows the need for the
 snubber and the stoppers, so a decision on these elements must be made on
 the extracted core.
 

@@ -343,3 +343,21 @@ on the extracted core unless they say otherwise.
      - ``make powerdown-crossings`` in both gain states at the corners, the
        crossings and 85 C: g3 at most 0.0004 mV with en low, and the
        low-gain current with the reference off at most 147.8 nA.
+   * - R25
+     - medium
+     - The noise bench's 20 MHz grid held only 1575.42 and 1595.42 MHz of
+       the band, and the sparam grid ran from 1564.9 to 1606.9 MHz, so the
+       band's edges were never judged. The noise minimum below the band
+       makes 1610 MHz the noisiest point, and the cap corners detune S21
+       most at the edges.
+     - The sparam and noise benches add a sweep of 1559 to 1610 MHz at
+       1 MHz with both edges, and print the worst point of each band row
+       with its frequency. The noise bench also prints where its minimum
+       lies.
+     - The band rows of the sign-off run at every corner: high-gain S21 at
+       least 20.08 dB (slow_hot, at 1610 MHz), noise figure at most
+       2.55 dB (slow_hot, at 1610 MHz, the worst point at every corner),
+       high-gain S11 at most -9.90 dB and low-gain S11 at most -9.20 dB
+       (at 1559 MHz at every corner), gain step 11.71 to 12.56 dB. ``make
+       noise-minimum`` for where the minimum lies (1355 to 1415 MHz) and
+       why it stays there.

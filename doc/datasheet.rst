@@ -212,12 +212,11 @@ plots.
    High-gain noise figure over the band of the noise bench of the run, at
    tt and at the corner of greatest noise figure.
 
-In the noise bench of the same run, the minimum lies below the carrier:
-1.91 dB near 1295 MHz at tt
-against 2.24 dB at 1575.42 MHz, and 2.57 dB near 1255 MHz at slow_hot
-against 3.13 dB. The figure at the carrier lies 0.33 dB above the minimum at tt
-and 0.56 dB above it at slow_hot. The noise optimum has not been tuned onto
-the carrier.
+In the noise bench of the same run, the minimum lies below the band:
+1.73 dB near 1395 MHz at tt against 1.83 dB at 1575.42 MHz, and 2.31 dB
+near 1355 MHz at slow_hot against 2.48 dB. Cex sets where it lies, and a
+Cex small enough to move it into the band leaves the input unstable at the
+carrier (``make noise-minimum`` in the records).
 
 .. figure:: figures/stability.png
    :alt: Rollett K and abs(delta) in both modes at every corner

@@ -218,9 +218,14 @@ LVS in netgen, the C-only extraction, the core alone in the fixture, and a
 planted layout fault. `signoff/bairo_match.toml` judges the drawn match the
 same way, with one row: high-gain S21 with the extracted match and the
 schematic core in the fixture. `signoff/bairo.toml` simulates the extracted
-core and the extracted output match at every corner, with mismatch, the model bench
-and two planted circuit faults: a steering split drawn 1:1, which fails the
-gain step, and Cex tied to node x, which fails the model's agreement.
+core and the extracted output match at every corner, with mismatch, the
+model bench, the power-down benches and three planted circuit faults: a
+steering split drawn 1:1, which fails the gain step, the divider switch
+left on, which fails pd_off, and Cex tied to node x, meant to fail the
+model's agreement. Since Cex went to 0.16 pF that slip moves the model's
+error to only 0.41 dB, under the row's 0.5 dB, so it is not caught and
+stands in `signoff/pending`, with the capacitance on src over its budget.
+With those two items open the run ends in SIGNOFF OPEN.
 
 While designing, `make sim BENCH=sparam CORNER=tt` runs one bench at one
 corner. The recorded runs below are outside CI.
@@ -235,6 +240,13 @@ corner. The recorded runs below are outside CI.
 | `make noise-breakdown` | each contributor's share of the output noise at slow_hot, on the schematic |
 | `make budgets` | headroom of M1 and the main units, M1's swing and the g3 ground, on the schematic |
 | `make layout-report` | capacitance on src and x, the drawn well areas, and the match's wiring capacitance |
+| `make antenna` | Magic's antenna check on both drawn cells, after it catches a made-up case (also run by `.ci/run`) |
+| `make board-via` | the sparam rows with 0.2 nH of board via under the paddle, under rfgnd and under both |
+| `make loss-elements` | sparam and noise with and without each loss element, schematic and extracted, nominal and long bonds |
+| `make match-tune` | sparam and noise at every corner on the extracted core and match, as the match's retune was judged |
+| `make noise-minimum` | where the noise minimum lies against the gate coil and Cex, on the extracted core |
+| `make switch-cost` | high-gain S21 and noise figure at tt with and without the power-down devices |
+| `make powerdown-crossings` | the power-down bench at the crossings and at 85 C |
 | `make junction`, `make junction-effect` | the kit's junction at the drawn wells, and S21, K and noise figure at tt with what the extraction leaves out |
 | `make records` | two-tone IIP3 and blocker desense on the model at every corner |
 | `make records-transistor` | one desense and one two-tone point on the transistors at tt in low gain, beside the model (about 55 minutes) |

@@ -303,10 +303,16 @@ Wideband stability
 ------------------
 
 ``make wideband`` sweeps the sparam bench to 30 GHz at the four corners
-and the five crossings. K stays above 1 to 30 GHz everywhere except in high
-gain at ss, res high, cap low, 1.98 V, -40 C, where it is 0.93 at 18.6 GHz
-and below 1 from 15.8 to 27.8 GHz (see the design failures notes). Up to
-10 GHz it is at least 4.8 there.
+and the five crossings. K stays above 1 to 30 GHz everywhere: at least
+1.17 in high gain (ss, res and cap low, 1.98 V, -40 C) and at least 1.19
+in low gain (the same crossing). The least K lies at the top of the sweep
+in every case.
+
+An earlier core, before the match had its own return, fell to 0.93 at
+18.6 GHz in high gain at ss, res high, cap low, 1.98 V, -40 C. With the
+rfgnd return and Cex at 0.16 pF that case fell to -0.27 near 14 GHz, which
+the tight M1 well and the 100 ohm src damper mended (see the design
+failures notes).
 
 Noise breakdown
 ---------------

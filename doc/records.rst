@@ -306,7 +306,7 @@ Wideband stability
 and the five crossings. K stays above 1 to 30 GHz everywhere: at least
 1.17 in high gain (ss, res and cap low, 1.98 V, -40 C) and at least 1.19
 in low gain (the same crossing). The least K lies at the top of the sweep
-in every case.
+(30 GHz) in every case, so what K does above 30 GHz is not known.
 
 An earlier core, before the match had its own return, fell to 0.93 at
 18.6 GHz in high gain at ss, res high, cap low, 1.98 V, -40 C. With the

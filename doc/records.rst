@@ -269,35 +269,37 @@ typical value.
      - slow_hot
      - fast_cold
    * - long bonds: high-gain S21 (dB)
-     - 19.03
-     - 17.79
-     - 15.95
-     - 20.49
+     - 20.70
+     - 20.76
+     - 19.25
+     - 21.12
    * - long bonds: least K, high / low gain
-     - 3.13 / 2.44
-     - 3.45 / 2.34
-     - 3.45 / 2.60
-     - 2.85 / 2.22
+     - 2.82 / 13.0
+     - 2.23 / 12.4
+     - 3.87 / 11.5
+     - 1.89 / 19.3
    * - long bonds: S11, high / low gain (dB)
-     - -17.1 / -16.0
-     - -17.2 / -17.7
-     - -14.3 / -16.3
-     - -15.7 / -13.4
+     - -13.2 / -10.4
+     - -13.9 / -11.0
+     - -13.5 / -11.4
+     - -11.6 / -9.2
    * - long bonds: high-gain NF (dB)
-     - 2.42
-     - 1.94
-     - 3.35
-     - 1.61
+     - 1.96
+     - 1.49
+     - 2.63
+     - 1.36
    * - low self-resonance: least K, high / low gain
-     - 5.42 / 6.39
-     - 5.57 / 6.40
-     - 5.71 / 6.99
-     - 4.93 / 5.44
+     - 5.64 / 53.8
+     - 5.72 / 46.5
+     - 5.44 / 55.1
+     - 5.75 / 47.8
    * - low self-resonance: S11, high / low gain (dB)
-     - -12.7 / -13.4
-     - -12.5 / -14.2
-     - -10.0 / -11.5
-     - -15.7 / -14.8
+     - -11.7 / -10.8
+     - -12.4 / -11.7
+     - -10.6 / -10.5
+     - -12.0 / -10.6
+
+Every row of the specification holds in both runs at every corner.
 
 Wideband stability
 ------------------

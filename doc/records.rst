@@ -190,68 +190,69 @@ high and cap low (the worst case for stability of the design review).
      - tt, res low, cap high
      - ss, res high, cap low, cold
    * - high-gain S21 (dB)
-     - 21.41
-     - 17.31
-     - 20.19
-     - 18.93
-     - 21.25
+     - 21.85
+     - 20.43
+     - 20.91
+     - 21.61
+     - 21.81
    * - gain step (dB)
-     - 13.10
-     - 11.91
-     - 12.73
-     - 12.74
-     - 13.19
+     - 12.33
+     - 11.70
+     - 12.12
+     - 12.26
+     - 12.42
    * - high-gain S11 (dB)
-     - -13.6
+     - -10.3
      - -11.1
-     - -12.4
-     - -12.1
-     - -13.8
+     - -10.3
+     - -11.4
+     - -10.7
    * - low-gain S11 (dB)
-     - -13.0
-     - -11.8
-     - -12.4
-     - -12.6
-     - -13.3
+     - -9.3
+     - -10.0
+     - -9.4
+     - -10.1
+     - -9.6
    * - least K, high gain
-     - 4.58
-     - 5.95
-     - 4.99
-     - 5.78
-     - 4.81
+     - 5.18
+     - 5.72
+     - 5.17
+     - 6.06
+     - 5.24
    * - least K, low gain
-     - 4.71
-     - 8.60
-     - 6.82
-     - 6.10
-     - 5.95
+     - 43.9
+     - 65.7
+     - 66.8
+     - 46.5
+     - 55.9
    * - high-gain NF (dB)
-     - 1.54
-     - 2.99
-     - 2.12
-     - 2.38
-     - 1.53
+     - 1.30
+     - 2.37
+     - 1.78
+     - 1.89
+     - 1.28
    * - supply power (mW)
      - 15.67
-     - 12.16
-     - 13.88
+     - 12.17
+     - 13.89
      - 14.04
-     - 15.47
+     - 15.48
    * - function bench, high gain (dB)
-     - 21.42
-     - 17.26
-     - 20.17
-     - 18.88
-     - 21.25
+     - 21.87
+     - 20.40
+     - 20.92
+     - 21.59
+     - 21.83
    * - function bench, gain step (dB)
-     - 13.11
-     - 11.88
-     - 12.71
-     - 12.72
-     - 13.19
+     - 12.33
+     - 11.68
+     - 12.12
+     - 12.25
+     - 12.42
 
 Every row of the specification that these benches carry holds at every
-crossing. abs(delta) stays below 0.95.
+crossing, the two aims of the project among them. abs(delta) stays below
+0.95.
 
 Package and gate coil
 ---------------------

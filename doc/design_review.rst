@@ -70,8 +70,9 @@ on the extracted core unless they say otherwise.
        function bench judges both edges.
      - ``sparam.gain_step_db`` at every corner and over 10 mismatch
        samples; ``function.lg_step_db`` for both edges at every corner.
-       ``make budgets`` prints w Cgs3 abs(Zg3): 0.008 to 0.032 at the four
-       corners on the schematic.
+       ``make budgets`` prints w Cgs3 abs(Zg3): 0.044 to 0.061 at the four
+       corners on the schematic, against 0.008 to 0.032 before the match
+       moved to its own return and was retuned.
    * - R4
      - high
      - About 0.25 pF on src resonates with Ls near 9 GHz, the source is

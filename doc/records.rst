@@ -341,24 +341,24 @@ Budgets on the schematic
      - fast_cold
    * - M1 Vds - Vdsat, high gain (mV)
      - 353
-     - 218
-     - 168
+     - 217
+     - 167
      - 541
    * - main units Vds - Vdsat, least (mV)
-     - 660
-     - 681
-     - 558
-     - 782
+     - 665
+     - 687
+     - 563
+     - 787
    * - M1 peak signal current at -16 dBm over bias
-     - 0.68
      - 0.74
-     - 0.63
-     - 0.76
-   * - w Cgs3 abs(Zg3) in low gain
-     - 0.008
-     - 0.022
-     - 0.016
-     - 0.032
+     - 0.81
+     - 0.70
+     - 0.81
+   * - w Cgs3 abs(Zg3) in low gain (at most 0.1)
+     - 0.052
+     - 0.044
+     - 0.045
+     - 0.061
 
 The M1 swing misses the architecture's budget of 0.6, as the design
 review's R6 row explains; the low-gain P1dB row is met.

@@ -71,8 +71,9 @@ on the extracted core unless they say otherwise.
      - ``sparam.gain_step_db`` at every corner and over 10 mismatch
        samples; ``function.lg_step_db`` for both edges at every corner.
        ``make budgets`` prints w Cgs3 abs(Zg3): 0.044 to 0.061 at the four
-       corners on the schematic, against 0.008 to 0.032 before the match
-       moved to its own return and was retuned.
+       corners on the schematic, against the budget of 0.1. An earlier run of
+       the same target, before power-down, the rfgnd return and the
+       retune, gave 0.008 to 0.032; which change moved it was not traced.
    * - R4
      - high
      - About 0.25 pF on src resonates with Ls near 9 GHz, the source is

@@ -143,13 +143,13 @@ on the extracted core unless they say otherwise.
        capacitance of about half the junction's.
      - The junction estimates of the schematic went when the core was
        drawn. The difference was measured once.
-     - ``make junction`` and ``make layout-report``: Magic extracts 45.0
+     - ``make junction`` and ``make layout-report``: Magic extracts 31.7
        and 118.2 fF of overlap for M1's and the split's wells, where the
-       kit's junction model gives 110.7 and 320.4 fF at the high-gain bias.
+       kit's junction model gives 81.6 and 320.4 fF at the high-gain bias.
        ``make junction-effect`` reruns the extracted core at tt with the
-       difference added: high-gain S21 falls from 20.12 to 19.89 dB, the
-       noise figure rises from 2.24 to 2.31 dB, and the least K moves from
-       5.37 to 5.67 in high gain and from 6.51 to 4.10 in low gain.
+       difference added: high-gain S21 falls from 21.64 to 21.48 dB, the
+       noise figure rises from 1.83 to 1.89 dB, and the least K moves from
+       5.57 to 5.97 in high gain and from 55.4 to 45.0 in low gain.
    * - R9
      - medium
      - MIM capacitance moves +11.5% and -11% at the cap corners, which

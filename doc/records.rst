@@ -396,9 +396,11 @@ reverse bias at tt.
      - 320.4
 
 ``make junction-effect`` reruns sparam and noise at tt with the difference
-added: high-gain S21 falls from 19.11 to 18.82 dB, the noise figure rises
-from 2.21 to 2.28 dB, and the least K moves from 8.50 to 9.01 in high gain
-and from 49.9 to 37.7 in low gain.
+added: high-gain S21 falls from 21.64 to 21.48 dB, the noise figure rises
+from 1.83 to 1.89 dB, and the least K moves from 5.57 to 5.97 in high gain
+and from 55.4 to 45.0 in low gain. The junction bench also gives M1's drain
+junction, from x to src, as 137 fF at tt. It lies in the device model, so
+every bench already simulates it.
 
 Capacitance on src
 ------------------

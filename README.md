@@ -141,43 +141,52 @@ these was kept after a run with and without it (`make loss-elements`).
 
 ## Results
 
-Every figure below is from the extracted core (Magic, capacitance only) with
-the schematic output match, in the package fixture, from `signoff run
-signoff/bairo.toml` of this tree (the run of `.ci/run` on a clean clone). The corners are tt (1.80 V, 27 C),
-slow_cold (ss, 1.62 V, -40 C, res and cap high), slow_hot (ss, 1.62 V,
-85 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low).
-Every row of the specification that has a bench is met at every corner.
+Every figure below is from the extracted core and the extracted output
+match (Magic, capacitance only), in the package fixture, from `signoff run
+signoff/bairo.toml` of this tree (`make signoff`, as `.ci/run` runs it on a
+clean clone). The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V,
+-40 C, res and cap high), slow_hot (ss, 1.62 V, 85 C, res and cap high) and
+fast_cold (ff, 1.98 V, -40 C, res and cap low). Every row of the
+specification, every row of the project and both aims are met at every
+corner. The run ends in SIGNOFF OPEN only because the planted Cex fault is
+no longer caught (see Sign-off).
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| high-gain S21 (dB) | at least 13 | 20.12 | 19.18 | 17.17 | 21.27 |
-| high-gain NF (dB) | at most 4.0 | 2.24 | 1.78 | 3.13 | 1.48 |
-| gain step, sparam (dB) | 10 to 14 | 12.90 | 13.00 | 12.09 | 13.08 |
-| high-gain S11 (dB) | at most -8 | -12.5 | -12.5 | -10.2 | -14.6 |
-| low-gain S11 (dB) | at most -8 | -12.6 | -13.6 | -11.3 | -13.3 |
-| least K, high gain, 0.1 to 10 GHz | above 1 | 5.37 | 5.52 | 5.66 | 4.89 |
-| least K, low gain | above 1 | 6.51 | 6.54 | 7.13 | 5.55 |
-| largest abs(delta), high gain | below 1 | 0.938529 | 0.941523 | 0.944614 | 0.929344 |
-| largest abs(delta), low gain | below 1 | 0.938455 | 0.941403 | 0.944473 | 0.929272 |
-| low-gain input P1dB (dBm) | at least -16 | -12.5 | -11.0 | -10.8 | -13.0 |
-| high-gain input P1dB (dBm) | printed | -27.5 | -25.8 | -25.6 | -26.6 |
-| high-gain supply power (mW) | at most 18 | 13.95 |  |  |  |
-| function bench, high gain (dB) | at least 13 | 20.08 | 19.14 | 17.12 | 21.28 |
-| function bench, gain step (dB) | 10 to 14 | 12.87 | 12.97 | 12.06 | 13.08 |
-| stack current (mA) | printed | 7.21 | 6.72 | 6.96 | 7.31 |
-| source-return peak current at -16 dBm over bias | printed | 0.73 | 0.80 | 0.66 | 0.82 |
-| model against transistors, high-gain S21 (dB) | at most 0.5 | 0.270 | 0.400 | 0.409 | 0.021 |
-| low-gain input IP3 on the model (dBm) | stretch, at least -4 | -0.4 | 1.3 | 1.3 | -0.7 |
+| high-gain S21 (dB) | at least 13 | 21.64 | 22.02 | 20.32 | 21.84 |
+| least high-gain S21, 1559 to 1610 MHz (dB) | at least 13 | 21.51 | 21.83 | 20.08 | 21.55 |
+| high-gain NF (dB) | at most 4.0 | 1.83 | 1.38 | 2.48 | 1.25 |
+| largest high-gain NF, 1559 to 1610 MHz (dB) | at most 4.0 | 1.87 | 1.42 | 2.55 | 1.27 |
+| gain step, sparam (dB) | 10 to 14 | 12.26 | 12.50 | 11.75 | 12.45 |
+| high-gain S11 (dB) | at most -8 | -10.9 | -11.6 | -10.2 | -10.9 |
+| low-gain S11 (dB) | at most -8 | -9.8 | -10.6 | -9.7 | -9.5 |
+| largest high-gain S11, band (dB) | at most -8 | -10.5 | -11.2 | -9.9 | -10.5 |
+| largest low-gain S11, band (dB) | at most -8 | -9.5 | -10.2 | -9.4 | -9.2 |
+| least K, high gain, 0.1 to 10 GHz | above 1 | 5.57 | 5.66 | 5.37 | 5.68 |
+| least K, low gain | above 1 | 55.40 | 47.89 | 56.54 | 49.40 |
+| largest abs(delta), high gain | below 1 | 0.941786 | 0.946262 | 0.949434 | 0.931409 |
+| largest abs(delta), low gain | below 1 | 0.941744 | 0.946187 | 0.949343 | 0.931361 |
+| low-gain input P1dB (dBm) | at least -16 | -12.3 | -11.9 | -11.9 | -12.1 |
+| high-gain input P1dB (dBm) | printed | -25.4 | -25.5 | -25.6 | -23.7 |
+| function bench, high gain (dB) | at least 13 | 21.63 | 22.00 | 20.29 | 21.86 |
+| function bench, gain step (dB) | 10 to 14 | 12.25 | 12.48 | 11.73 | 12.45 |
+| stack current (mA) | printed | 7.17 | 6.69 | 6.93 | 7.28 |
+| gain step over the band (dB) | 10 to 14 | 12.23 to 12.30 | 12.48 to 12.51 | 11.71 to 11.76 | 12.39 to 12.56 |
+| vdd-pin current, en low, reference off (nA) | at most 1000 | 1.35 | 1.21 | 1.96 | 0.56 |
+| vdd-pin current 2 us after en falls (nA) | at most 10000 | 0.93 | 0.49 | 1.90 | 0.39 |
+| gain 2 us after en rises, from settled (dB) | at most 0.5 | 0.0004 | 0.0109 | 0.0029 | 0.0000 |
+| vcas from final, 500 ns after a gain edge (mV) | at most 5 | 0.09 | 1.06 | 0.50 | 0.05 |
+| model against transistors, high-gain S21 (dB) | at most 0.5 | 0.009 | 0.061 | 0.114 | 0.042 |
+| low-gain input IP3 on the model (dBm) | stretch, at least -4 | -0.3 | 0.3 | 0.2 | 0.1 |
 
-Over ten fixed-seed mismatch samples at tt, the gain step stays within 12.82
-to 12.92 dB and the supply power within 13.39 to 14.54 mW. The sign-off's
-own table labels these rows "met on the schematic", and its notes name
-bairo_match as simulated from its SPICE netlist; the core in every run is
-the extraction. The whole of CI, `.ci/run` on a clean
-clone with 8 cores, took 13.0 minutes. The model bench takes about 15 s a
-corner. The compression bench takes about
-8 minutes a corner on the extracted core, over the 90 s of the
-architecture's budget.
+With en low, the current into the IP's vdd pin with the reference removed
+is at most 147.7 nA at ff, 1.98 V, 85 C, and 147.7 nA there with the 200 uA
+reference left on, against 1 uA. The high-gain supply power is 13.95 mW at
+tt, reference included. Over ten fixed-seed mismatch samples at tt the gain
+step stays within 12.20 to 12.29 dB and the supply power within 13.32 to
+14.52 mW. The core and match in every run, mismatch samples included,
+are the extraction. The compression bench takes about 8 minutes a corner on the extracted core,
+over the 90 s of the architecture's budget.
 
 The noise figure, the input match and the stability rows are also met at
 the five crossings of `make crossings` and in the package stress runs, and

@@ -11,8 +11,8 @@ Transient convergence
 ``make convergence`` reruns the compression, function and supply benches
 with gear and with half the step (the benches step at 64 points a period
 with the trapezoidal rule), at tt and slow_cold, beside the sparam bench.
-Every transient figure moves by at most 0.10 dB, and the function bench
-lies within 0.15 dB of .ac.
+Every transient figure moves by at most 0.05 dB, and the function bench
+lies within 0.05 dB of .ac.
 
 .. list-table::
    :header-rows: 1
@@ -27,149 +27,156 @@ lies within 0.15 dB of .ac.
      - converged
    * - tt
      - compression.lg_ip1db_dbm
-     - -12.5409
-     - -12.4831
-     - -12.5473
-     - 0.058
+     - -12.3300
+     - -12.3211
+     - -12.3258
+     - 0.009
      -
      - yes
    * - tt
      - compression.hg_ip1db_dbm
-     - -27.4688
-     - -27.4289
-     - -27.4721
-     - 0.040
+     - -25.4266
+     - -25.4722
+     - -25.4098
+     - 0.046
      -
      - yes
    * - tt
      - compression.lg_source_peak_ratio
-     - 0.7328
-     - 0.7301
-     - 0.7373
-     - 0.053
+     - 0.8081
+     - 0.8068
+     - 0.8099
+     - 0.019
      -
      - yes
    * - tt
      - function.hg_gain_db
-     - 20.0803
-     - 20.0223
-     - 20.0888
-     - 0.058
-     - 0.098
-     - yes
-   * - tt
-     - function.hg_gain_db
-     - 20.0803
-     - 20.0223
-     - 20.0888
-     - 0.058
-     - 0.098
+     - 21.6320
+     - 21.6342
+     - 21.6263
+     - 0.006
+     - 0.011
      - yes
    * - tt
      - function.lg_step_db
-     - 12.8675
-     - 12.8627
-     - 12.8676
-     - 0.005
-     - 0.033
-     - yes
-   * - tt
-     - function.lg_step_db
-     - 12.8675
-     - 12.8627
-     - 12.8676
-     - 0.005
-     - 0.033
+     - 12.2527
+     - 12.2558
+     - 12.2514
+     - 0.003
+     - 0.012
      - yes
    * - tt
      - function.stack_ma
-     - 7.2050
-     - 7.2050
-     - 7.2051
+     - 7.1732
+     - 7.1732
+     - 7.1732
+     - 0.000
+     -
+     - yes
+   * - tt
+     - function.vcas_settle_mv
+     - 0.0926
+     - 0.0929
+     - 0.0925
+     - 0.028
+     -
+     - yes
+   * - tt
+     - function.vcas_settle_mv
+     - 0.0024
+     - 0.0024
+     - 0.0024
      - 0.000
      -
      - yes
    * - tt
      - supply.hg_power_mw
-     - 13.9469
-     - 13.9469
-     - 13.9469
+     - 13.9520
+     - 13.9520
+     - 13.9520
      - 0.000
      -
      - yes
    * - slow_cold
      - compression.lg_ip1db_dbm
-     - -10.9619
-     - -10.8933
-     - -10.9695
-     - 0.069
+     - -11.9087
+     - -11.8808
+     - -11.9091
+     - 0.028
      -
      - yes
    * - slow_cold
      - compression.hg_ip1db_dbm
-     - -25.8342
-     - -25.7342
-     - -25.8545
-     - 0.100
+     - -25.5359
+     - -25.5203
+     - -25.5349
+     - 0.016
      -
      - yes
    * - slow_cold
      - compression.lg_source_peak_ratio
-     - 0.8002
-     - 0.7971
-     - 0.8061
-     - 0.064
+     - 0.8926
+     - 0.8910
+     - 0.8973
+     - 0.046
      -
      - yes
    * - slow_cold
      - function.hg_gain_db
-     - 19.1395
-     - 19.0417
-     - 19.1594
-     - 0.098
-     - 0.142
+     - 22.0009
+     - 21.9697
+     - 22.0037
+     - 0.031
+     - 0.049
      - yes
    * - slow_cold
      - function.hg_gain_db
-     - 19.1395
-     - 19.0418
-     - 19.1594
-     - 0.098
-     - 0.142
+     - 22.0008
+     - 21.9697
+     - 22.0037
+     - 0.031
+     - 0.049
      - yes
    * - slow_cold
      - function.lg_step_db
-     - 12.9722
-     - 12.9571
-     - 12.9752
-     - 0.015
-     - 0.048
-     - yes
-   * - slow_cold
-     - function.lg_step_db
-     - 12.9722
-     - 12.9571
-     - 12.9753
-     - 0.015
-     - 0.048
+     - 12.4768
+     - 12.4767
+     - 12.4763
+     - 0.001
+     - 0.024
      - yes
    * - slow_cold
      - function.stack_ma
-     - 6.7236
-     - 6.7236
-     - 6.7238
+     - 6.6933
+     - 6.6933
+     - 6.6933
+     - 0.000
+     -
+     - yes
+   * - slow_cold
+     - function.vcas_settle_mv
+     - 1.0612
+     - 1.0616
+     - 1.0611
+     - 0.003
+     -
+     - yes
+   * - slow_cold
+     - function.vcas_settle_mv
+     - 0.0015
+     - 0.0015
+     - 0.0015
      - 0.000
      -
      - yes
    * - slow_cold
      - supply.hg_power_mw
-     - 11.6700
-     - 11.6700
-     - 11.6700
+     - 11.6678
+     - 11.6678
+     - 11.6678
      - 0.000
      -
      - yes
-
 
 Crossings
 ---------

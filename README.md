@@ -185,7 +185,9 @@ reference left on, against 1 uA. The high-gain supply power is 13.95 mW at
 tt, reference included. Over ten fixed-seed mismatch samples at tt the gain
 step stays within 12.20 to 12.29 dB and the supply power within 13.32 to
 14.52 mW. The core and match in every run, mismatch samples included,
-are the extraction. The compression bench takes about 8 minutes a corner on the extracted core,
+are the extraction. The whole of CI, `.ci/run` on a clean clone with 8
+cores, took 12.1 minutes. The compression bench takes about 8 minutes a
+corner on the extracted core,
 over the 90 s of the architecture's budget.
 
 The noise figure, the input match and the stability rows are also met at

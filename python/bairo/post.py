@@ -397,11 +397,11 @@ def turnon_curve(time, load, emf, stop):
     return starts, np.array([window_gain_db(time, load, emf, start, start + TURNON_STEP_S) for start in starts])
 
 
-def write_turnon_curve(path, settled, rising, starts, gains):
+def write_turnon_curve(path, settled, time_ns, gains):
     """Settled gains on the first line, then gain against time after en rises, one window a line."""
     lines = [f"{TURNON_SETTLED} {settled['hg']:.4f} {settled['lg']:.4f}", " ".join(TURNON_COLUMNS)]
-    for index, start in enumerate(starts):
-        lines.append(f"{(start + TURNON_STEP_S - rising) * 1e9:.1f} {gains['hg'][index]:.4f} {gains['lg'][index]:.4f}")
+    for index, time in enumerate(time_ns):
+        lines.append(f"{time:.1f} {gains['hg'][index]:.4f} {gains['lg'][index]:.4f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -463,11 +463,12 @@ def turnon(run_dir):
         figures += [(f"{mode}_settled_db", settled[mode], DB),
                     (f"{mode}_turnon_db", gain, DB),
                     ("on_error_db", abs(gain - settled[mode]), SIX_DIGITS)]
-    write_turnon_curve(run_dir / TURNON_CURVE, settled, rising, starts, gains)
-    _, time_ns, curves = read_turnon_curve(run_dir / TURNON_CURVE)
+    # each window is stamped with its end, in ns after en rises
+    time_ns = (starts + TURNON_STEP_S - rising) * 1e9
+    write_turnon_curve(run_dir / TURNON_CURVE, settled, time_ns, gains)
     after = time_ns > 0
     for mode in MODES:
-        settling = settling_time_ns(time_ns[after], curves[mode][after], settled[mode])
+        settling = settling_time_ns(time_ns[after], gains[mode][after], settled[mode])
         if settling is None:
             print(f"bairo.post turnon: {mode} gain is outside {TURNON_BAND_DB:g} dB of its settled value "
                   f"at the end of the record, so {mode}_turnon_ns is not printed", file=sys.stderr)

@@ -277,8 +277,9 @@ from the reference source, not from vdd.
 
 The currents below flow into the IP's own vdd pin, through the vdd bonds
 and the load coil, with en low. They are the larger of the two gain states,
-from ``make powerdown-crossings`` on the extracted core. Leakage is largest
-at ff, 1.98 V and 85 C, which is run beside the four corners.
+from the powerdown bench of the sign-off run on the extracted core and
+match. Leakage is largest at ff, 1.98 V and 85 C, which is run beside the
+four corners.
 
 .. list-table::
    :header-rows: 1
@@ -289,37 +290,37 @@ at ff, 1.98 V and 85 C, which is run beside the four corners.
      - ff, 1.98 V, 85 C
    * - supply current, reference off (nA)
      - at most 1000
-     - 2.14 at slow_hot
-     - 147.8
+     - 1.96 at slow_hot
+     - 147.7
    * - supply current, reference left on (nA)
      - at most 1000
-     - 2.01 at slow_hot
-     - 147.5
+     - 1.93 at slow_hot
+     - 147.7
    * - supply current 2 us after en falls, reference on (nA)
      - at most 10000
-     - 1.88 at slow_hot
-     - 147.5
+     - 1.90 at slow_hot
+     - 147.7
    * - S21 at 1575.42 MHz, en low (dB)
      - printed
-     - -42.1 at fast_cold
-     - -40.2
+     - -37.3 at slow_hot
+     - -38.6
    * - S11 at 1575.42 MHz, en low (dB)
      - printed
-     - -1.37 at fast_cold
-     - -1.36
+     - -1.09 at fast_cold
+     - -1.07
 
 With en low the input is nearly reflective. The isolation from rfin to
-rfout is 41.3 to 45.5 dB at the corners and the crossings, and at least
-39.6 dB with each of them run at 85 C.
+rfout is 37.3 to 40.1 dB at the corners and the crossings, and at least
+37.3 dB with each of them run at 85 C (``make powerdown-crossings``).
 
 When en rises, the gain settles as M1's gate recharges through the bias
 feed and the DC block, and vcas through the divider. The turnon bench
 applies a -40 dBm tone at 1575.42 MHz and compares the gain 2 us after en
 rises with the gain of the same bench held on (row pd_on_error, at most
-0.5 dB). In the turnon run of ``signoff sim signoff/bairo.toml turnon
---samples 0 -j 2`` the gain comes within 0.5 dB of its settled value
-220 to 420 ns after en rises at the four corners (300 ns in high gain and
-280 ns in low gain at tt), and lies within 0.013 dB of it at 2 us.
+0.5 dB). In the turnon bench of the sign-off run the gain comes within
+0.5 dB of its settled value 210 to 430 ns after en rises at the four
+corners (300 ns in high gain and 260 ns in low gain at tt), and lies
+within 0.011 dB of it at 2 us.
 
 .. figure:: figures/turnon.png
    :alt: gain from its settled value against time after en rises in both gain states

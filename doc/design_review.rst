@@ -299,10 +299,11 @@ on the extracted core unless they say otherwise.
        zero and its 1 Mohm is 1e15 ohm. A 10 um pull-down on the mirror
        node sinks the reference while en is low, and M1's gate follows
        through the feed.
-     - ``make powerdown-crossings`` on the extracted core: with the
-       reference off at most 2.14 nA at the corners and 147.8 nA at ff,
-       1.98 V, 85 C; with it left on at most 147.5 nA, with v(iref) of 8.4
-       to 21.7 mV. The planted fault ``tests/faults/divider_switch_on.patch``
+     - The powerdown rows of the sign-off run on the extracted core and
+       match: with the reference off at most 1.96 nA at the corners and
+       147.7 nA at ff, 1.98 V, 85 C; with it left on at most 147.7 nA, with
+       v(iref) of 8.4 to 21.7 mV (``make powerdown-crossings`` adds the
+       crossings, at most 72.3 nA). The planted fault ``tests/faults/divider_switch_on.patch``
        fails pd_off at tt (300.6 uA in high gain, 516.3 uA in low gain).
    * - R22
      - high
@@ -313,7 +314,8 @@ on the extracted core unless they say otherwise.
        reproduced by our decks: before the retune the schematic without
        the resistor kept K at 1.52 or more, and the failure was abs(delta)
        reaching 0.99 near 4.9 GHz, and K of 0.68 with every bond 50%
-       longer.
+       longer. On the present circuit the same removal gives abs(delta) of
+       0.967 near 5.5 GHz and K of 0.39 with long bonds.
      - C2's return keeps 8 bars of 100 ohm (12.5 ohm) in place of 3
        (34 ohm). The load coil and the match were retuned once with the
        return in place (ld 14.6 nH, C1 0.48 pF, C2 0.65 pF) and frozen.

@@ -785,8 +785,8 @@ everywhere.
 Power-down and turn-on
 ----------------------
 
-Every power-down row on the extracted core, from ``signoff sim
-signoff/bairo.toml powerdown turnon --samples 0 -j 2``. The powerdown bench
+Every power-down row on the extracted core and match, from the powerdown
+and turnon benches of the sign-off run (``make signoff``). The powerdown bench
 lets en fall at 100 ns and reads the current into the IP's own vdd pin,
 through the vdd bonds and the load coil. The reference and its 1 Mohm
 hang from the bench supply outside that pin. Currents are the larger of
@@ -802,17 +802,17 @@ the two gain states, and the last column is ff, 1.98 V, -40 C run at 85 C.
      - fast_cold
      - fast_cold at 85 C
    * - pd_off, reference off (nA)
-     - 1.20
-     - 0.94
-     - 2.14
-     - 0.41
-     - 147.8
+     - 1.36
+     - 1.21
+     - 1.96
+     - 0.56
+     - 147.7
    * - pd_ref_on, reference left on (nA)
-     - 1.00
-     - 0.73
-     - 2.01
-     - 0.43
-     - 147.5
+     - 1.17
+     - 0.63
+     - 1.93
+     - 0.46
+     - 147.7
    * - v(iref), reference left on (mV)
      - 15.4
      - 15.1
@@ -820,41 +820,41 @@ the two gain states, and the last column is ff, 1.98 V, -40 C run at 85 C.
      - 8.4
      - 17.2
    * - pd_turnoff, 2 us after en falls (nA)
-     - 0.62
-     - 0.71
-     - 1.88
-     - 0.40
-     - 147.5
+     - 0.93
+     - 0.49
+     - 1.90
+     - 0.39
+     - 147.7
    * - g3 with en low, largest (mV)
-     - 0.0002
-     - 0.0002
-     - 0.0003
-     - 0.0001
-     - 0.0003
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - below 0.001
    * - S21 with en low, high / low gain (dB)
-     - -43.3 / -43.3
-     - -45.5 / -45.5
-     - -43.4 / -43.4
-     - -42.1 / -42.1
-     - -40.2 / -40.2
+     - -39.1 / -39.1
+     - -39.3 / -39.3
+     - -37.3 / -37.3
+     - -40.1 / -40.1
+     - -38.6 / -38.6
    * - S11 with en low (dB)
-     - -1.45
-     - -1.55
-     - -1.56
-     - -1.37
-     - -1.36
+     - -1.13
+     - -1.22
+     - -1.21
+     - -1.09
+     - -1.07
    * - pd_on_error, high / low gain (dB)
-     - 0.0001 / 0.0004
-     - 0.0001 / 0.0122
-     - 0.0000 / 0.0034
+     - 0.0000 / 0.0004
+     - 0.0000 / 0.0109
+     - 0.0000 / 0.0029
      - 0.0000 / 0.0000
      -
 
 The limits are 1000 nA for the standing currents, 10000 nA for turn-off
 and 0.5 dB for the gain 2 us after en rises, and every row is met. At the
 five crossings (``make powerdown-crossings``) the reference-off current is
-at most 71.9 nA, at ff, 1.62 V, 85 C with res and cap high. Run at 85 C,
-the other four crossings stay at or below 13.0 nA.
+at most 72.3 nA, at ff, 1.62 V, 85 C with res and cap high. Run at 85 C,
+the other four crossings stay at or below 13.1 nA.
 
 Turn-on convergence
 -------------------

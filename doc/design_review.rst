@@ -333,7 +333,7 @@ on the extracted core unless they say otherwise.
      - The switch is 120 um of pfet at L 0.25 um, and the two top divider
        units are 0.19 um shorter to give its resistance back at tt.
      - ``make budgets`` at the corners and crossings on the schematic:
-       vcas/vdd 0.7990 to 0.8012, and M1 at least 166.9 mV over Vdsat at
+       vcas/vdd 0.7990 to 0.8012, and M1 at least 167.0 mV over Vdsat at
        slow_hot (167.6 mV without the switch). ``make
        powerdown-crossings`` on the extracted core: vcas/vdd 0.7990 to
        0.8012, M1's Vds at least 333 mV.

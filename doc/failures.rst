@@ -427,7 +427,7 @@ Divider switch leaking at ff, 85 C
   the kit's pfet at its least length leaks about 44 nA/um there.
 - Fix: 120 um at L 0.25 um in 12 fingers. The same case now reads 97 to
   148 nA, and ``make budgets`` still finds vcas within 0.2% of 0.8 vdd and
-  M1 at least 166.9 mV over its Vdsat.
+  M1 at least 167.0 mV over its Vdsat.
 - Runs: ``signoff sim signoff/bairo.toml powerdown --schematic --corner
   fast_cold --at temp=85 --samples 0``, in a copy of the tree with the
   shorter switch and in this tree.

@@ -731,22 +731,22 @@ point of the powerdown bench.
      - M1 Vds, extracted (mV)
    * - tt
      - 0.8000
-     - 352.7
+     - 352.8
      - 0.8000
      - 501
    * - slow_cold
      - 0.7991
-     - 216.6
+     - 216.7
      - 0.7991
      - 333
    * - slow_hot
      - 0.7995
-     - 166.9
+     - 167.0
      - 0.7995
      - 347
    * - fast_cold
      - 0.8003
-     - 541.3
+     - 541.4
      - 0.8003
      - 654
    * - ss, passives low, cold
@@ -756,26 +756,26 @@ point of the powerdown bench.
      - 614
    * - ff, passives high, hot
      - 0.8004
-     - 215.3
+     - 215.4
      - 0.8004
      - 389
    * - tt, res high, cap low
      - 0.8007
-     - 352.8
+     - 352.9
      - 0.8007
-     - 501
+     - 502
    * - tt, res low, cap high
      - 0.7990
-     - 352.1
+     - 352.2
      - 0.7990
      - 501
    * - ss, res high, cap low, cold
      - 0.8012
-     - 497.2
+     - 497.3
      - 0.8012
      - 615
 
-M1 keeps at least 166.9 mV over its Vdsat, at slow_hot, against the
+M1 keeps at least 167.0 mV over its Vdsat, at slow_hot, against the
 architecture's budget of 100 mV. The budgets bench of ``make budgets``,
 run at tt and slow_hot in the copy that ``make switch-cost`` makes without
 the power-down devices, gave 352.7 mV and 167.6 mV, so the switch costs M1

@@ -697,16 +697,16 @@ the mirror pull-down, the g3 hold and the enable inverter are taken out.
      - without
      - cost (dB)
    * - high-gain S21 (dB)
-     - 20.1462
-     - 20.1460
+     - 20.9851
+     - 20.9849
      - -0.0002
    * - high-gain noise figure (dB)
-     - 1.9787
-     - 1.9787
+     - 1.6819
+     - 1.6819
      - 0.0000
 
 The budget is 0.05 dB of each, and both are met. The gain step is
-12.596 dB with the devices and 12.597 dB without. The schematic carries no
+12.134 dB with the devices and 12.134 dB without. The schematic carries no
 wiring, so the capacitance of the enb route over M1 in the drawn core is
 not part of this record.
 

@@ -445,3 +445,40 @@ Loss elements that only the extraction needs
   ties that capacitance to the src resonance near 10 GHz.
 - Fix: the snubber and the stoppers stay, and every decision on a loss
   element is taken on the extracted core with long bonds.
+
+Shorter src damper shorting src to vss
+--------------------------------------
+
+- Symptom: with the damper cut to 0.51 um, the extraction refused the core
+  because the ports src and vss were shorted.
+- Cause: the damper was placed 1 um inside the src lane's left edge. At
+  0.51 um its vss end moved under the src lane, and the vss end's stack
+  to metal 5 merged with the lane's metal 4.
+- Fix: the damper's src end sits flush with the src lane's right edge, so
+  the vss end's metal 4 clears the lane by 0.46 um. DRC and LVS are clean
+  (``signoff run signoff/bairo_core.toml``).
+
+Model bench on the schematic match
+----------------------------------
+
+- Symptom: after the retune the model bench's transistor S21 differed from
+  the sparam bench's by up to 0.58 dB (21.26 against 21.84 dB at fast_cold),
+  although both simulate the same amplifier.
+- Cause: the bench was given only the extracted core, and its decks
+  included the schematic match, so the model and its transistor reference
+  both missed the drawn match's wiring capacitance.
+- Fix: the bench takes the extracted match beside the core, and its decks
+  no longer include the schematic match. Its transistor S21 now equals the
+  sparam bench's at every corner, and model_s21 is 0.009 to 0.114 dB.
+
+Planted Cex fault no longer caught
+----------------------------------
+
+- Symptom: the fault check of ``signoff run signoff/bairo.toml`` failed on
+  ``tests/faults/cex_to_x.patch``: with it applied, model_s21 reads 0.27 to
+  0.41 dB, under its 0.5 dB limit, and every sparam row stays met.
+- Cause: Cex went from 0.40 to 0.16 pF, so the reverse path the slip makes
+  is weaker, and the model gained the match's return, so its own error
+  without the slip fell from up to 0.41 dB to at most 0.11 dB.
+- Fix: none yet. The fault stays in the configuration and in the pending
+  list. No row was eased and the design was not changed to catch it.

@@ -127,9 +127,10 @@ on the extracted core unless they say otherwise.
        it at the cost of supply power.
      - ``compression.lg_source_peak_ratio`` (an upper bound on M1's own
        ratio, since the source return also carries the gate current) reads
-       0.66 to 0.82 over the corners on the extracted core, and ``make
-       budgets`` gives 0.63 to 0.76 on the schematic. The low-gain P1dB row
-       is met at every corner (-13.0 to -10.8 dBm).
+       0.74 to 0.89 over the corners in the sign-off run, and ``make
+       budgets`` gives 0.70 to 0.81 on the schematic, higher than with Cex
+       at 0.40 pF. The low-gain P1dB row is met at every corner (-12.3 to
+       -11.9 dBm).
    * - R7
      - medium
      - Mb placed in M1's p-well shares src and fails LVS.
@@ -220,12 +221,13 @@ on the extracted core unless they say otherwise.
      - A noise breakdown by contributor, and a new split of eight identical
        100 um units set by count, with Cex 0.40 pF (seven recorded attempts
        in the design failures notes). The package fixture's shorter source
-       coil and lower-loss gate coil took the rest.
-     - ``make noise-breakdown`` (at slow_hot on the schematic: 59% of the
-       output noise from the source resistor, 28% from M1, 6% from the main
+       coil and lower-loss gate coil took the rest. Cex is now 0.16 pF
+       (``make noise-minimum``).
+     - ``make noise-breakdown`` (at slow_hot on the schematic: 65% of the
+       output noise from the source resistor, 23% from M1, 6% from the main
        units with their stoppers, 4% from the coils, 1% from the bias
-       feed); the noise bench at every corner on the extracted core (1.47
-       to 3.12 dB) and at the crossings (1.53 to 2.99 dB).
+       feed); the noise bench at every corner in the sign-off run (1.25
+       to 2.48 dB) and at the crossings (1.28 to 2.37 dB).
    * - R16
      - medium
      - abs(delta) peaked at 0.991 to 0.995 near 10 GHz, a margin that
@@ -244,9 +246,11 @@ on the extracted core unless they say otherwise.
        to vss) load the input above the band, for about 0.3 dB of noise
        figure.
      - The stability rows at every corner and at ``make crossings``, which
-       includes this corner; ``make wideband`` to 30 GHz: above 10 GHz
-       high-gain K falls to 0.93 near 18.6 GHz at that corner alone, which
-       the design failures notes list as not traced.
+       includes this corner; ``make wideband`` to 30 GHz: K at least 1.17
+       at every corner and crossing with the 100 ohm damper. An earlier
+       core fell to 0.93 near 18.6 GHz at this corner, and to -0.27 near
+       14 GHz with the smaller Cex before the damper was cut (design
+       failures notes).
    * - R18
      - medium
      - The src path allowed only about 0.15 nH beyond the 1 nH bond: 0.25
@@ -267,7 +271,9 @@ on the extracted core unless they say otherwise.
      - The damper was shortened from about 300 to about 190 ohm. The
        review's rerun of the failing case gave K of 1.42 in high gain and
        1.33 in low gain, for 0.013 dB of noise figure. The damper and
-       snubber are judged on the extracted core only.
+       snubber are judged on the extracted core only. The damper is now
+       about 100 ohm and the snubber's resistor 100 ohm (R22, and the
+       design failures notes).
      - ``make package-long`` and ``make wideband`` on the extracted core.
        The failing case itself (0.3 nH via and the extra 20 fF) is no
        target of the tree; it was run only in the review's own decks.

@@ -328,10 +328,10 @@ Noise breakdown
 ---------------
 
 ``make noise-breakdown`` runs the noise bench on the schematic (no well
-junctions) at slow_hot, where the noise figure is worst: 2.72 dB, with the
-source resistor making 58.7% of the output noise, M1 28.0%, the main
-cascode units with their drain stoppers 6.4%, the coils 3.7%, the bias feed
-0.8%, the steering units 0.1% and the rest 2.4%.
+junctions) at slow_hot, where the noise figure is worst: 2.24 dB, with the
+source resistor making 64.7% of the output noise, M1 22.7%, the main
+cascode units with their drain stoppers 6.0%, the coils 4.0%, the bias feed
+0.9%, the steering units 0.1% and the rest 1.7%.
 
 Budgets on the schematic
 ------------------------

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bairo.toml
 
 .PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long \
-  noise-breakdown budgets switch-cost powerdown-crossings wideband board-via noise-minimum records records-transistor \
+  noise-breakdown budgets switch-cost powerdown-crossings wideband board-via noise-minimum turnon-convergence records records-transistor \
   loss-elements match-tune clean
 
 all: setup
@@ -51,6 +51,15 @@ convergence: setup
 	  $(CONVERGENCE_RUN) --corner $$corner --at tran_gear=0 --at tran_half=1 --out build/convergence/$$corner/half; \
 	done
 	env PYTHONPATH=python $(PYTHON) -m bairo.convergence build/convergence $(CONVERGENCE_CORNERS) | tee build/convergence/table.md
+
+# the turnon and powerdown benches with trap, gear and half the step, at tt and slow_cold
+turnon-convergence: setup layout
+	$(SIGNOFF) sim $(CONFIG) turnon powerdown --corner tt,slow_cold --samples 0 -j 2 \
+	  --at tran_gear=0 --at tran_half=0 --out build/turnon-convergence/trap
+	$(SIGNOFF) sim $(CONFIG) turnon powerdown --corner tt,slow_cold --samples 0 -j 2 \
+	  --at tran_gear=1 --at tran_half=0 --out build/turnon-convergence/gear
+	$(SIGNOFF) sim $(CONFIG) turnon powerdown --corner tt,slow_cold --samples 0 -j 2 \
+	  --at tran_gear=0 --at tran_half=1 --out build/turnon-convergence/half
 
 # each block's shortest benches at the crossings, outside CI
 CROSSINGS = ss_fast_passives_cold,ff_slow_passives_hot,tt_res_high_cap_low,tt_res_low_cap_high,ss_res_high_cap_low_cold

@@ -862,50 +862,72 @@ Turn-on convergence
 The turnon bench steps at 32 points a period with the trapezoidal rule.
 Its row, pd_on_error, is the difference between two gains taken at the
 same step, the gain 2 us after en rises and the gain of the same bench
-held on. The trap column is the tt run of ``signoff sim signoff/bairo.toml
-turnon --samples 0 -j 2``. The bench was rerun at tt with gear (``--at
-tran_gear=1``) and with half the step (``--at tran_half=1``), each with
-``signoff sim signoff/bairo.toml turnon --corner tt --samples 0``.
+held on. ``make turnon-convergence`` runs the turnon and powerdown benches
+at tt and slow_cold on the extracted core and match with trap, with gear
+(``--at tran_gear=1``) and with half the step (``--at tran_half=1``).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure at tt
+   * - figure
+     - corner
      - trap
      - gear
      - trap, half step
    * - pd_on_error, high gain (dB)
-     - 0.00008
+     - tt
+     - 0.00004
+     - 0.00003
+     - 0.00004
+   * - pd_on_error, low gain (dB)
+     - tt
+     - 0.00042
+     - 0.00039
+     - 0.00036
+   * - pd_on_error, high gain (dB)
+     - slow_cold
+     - 0.00003
      - 0.00003
      - 0.00003
    * - pd_on_error, low gain (dB)
-     - 0.00044
-     - 0.00050
-     - 0.00045
+     - slow_cold
+     - 0.01087
+     - 0.01096
+     - 0.01084
    * - time to within 0.5 dB, high / low gain (ns)
-     - 300 / 280
-     - 300 / 280
-     - 300 / 280
+     - tt
+     - 300 / 260
+     - 300 / 260
+     - 300 / 260
+   * - time to within 0.5 dB, high / low gain (ns)
+     - slow_cold
+     - 360 / 430
+     - 360 / 430
+     - 360 / 430
    * - settled high gain (dB)
-     - 18.904
-     - 18.455
-     - 18.975
-   * - settled low gain (dB)
-     - 6.466
-     - 6.096
-     - 6.523
+     - tt
+     - 21.654
+     - 21.563
+     - 21.632
+   * - settled high gain (dB)
+     - slow_cold
+     - 21.988
+     - 21.774
+     - 22.001
 
-pd_on_error moves by less than 0.0001 dB and the turn-on time not at all,
-so both count. The absolute gains
-do not: gear at 32 points a period damps the tone by 0.45 dB, and half the
-step moves them by 0.07 dB. The function bench, at 64 points a period,
-gave 18.975 dB of high gain at tt in a run of the same tree, the value of
-the half step here. For this reason the datasheet's turn-on plot shows
-only the gain's distance from its settled value.
+pd_on_error moves by less than 0.0002 dB and the turn-on times not at
+all, so both count. The absolute gains do not: gear at 32 points a period
+damps the tone by up to 0.21 dB, and half the step moves them by up to
+0.02 dB. The function bench, at 64 points a period, gave 21.632 dB of high
+gain at tt in the sign-off run, the value of the half step here. For this
+reason the datasheet's turn-on plot shows only the gain's distance from
+its settled value.
 
-The turnon bench is not part of ``make convergence``. On the extracted
-core it takes about five minutes a corner with the trapezoidal rule and
-nine with half the step.
+The powerdown bench's currents are a few nA at these corners and 10 to
+13 nA at 85 C. Between the three runs they move by up to 0.7 nA, the
+solver's own resolution at that level, against the limits of 1000 and
+10000 nA. The fast corner at 85 C, where they are largest, was not rerun
+this way.
 
 Loss elements
 -------------

@@ -257,6 +257,7 @@ corner. The recorded runs below are outside CI.
 | `make match-tune` | sparam and noise at every corner on the extracted core and match, as the match's retune was judged |
 | `make noise-minimum` | where the noise minimum lies against the gate coil and Cex, on the extracted core |
 | `make switch-cost` | high-gain S21 and noise figure at tt with and without the power-down devices |
+| `make turnon-convergence` | the turnon and powerdown benches with trap, gear and half the step, at tt and slow_cold |
 | `make powerdown-crossings` | the power-down bench at the crossings and at 85 C |
 | `make junction`, `make junction-effect` | the kit's junction at the drawn wells, and S21, K and noise figure at tt with what the extraction leaves out |
 | `make records` | two-tone IIP3 and blocker desense on the model at every corner |

@@ -4,7 +4,7 @@ bairo desense
 .include $ROOT/benches/fixture.spice
 
 xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna
-xfix in srcret rfout_load iref gain en vdd 0
+xfix in srcret rfout_load iref gain en vdd vddio 0
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
 + via_paddle={via_paddle} via_rfgnd={via_rfgnd}
@@ -29,6 +29,7 @@ rload rfout_load 0 50
 * SUPPLY, REFERENCE AND GAIN PIN
 * low gain throughout
 vdd vdd 0 {vdd}
+vvddio vddio 0 {vddio}
 iref vdd iref 200u
 rref vdd iref 1meg
 vgain gainsrc 0 0

@@ -1,8 +1,12 @@
 * board and package around the amplifier
+
+* mutual inductance of two parallel bonds of one length, both in mm
+.func bond_mutual(length, distance) {0.2n*length*(log(length/distance + sqrt(1 + (length/distance)**2)) - sqrt(1 + (distance/length)**2) + distance/length)}
+
 * Each coil is an ideal inductor with a fixed series resistor for its Q at
 * 1575.42 MHz, so its Q rises with frequency. Keep it so: this is the
 * pessimistic case for the stability rows.
-.subckt bairo_fixture in srcret rfout iref gain en vdd board
+.subckt bairo_fixture in srcret rfout iref gain en vdd vddio board
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + lg=5.1n srf=4.8g srf_scale=1 ls=0.1n ld=14.6n bond_scale=1 via_paddle=0 via_rfgnd=0.1n
 
@@ -15,11 +19,25 @@ lg in gate_coil {lg}
 rlg gate_coil lead_rfin {9.898656e9*lg/30}
 clg in lead_rfin {1/(lg*pow(6.283185*srf*srf_scale, 2))}
 
-* INPUT PAD
-cpad pad_rfin pad_vss 200f
+* PADS
+* rfin and rfout are the kit's analog pad with minimal ESD, the pad's
+* vssio on board ground and vddio from the board. rfin keeps the 200 fF of
+* pad metal beside its diodes. Every other pad is a 60 x 60 um metal-5 bond
+* pad with no diode: src and rfgnd are ground returns, and a drain diode to
+* vddio would conduct whenever vddio is below vdd.
+xpad_rfin pad_rfin pad_vss board vddio bairo_pad_esd metal=200f
+xpad_rfout pad_rfout pad_vss board vddio bairo_pad_esd
+xpad_src pad_src pad_vss bairo_pad
+xpad_drain pad_drain pad_vss bairo_pad
+xpad_rfgnd pad_rfgnd pad_vss bairo_pad
+xpad_iref pad_iref pad_vss bairo_pad
+xpad_gain pad_gain pad_vss bairo_pad
+xpad_en pad_en pad_vss bairo_pad
+xpad_vdd pad_vdd pad_vss bairo_pad
 
 * SOURCE COIL, Q 10
-* The src bond is the source coil, since any more inductance on src makes
+* src bonds to lead 4, with lead 3 grounded on the board between it and
+* rfin. The src bond is the source coil, since any more inductance on src makes
 * the input resistance negative near 10 GHz. Its 1 nH of wire and the
 * ground via beside the src lead (ls) are one lumped coil of Q 10, like the
 * load coil, so the src bond has no instance of its own below.
@@ -42,34 +60,40 @@ lvia_paddle paddle board {via_paddle}
 lvia_rfgnd lead_rfgnd board {via_rfgnd}
 
 * BOND WIRES
-* One instance a bond. Each die pad but src bonds to its own lead with 1.0 mm of
-* wire (vdd to two leads), and vss down-bonds eight times to the paddle with
-* 0.5 mm each.
-xbond_rfin lead_rfin pad_rfin bairo_bond length={1e-3*bond_scale}
-xbond_drain lead_drain pad_drain bairo_bond length={1e-3*bond_scale}
-xbond_rfout rfout pad_rfout bairo_bond length={1e-3*bond_scale}
-xbond_iref iref pad_iref bairo_bond length={1e-3*bond_scale}
-xbond_gain gain pad_gain bairo_bond length={1e-3*bond_scale}
-xbond_en en pad_en bairo_bond length={1e-3*bond_scale}
-xbond_vdd1 vdd pad_vdd bairo_bond length={1e-3*bond_scale}
-xbond_vdd2 vdd pad_vdd bairo_bond length={1e-3*bond_scale}
+* 25 um gold, 1 nH/mm from T. Hirano, "Evaluation and Extraction of
+* Equivalent Circuit Parameters for GSG-Type Bonding Wires Using
+* Electromagnetic Simulator", IEICE Trans. Electron. E105-C(11), 2022,
+* abstract. 20 ohm/m is the DC figure for 1-mil gold in Microwaves101, "Wire
+* Transmission Lines", section "Resistive loss of a wirebond", kept at every
+* frequency because it damps least. Every pad but src bonds to its own lead
+* with 1.0 mm of wire (vdd to two leads), written lead to pad.
+lrfin lead_rfin rfin_wire {1n*bond_scale}
+rrfin rfin_wire pad_rfin {20m*bond_scale}
+ldrain lead_drain drain_wire {1n*bond_scale}
+rdrain drain_wire pad_drain {20m*bond_scale}
+lrfout rfout rfout_wire {1n*bond_scale}
+rrfout rfout_wire pad_rfout {20m*bond_scale}
+liref iref iref_wire {1n*bond_scale}
+riref iref_wire pad_iref {20m*bond_scale}
+lgain gain gain_wire {1n*bond_scale}
+rgain gain_wire pad_gain {20m*bond_scale}
+len en en_wire {1n*bond_scale}
+ren en_wire pad_en {20m*bond_scale}
+lvdd1 vdd vdd_wire1 {1n*bond_scale}
+rvdd1 vdd_wire1 pad_vdd {20m*bond_scale}
+lvdd2 vdd vdd_wire2 {1n*bond_scale}
+rvdd2 vdd_wire2 pad_vdd {20m*bond_scale}
 
 * RFGND BONDS
-* The match's return pad bonds to lead 9 with two 1 mm wires side by side
-* at 0.1 mm pitch, coupled like the down-bonds below, about 0.71 nH in all.
-* The krfgnd line is typed out by benches/downbond_coupling.py.
+* Two 1 mm wires on lead 9, side by side at 0.1 mm.
 lrfgnd1 lead_rfgnd rfgnd_wire1 {1n*bond_scale}
 rrfgnd1 rfgnd_wire1 pad_rfgnd {20m*bond_scale}
 lrfgnd2 lead_rfgnd rfgnd_wire2 {1n*bond_scale}
 rrfgnd2 rfgnd_wire2 pad_rfgnd {20m*bond_scale}
-krfgnd12 lrfgnd1 lrfgnd2 0.419
 
 * VSS DOWN-BONDS
-* Eight 0.5 mm bonds side by side at 0.1 mm pitch. Each pair couples by
-* the mutual inductance of parallel straight filaments (F. W. Grover,
-* Inductance Calculations, chapter on parallel straight filaments of equal
-* length), which raises the eight from 62 pH to about 140 pH. The kvss
-* lines are typed out by benches/downbond_coupling.py.
+* Eight 0.5 mm bonds side by side at 0.1 mm, which act as about 140 pH
+* with their coupling rather than 62 pH.
 lvss1 paddle vss_wire1 {0.5n*bond_scale}
 rvss1 vss_wire1 pad_vss {10m*bond_scale}
 lvss2 paddle vss_wire2 {0.5n*bond_scale}
@@ -86,45 +110,73 @@ lvss7 paddle vss_wire7 {0.5n*bond_scale}
 rvss7 vss_wire7 pad_vss {10m*bond_scale}
 lvss8 paddle vss_wire8 {0.5n*bond_scale}
 rvss8 vss_wire8 pad_vss {10m*bond_scale}
-kvss12 lvss1 lvss2 0.299
-kvss13 lvss1 lvss3 0.194
-kvss14 lvss1 lvss4 0.144
-kvss15 lvss1 lvss5 0.113
-kvss16 lvss1 lvss6 0.093
-kvss17 lvss1 lvss7 0.079
-kvss18 lvss1 lvss8 0.069
-kvss23 lvss2 lvss3 0.299
-kvss24 lvss2 lvss4 0.194
-kvss25 lvss2 lvss5 0.144
-kvss26 lvss2 lvss6 0.113
-kvss27 lvss2 lvss7 0.093
-kvss28 lvss2 lvss8 0.079
-kvss34 lvss3 lvss4 0.299
-kvss35 lvss3 lvss5 0.194
-kvss36 lvss3 lvss6 0.144
-kvss37 lvss3 lvss7 0.113
-kvss38 lvss3 lvss8 0.093
-kvss45 lvss4 lvss5 0.299
-kvss46 lvss4 lvss6 0.194
-kvss47 lvss4 lvss7 0.144
-kvss48 lvss4 lvss8 0.113
-kvss56 lvss5 lvss6 0.299
-kvss57 lvss5 lvss7 0.194
-kvss58 lvss5 lvss8 0.144
-kvss67 lvss6 lvss7 0.299
-kvss68 lvss6 lvss8 0.194
-kvss78 lvss7 lvss8 0.299
+
+* COUPLING OF NEIGHBOURING BONDS
+* Every pair of bonds on one side of the package, by the mutual inductance
+* of parallel straight filaments of equal length at the lead pitch (F. W.
+* Grover, Inductance Calculations, chapter on parallel straight filaments
+* of equal length), with the bond lengths scaled by bond_scale. Bonds on
+* different sides cross at right angles and do not couple. The down-bonds
+* are coupled among themselves only: they leave the die below the lead
+* bonds' line, and their coupling to the lead bonds is not modelled.
+* BEGIN COUPLING, typed out by benches/downbond_coupling.py
+krfin_ls lrfin lls {-bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(ls + 1n*bond_scale))}
+kiref_gain liref lgain {bond_mutual(1*bond_scale, 0.5)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+kiref_en liref len {bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+kgain_en lgain len {bond_mutual(1*bond_scale, 0.5)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+krfgnd1_rfgnd2 lrfgnd1 lrfgnd2 {bond_mutual(1*bond_scale, 0.1)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+krfgnd1_rfout lrfgnd1 lrfout {bond_mutual(1*bond_scale, 0.55)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+krfgnd1_drain lrfgnd1 ldrain {bond_mutual(1*bond_scale, 1.55)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+krfgnd2_rfout lrfgnd2 lrfout {bond_mutual(1*bond_scale, 0.45)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+krfgnd2_drain lrfgnd2 ldrain {bond_mutual(1*bond_scale, 1.45)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+krfout_drain lrfout ldrain {bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+kvdd1_vdd2 lvdd1 lvdd2 {bond_mutual(1*bond_scale, 0.5)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+kvss1_vss2 lvss1 lvss2 {bond_mutual(0.5*bond_scale, 0.1)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss1_vss3 lvss1 lvss3 {bond_mutual(0.5*bond_scale, 0.2)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss1_vss4 lvss1 lvss4 {bond_mutual(0.5*bond_scale, 0.3)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss1_vss5 lvss1 lvss5 {bond_mutual(0.5*bond_scale, 0.4)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss1_vss6 lvss1 lvss6 {bond_mutual(0.5*bond_scale, 0.5)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss1_vss7 lvss1 lvss7 {bond_mutual(0.5*bond_scale, 0.6)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss1_vss8 lvss1 lvss8 {bond_mutual(0.5*bond_scale, 0.7)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss2_vss3 lvss2 lvss3 {bond_mutual(0.5*bond_scale, 0.1)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss2_vss4 lvss2 lvss4 {bond_mutual(0.5*bond_scale, 0.2)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss2_vss5 lvss2 lvss5 {bond_mutual(0.5*bond_scale, 0.3)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss2_vss6 lvss2 lvss6 {bond_mutual(0.5*bond_scale, 0.4)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss2_vss7 lvss2 lvss7 {bond_mutual(0.5*bond_scale, 0.5)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss2_vss8 lvss2 lvss8 {bond_mutual(0.5*bond_scale, 0.6)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss3_vss4 lvss3 lvss4 {bond_mutual(0.5*bond_scale, 0.1)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss3_vss5 lvss3 lvss5 {bond_mutual(0.5*bond_scale, 0.2)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss3_vss6 lvss3 lvss6 {bond_mutual(0.5*bond_scale, 0.3)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss3_vss7 lvss3 lvss7 {bond_mutual(0.5*bond_scale, 0.4)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss3_vss8 lvss3 lvss8 {bond_mutual(0.5*bond_scale, 0.5)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss4_vss5 lvss4 lvss5 {bond_mutual(0.5*bond_scale, 0.1)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss4_vss6 lvss4 lvss6 {bond_mutual(0.5*bond_scale, 0.2)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss4_vss7 lvss4 lvss7 {bond_mutual(0.5*bond_scale, 0.3)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss4_vss8 lvss4 lvss8 {bond_mutual(0.5*bond_scale, 0.4)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss5_vss6 lvss5 lvss6 {bond_mutual(0.5*bond_scale, 0.1)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss5_vss7 lvss5 lvss7 {bond_mutual(0.5*bond_scale, 0.2)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss5_vss8 lvss5 lvss8 {bond_mutual(0.5*bond_scale, 0.3)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss6_vss7 lvss6 lvss7 {bond_mutual(0.5*bond_scale, 0.1)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss6_vss8 lvss6 lvss8 {bond_mutual(0.5*bond_scale, 0.2)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+kvss7_vss8 lvss7 lvss8 {bond_mutual(0.5*bond_scale, 0.1)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
+* END COUPLING
 .ends bairo_fixture
 
-* 25 um gold bond wire, length in metres
-* 1 nH/mm from T. Hirano, "Evaluation and Extraction of Equivalent Circuit
-* Parameters for GSG-Type Bonding Wires Using Electromagnetic Simulator",
-* IEICE Trans. Electron. E105-C(11), 2022, abstract. 20 ohm/m is the DC
-* figure for 1-mil gold in Microwaves101, "Wire Transmission Lines",
-* section "Resistive loss of a wirebond". The DC resistance is kept at
-* every frequency because it damps least. The exposed paddle is taken as
-* board ground.
-.subckt bairo_bond lead pad length=1e-3
-lwire lead wire {1e-6*length}
-rwire wire pad {20*length}
-.ends bairo_bond
+* BOND PAD TO SUBSTRATE
+* 60 x 60 um of metal 5 at 6.32 aF/um2 (22.75 fF) and 240 um of edge at
+* 38.85 aF/um (9.32 fF), from the metal-5 substrate figures of the SKY130
+* Magic technology file, section extract: 32.08 fF.
+.subckt bairo_pad pad substrate metal=32.08f
+cmetal pad substrate {metal}
+.ends bairo_pad
+
+* ANALOG PAD WITH MINIMAL ESD
+* The two diodes of sky130_ef_io__analog_minesd_pad, from the kit's netlist
+* of that cell: 50 um2 and 102 um of perimeter each, about 80 fF together
+* with vddio at 3.3 V. The pad's series metal-5 bar is a few milliohms and
+* is left out.
+.subckt bairo_pad_esd pad substrate vssio vddio metal=32.08f
+cmetal pad substrate {metal}
+xdn vssio pad sky130_fd_pr__diode_pw2nd_11v0 area=50 perim=102
+xdp pad vddio sky130_fd_pr__diode_pd2nw_11v0 area=50 perim=102
+.ends bairo_pad_esd

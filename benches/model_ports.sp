@@ -26,7 +26,7 @@ vmatch_rfout match_rfout 0 dc 0 ac 0
 * rfin bond, source coil, load coil and drain bond, rfout bond, and the vss
 * down-bonds. The pad capacitance shows in the rfin pad current when the vss
 * pad is driven.
-xboard board_in 0 board_rfout board_iref board_gain board_en board_vdd 0
+xboard board_in 0 board_rfout board_iref board_gain board_en board_vdd vddio 0
 + board_rfin board_src board_drain board_pad_rfout board_rfgnd board_pad_iref board_pad_gain board_pad_en
 + board_pad_vdd board_vss bairo_fixture
 vboard_in board_in 0 dc 0 ac 0
@@ -48,6 +48,7 @@ rboard_pad_vdd board_pad_vdd 0 1meg
 
 * SUPPLY, REFERENCE AND GAIN PIN
 vdd vdd 0 {vdd}
+vvddio vddio 0 {vddio}
 iref vdd iref 200u
 rref vdd iref 1meg
 vgain gainsrc 0 {vdd}

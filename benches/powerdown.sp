@@ -4,7 +4,7 @@ bairo powerdown
 .include $ROOT/benches/fixture.spice
 
 xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna
-xfix in 0 rfout iref gain en vdd_ip 0
+xfix in 0 rfout iref gain en vdd_ip vddio 0
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
 + via_paddle={via_paddle} via_rfgnd={via_rfgnd}
@@ -22,6 +22,7 @@ vout rfout 0 dc 0 ac 1 portnum 2 z0 50
 * load coil. The reference and its 1 Mohm hang from the bench supply
 * outside it, so they never count.
 vdd vdd 0 {vdd}
+vvddio vddio 0 {vddio}
 vip vdd vdd_ip 0
 iref vdd iref 200u
 rref vdd iref 1meg

@@ -5,7 +5,7 @@ bairo sparam
 .include $ROOT/benches/fixture.spice
 
 xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna
-xfix in 0 rfout iref gain en vdd 0
+xfix in 0 rfout iref gain en vdd vddio 0
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
 + via_paddle={via_paddle} via_rfgnd={via_rfgnd}
@@ -20,6 +20,7 @@ vout rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 * SUPPLY, REFERENCE AND GAIN PIN
 vdd vdd 0 {vdd}
+vvddio vddio 0 {vddio}
 iref vdd iref 200u
 rref vdd iref 1meg
 vgain gainsrc 0 {vdd}

@@ -4,7 +4,7 @@ bairo turnon
 .include $ROOT/benches/fixture.spice
 
 xlna pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss bairo_lna
-xfix in 0 rfout_load iref gain en vdd 0
+xfix in 0 rfout_load iref gain en vdd vddio 0
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
 + via_paddle={via_paddle} via_rfgnd={via_rfgnd}
@@ -22,6 +22,7 @@ rload rfout_load 0 50
 * As set here, en stays high and gain falls at 150 ns, for the settled
 * gains. The control block then makes en rise at 50 ns in each gain state.
 vdd vdd 0 {vdd}
+vvddio vddio 0 {vddio}
 iref vdd iref 200u
 rref vdd iref 1meg
 vgain gainsrc 0 dc {vdd} pwl(0 {vdd} 150n {vdd} 150.5n 0)

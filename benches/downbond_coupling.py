@@ -14,7 +14,7 @@ SIDES = {
     # leads 1 to 4: lead 3 is grounded on the board and has no bond
     "input": [
         ("lrfin", 0.5, 1.0, "1n*bond_scale", True),
-        ("lls", 1.5, 1.0, "ls + 1n*bond_scale", False),
+        ("lls", 1.5, 1.0, "ls*ls_scale + 1n*bond_scale", False),
     ],
     # leads 5 to 8
     "control": [

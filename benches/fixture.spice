@@ -8,16 +8,16 @@
 * pessimistic case for the stability rows.
 .subckt bairo_fixture in srcret rfout iref gain en vdd vddio board
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
-+ lg=5.1n srf=4.8g srf_scale=1 ls=0.1n ld=14.6n bond_scale=1 via_paddle=0 via_rfgnd=0.1n
++ lg=6.8n srf=4.8g srf_scale=1 ls=0.6n ld=14.6n bond_scale=1 via_paddle=0 via_rfgnd=0.1n
++ lg_scale=1 ls_scale=1 ld_scale=1
 
 * GATE COIL, Q 30
-* Coilcraft 0402CS-5N1, SRF typ 4.8 GHz (Chip Inductors 0402CS Series,
-* electrical specifications table). The self-resonance is a
-* capacitor across the coil and its Q resistor. 5.1 nH replaces the old
-* 8.87 nH, chosen for S11 with the rfin bond and the self-resonance in place.
-lg in gate_coil {lg}
-rlg gate_coil lead_rfin {9.898656e9*lg/30}
-clg in lead_rfin {1/(lg*pow(6.283185*srf*srf_scale, 2))}
+* Coilcraft 0402CS-6N8, SRF at least 4.8 GHz (Chip Inductors 0402CS Series,
+* electrical specifications table), modelled at that minimum. The
+* self-resonance is a capacitor across the coil and its Q resistor.
+lg in gate_coil {lg*lg_scale}
+rlg gate_coil lead_rfin {9.898656e9*lg*lg_scale/30}
+clg in lead_rfin {1/(lg*lg_scale*pow(6.283185*srf*srf_scale, 2))}
 
 * PADS
 * rfin and rfout are the kit's analog pad with minimal ESD, the pad's
@@ -37,19 +37,24 @@ xpad_vdd pad_vdd pad_vss bairo_pad
 
 * SOURCE COIL, Q 10
 * src bonds to lead 4, with lead 3 grounded on the board between it and
-* rfin. The src bond is the source coil, since any more inductance on src makes
-* the input resistance negative near 10 GHz. Its 1 nH of wire and the
-* ground via beside the src lead (ls) are one lumped coil of Q 10, like the
-* load coil, so the src bond has no instance of its own below.
-lls pad_src source_coil {ls + 1n*bond_scale}
-rls source_coil srcret {9.898656e9*(ls + 1n*bond_scale)/10}
+* rfin. The src bond and the board's part of the coil (ls, a printed coil
+* and the ground via beside the src lead) are one lumped coil of Q 10, like
+* the load coil, so the src bond has no instance of its own below. ls is
+* 0.6 nH: the pads' capacitance across the capacitive core divides its
+* input resistance by about 1.6, and the 0.1 nH of via alone left S11 above
+* -8.1 dB in the band at slow_hot whatever the gate coil.
+lls pad_src source_coil {ls*ls_scale + 1n*bond_scale}
+rls source_coil srcret {9.898656e9*(ls*ls_scale + 1n*bond_scale)/10}
 
 * LOAD COIL, Q 10
 * Tuned once with C1 and C2 on the extracted core and match, for the
 * high-gain S21 of the worst corner (slow_hot), then frozen. With the 1 nH
 * drain bond the load is 15.6 nH.
-lld vdd load_coil {ld}
-rld load_coil lead_drain {9.898656e9*ld/10}
+lld vdd load_coil {ld*ld_scale}
+rld load_coil lead_drain {9.898656e9*ld*ld_scale/10}
+
+* The coils' scale factors and srf_scale, bond_scale and the vias are for
+* recorded runs only: the frozen values are the defaults above.
 
 * BOARD VIAS
 * The paddle's vias and the via beside the rfgnd lead. The paddle is taken
@@ -120,7 +125,7 @@ rvss8 vss_wire8 pad_vss {10m*bond_scale}
 * are coupled among themselves only: they leave the die below the lead
 * bonds' line, and their coupling to the lead bonds is not modelled.
 * BEGIN COUPLING, typed out by benches/downbond_coupling.py
-krfin_ls lrfin lls {-bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(ls + 1n*bond_scale))}
+krfin_ls lrfin lls {-bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(ls*ls_scale + 1n*bond_scale))}
 kiref_gain liref lgain {bond_mutual(1*bond_scale, 0.5)/sqrt((1n*bond_scale)*(1n*bond_scale))}
 kiref_en liref len {bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(1n*bond_scale))}
 kgain_en lgain len {bond_mutual(1*bond_scale, 0.5)/sqrt((1n*bond_scale)*(1n*bond_scale))}

@@ -8,10 +8,12 @@ xfix in 0 rfout iref gain en vdd vddio 0
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
 + via_paddle={via_paddle} via_rfgnd={via_rfgnd}
++ lg_scale={lg_scale} ls_scale={ls_scale} ld_scale={ld_scale}
 
-* SRF, BOND AND VIA FACTORS
+* SRF, BOND, VIA AND COIL FACTORS
 * the typical coil, package and board, changed only by the recorded runs
 .param srf_scale = 1 bond_scale = 1 via_paddle = 0 via_rfgnd = 0.1n
+.param lg_scale = 1 ls_scale = 1 ld_scale = 1
 
 * TERMINATIONS
 * Port sources make no noise in ngspice, so the source is a plain

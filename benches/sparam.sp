@@ -9,10 +9,12 @@ xfix in 0 rfout iref gain en vdd vddio 0
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
 + bairo_fixture srf_scale={srf_scale} bond_scale={bond_scale}
 + via_paddle={via_paddle} via_rfgnd={via_rfgnd}
++ lg_scale={lg_scale} ls_scale={ls_scale} ld_scale={ld_scale}
 
-* SRF, BOND AND VIA FACTORS
+* SRF, BOND, VIA AND COIL FACTORS
 * the typical coil, package and board, changed only by the recorded runs
 .param srf_scale = 1 bond_scale = 1 via_paddle = 0 via_rfgnd = 0.1n
+.param lg_scale = 1 ls_scale = 1 ld_scale = 1
 
 * PORTS
 vin in 0 dc 0 ac 1 portnum 1 z0 50
@@ -30,6 +32,8 @@ ren ensrc en 1k
 
 * SWEEP
 * 0.1 to 10 GHz, or to 30 GHz for the wideband stability record
+* The package puts the source resonance at 12 to 15 GHz, above the 10 GHz
+* sweep, so 10 to 30 GHz is swept again in both modes on a 10 MHz grid.
 .param sweep_wide = 0
 .csparam sweep_wide = {sweep_wide}
 
@@ -48,10 +52,14 @@ sp lin $points 94.5252e6 $stop
 wrs2p hg.s2p
 sp lin 52 1559e6 1610e6
 wrs2p hg_band.s2p
+sp lin 2001 10e9 30e9
+wrs2p hg_wide.s2p
 alter vgain dc = 0
 sp lin $points 94.5252e6 $stop
 wrs2p lg.s2p
 sp lin 52 1559e6 1610e6
 wrs2p lg_band.s2p
+sp lin 2001 10e9 30e9
+wrs2p lg_wide.s2p
 .endc
 .end

@@ -482,3 +482,58 @@ Planted Cex fault no longer caught
   without the slip fell from up to 0.41 dB to at most 0.11 dB.
 - Fix: none yet. The fault stays in the configuration and in the pending
   list. No row was eased and the design was not changed to catch it.
+
+Input match and stability with the package's coupling
+-----------------------------------------------------
+
+- Symptom: on copies of the sign-off run's extracted sparam decks of the
+  design with src on lead 3, with the rfin bond written out as its own
+  inductor and one K line of -0.157 to the source coil (0.165 nH, the source
+  coil written pad to lead), S11 at tt was -7.68 dB in low gain and
+  -8.43 dB in high gain (-9.78 and -10.90 dB with k = 0), and the least
+  high-gain K from 10 to 30 GHz was 0.644 at slow_cold and 0.372 at
+  fast_cold (1.231 and 1.181 with k = 0).
+- Cause: the gate current enters the die on lead 2 and the source current
+  leaves it on lead 3, so the mutual inductance subtracts from the
+  degeneration in the input resistance, and from the damping of the source
+  resonance near 13 GHz.
+- Fix: src moved to lead 4 with lead 3 grounded between (0.093 nH), every
+  pair of bonds on a side coupled in the fixture, and the input retuned
+  with the pads in place (next two entries). These figures come from decks
+  of the earlier netlists edited by hand, which are not part of the
+  project.
+
+Pads divide the input resistance
+--------------------------------
+
+- Symptom: with the kit's pad diodes on rfin and rfout, bond pads on the
+  other pins and src on lead 4, the worst S11 in the band was -7.56 dB
+  (low gain, slow_hot), and the input resistance seen from the source was
+  only 22 to 27 ohm at every corner.
+- Cause: behind the pad the core shows about 35 - j90 ohm at tt. The pad's
+  280 fF (200 fF of metal and 80 fF of diodes at 3.3 V) across that
+  reactance divides the resistance by about 1.6, and the coupling takes
+  about 9% of the degeneration. Cex and the gate coil alone reached
+  -8.07 dB at best, because a smaller Cex lowers Ct only a little against
+  Cgs and the Miller capacitance.
+- Fix: 0.6 nH of board source coil beside the src bond (1.6 nH in all),
+  a 6.8 nH gate coil (Coilcraft 0402CS-6N8) and Cex at 0.06 pF. The worst
+  S11 in the band is now below -9.5 dB. More source coil reaches -10 dB,
+  but the noise figure at slow_hot then passes 2.8 dB.
+
+Stability near 12.5 GHz with the coupled package
+------------------------------------------------
+
+- Symptom: with the pads and the coupled bonds, high-gain K fell to 0.886 at
+  12.5 GHz at fast_cold and 0.986 at slow_cold, where abs(S12) rose to
+  0.21, as large as abs(S21).
+- Cause: the rfin-src mutual inductance (without its K line, K stayed
+  above 1.05 to 30 GHz) and the src pad's 32 fF, which together undo the
+  damping of the source resonance.
+- Fix: a second damper bar (about 50 ohm from src to vss), for 0.05 dB of
+  noise figure at slow_hot. A larger snubber also held K, for 0.2 dB.
+  A 0.5 pF MIM in series with the damper, meant to keep it off the band,
+  made a new resonance with the source coil and took K to -0.88 near
+  10.7 GHz, and a 0.03 pF snubber took it to 0.31. Both were dropped.
+  These figures come from tuning decks of the extracted netlists that are
+  not part of the project.

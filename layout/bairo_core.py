@@ -38,9 +38,10 @@ MB_LENGTH = 0.25
 PULLDOWN_LENGTH = 0.15  # mirror pull-down, one finger as wide as Mb's
 RB_WIDTH = 0.69
 RB_LENGTH = 16.0
-CEX_SIDE = 8.94
+CEX_SIDE = 5.5
 DAMPER_WIDTH = 5.73
 DAMPER_LENGTH = 0.51
+DAMPER_SPACE = 1.24  # between the two bars' poly, as the stoppers'
 SNUBBER_SIDE = 6.3
 SNUBBER_RESISTOR_WIDTH = 5.73
 SNUBBER_RESISTOR_LENGTH = 0.51
@@ -328,8 +329,9 @@ def trim_stripes(layout, device, split, name):
 
 
 def mim_stub(side):
-    """Width of the metal 4 stub that joins a MIM top plate of the given side to its bar."""
-    return min(4.0, side / 3)
+    """Width of the metal 4 stub that joins a MIM top plate of the given side to its bar, on a 10 nm grid so that
+    its half width stays on the manufacturing grid."""
+    return snap(min(4.0, side / 3), 0.01)
 
 
 def trim_top_plate(layout, device, name):
@@ -885,8 +887,9 @@ def build(devices_folder, out_gds):
     cdc = place(d, cdc_cell, cdc, gate[0] - 3.0 - box[2], band - box[3])
     box = snubber["outline"]
     snubber = place(d, snubber_cell, snubber, cdc["outline"][0] - 6.0 - box[2], band - box[3])
+    # Cg3's top bar keeps clear of the src bar from Cex to the src lane.
     box = cg3["outline"]
-    cg3 = place(d, cg3_cell, cg3, cex["outline"][2] + 8.0 - box[0], band - box[3])
+    cg3 = place(d, cg3_cell, cg3, m1["src"][2] + 3.0 - cg3["top"][0], band - box[3])
     decaps, x = [], cg3["outline"][2] + 6.0
     for _ in range(DECAP_COUNT):
         box = decap["outline"]
@@ -913,8 +916,8 @@ def build(devices_folder, out_gds):
     d.box("m4", cex["top"][0], cex["top"][1], src_lane[2], cex["top"][3])
     d.label("m4", "src", (src_lane[0], cex["top"][3] + 0.5, src_lane[2], src_lane[1] - 0.5))
 
-    # src damper across the band under M1, its src end flush with the src lane's right edge, so the
-    # vss end's metal 4 clears the lane, and the vss end under the vss strap
+    # src dampers across the band under M1, the first with its src end flush with the src lane's right edge,
+    # so that its vss end's metal 4 clears the lane, and both vss ends under the vss strap
     damper = devices["damper"]
     turned = sorted((turn(pad, 3) for pad in layer_boxes(layout, damper, "m1")), key=lambda b: b[0])
     x = snap(src_lane[2] - turned[0][2])
@@ -922,6 +925,15 @@ def build(devices_folder, out_gds):
     d.place(damper, x, y, 3)
     damper_src, damper_vss = shift(turned[0], x, y), shift(turned[1], x, y)
     d.stack(damper_src, "m1", "m4")
+    # The second bar is turned the other way and sits left of the first, so both src ends meet the lane. Only a
+    # narrow strip of its src end is stacked up to the lane, to keep metal off src.
+    body = extent(layout, damper, "poly")
+    mirrored = sorted((turn(pad, 1) for pad in layer_boxes(layout, damper, "m1")), key=lambda b: b[0])
+    x = snap(x + turn(body, 3)[0] - DAMPER_SPACE - turn(body, 1)[2])
+    y = snap(y + turned[0][1] - mirrored[1][1])
+    d.place(damper, x, y, 1)
+    second_vss, second_src = shift(mirrored[0], x, y), shift(mirrored[1], x, y)
+    d.stack((second_src[2] - 1.0, second_src[1], second_src[2], second_src[3]), "m1", "m4")
 
     # rfin: Cdc's bottom plate to the lower edge
     rfin = d.box("m3", cdc["bottom"][0], cdc["bottom"][1] - 4.0, cdc["bottom"][2], cdc["bottom"][1])
@@ -1025,8 +1037,9 @@ def build(devices_folder, out_gds):
         d.stack((box[0], strap[1], box[2], strap[3]), metal, "m5")
 
     # vss
+    # M1's substrate ring drops to the strap over the second damper's vss end, so one stack serves both.
     ring = m1["substrate"]
-    down_to((ring[2] - 3.5, s1[1], ring[2] - 0.5, ring[1] + 0.6), "m1", s1)
+    down_to((second_vss[2] - 3.0, s1[1], second_vss[2], ring[1] + 0.6), "m1", s1)
     plate = cm["bottom"]
     down_to((plate[0], s1[1], plate[0] + 3.0, plate[1]), "m3", s1)
     plate = cg3["bottom"]

@@ -6,21 +6,23 @@
 xm1 x gate src src sky130_fd_pr__nfet_01v8 l=0.25 w=420 nf=42
 + ad=60.9 as=63.8 pd=432.2 ps=452.8
 
-* src damper, about 100 ohm to vss
+* src damper, two bars, about 50 ohm to vss
 * Above 8 GHz src resonates with the source coil and the src capacitance,
-* and the gate then shows a negative resistance. At 190 ohm with Cex at
-* 0.16 pF, high-gain K fell to 0.35 near 15 GHz at ss, res high, cap low,
-* -40 C on the extracted core (make wideband). In the band the resistor is
-* a small load across the 10 ohm reactance of the source coil, for about
-* 0.04 dB of noise figure at slow_hot. 0.51 um long, as the match's bars.
-xrsd src vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+* and the gate then shows a negative resistance. The rfin bond's coupling
+* to the src bond cancels part of the degeneration there, so with the
+* package's bonds one bar of about 100 ohm left high-gain K at 0.89 near
+* 12.5 GHz at fast_cold. The second bar holds K above 1 to 30 GHz for
+* 0.05 dB of noise figure at slow_hot, less than a larger snubber costs.
+* 0.51 um long, as the match's bars.
+xrsd1 src vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrsd2 src vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
-* Cex, 0.16 pF: with Cgs sets the input resonance, top plate on src
-* Cex lowers the effective fT of M1, so it is kept small. From 0.40 pF it
-* gave 0.55 dB of noise figure and 0.3 dB of S21 at slow_hot on the
-* extracted core, for 0.8 dB of low-gain P1dB at fast_cold. Below about
-* 0.1 pF the input resistance rises and low-gain S11 leaves -8 dB.
-xcex src gate sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
+* Cex, 0.06 pF: with Cgs sets the input resonance, top plate on src
+* Cex lowers the effective fT of M1, so it is kept small. With the pads'
+* capacitance across a capacitive core the input resistance follows the
+* source coil far more than Cex. At 0.16 pF with the same coils, the noise
+* figure at slow_hot was 0.30 dB higher and S21 0.5 dB lower.
+xcex src gate sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * rfin snubber, 0.08 pF and about 100 ohm to vss
 * With a src bond longer than nominal, the gate shows a negative resistance

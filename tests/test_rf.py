@@ -42,17 +42,24 @@ def test_complex_entries(tmp_path):
     assert rf.s_db_at(network, 1, 0) == pytest.approx(6.0206, abs=1e-4)
 
 
-@pytest.mark.parametrize("s12, k_min, delta_max", [
+@pytest.mark.parametrize("s12, k_min, k_hz, delta_max", [
     # delta = 0.06 - 10 S12; K = (0.87 + delta^2) / (20 S12)
-    ([0.08, 0.05, 0.03], 1.4176 / 1.6, 0.74),
-    ([0.03, 0.05, 0.08], 1.4176 / 1.6, 0.74),
+    ([0.08, 0.05, 0.03], 1.4176 / 1.6, 1e9, 0.74),
+    ([0.03, 0.05, 0.08], 1.4176 / 1.6, 2e9, 0.74),
 ])
-def test_worst_point_in_either_order(tmp_path, s12, k_min, delta_max):
+def test_worst_point_in_either_order(tmp_path, s12, k_min, k_hz, delta_max):
     network = amplifier(tmp_path / "amp.s2p", s12)
     k = rf.rollett_k(network.s)
     assert len(set(np.round(k, 6))) == 3
     assert rf.least_k(network) == pytest.approx(k_min, abs=1e-6)
+    assert rf.least_k_point(network) == (pytest.approx(k_min, abs=1e-6), pytest.approx(k_hz, abs=1.0))
     assert rf.largest_delta(network) == pytest.approx(delta_max, abs=1e-7)
+
+
+def test_least_k_of_a_unilateral_amplifier_is_refused(tmp_path):
+    network = amplifier(tmp_path / "amp.s2p", [0.0] * 3)
+    with pytest.raises(MeasurementError, match="not finite"):
+        rf.least_k_point(network)
 
 
 def test_worst_points_at_opposite_ends(tmp_path):
@@ -70,6 +77,21 @@ def test_worst_points_at_opposite_ends(tmp_path):
 def test_f0_within_one_kilohertz_is_taken(tmp_path):
     network = amplifier(tmp_path / "amp.s2p", [0.05] * 3, frequencies=(1e9, F0_HZ + 600, 2e9))
     assert rf.grid_index(network.f) == 1
+
+
+@pytest.mark.parametrize("frequencies, message", [
+    (np.linspace(10e9, 30e9, 1001), None),
+    (np.linspace(10e9, 29.98e9, 1000), "wide sweep runs from 10000.000000 to 29980.000000 MHz"),
+    (np.linspace(10.02e9, 30e9, 1000), "wide sweep runs from 10020.000000"),
+    (np.linspace(10e9, 30e9, 501), "wide sweep steps 40.000 MHz, more than 20 MHz"),
+    ([10e9], "wide sweep has 1 point"),
+])
+def test_grid_of_another_span(frequencies, message):
+    if message is None:
+        assert rf.check_band_grid(frequencies, (10e9, 30e9), 20e6, name="wide").size == 1001
+    else:
+        with pytest.raises(MeasurementError, match=message):
+            rf.check_band_grid(frequencies, (10e9, 30e9), 20e6, name="wide")
 
 
 def test_f0_off_the_grid_is_refused(tmp_path):

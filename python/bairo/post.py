@@ -24,6 +24,7 @@ DB = "%.4f"
 SHARE = "%.4f"
 MV = "%.1f"
 MHZ = "%.2f"
+GHZ = "%.3f"
 RATIO = "%.4f"
 SIX_DIGITS = "%.6g"
 
@@ -54,6 +55,10 @@ def load_and_source(data):
 
 # S-PARAMETERS
 
+WIDE_HZ = (10e9, 30e9)
+WIDE_STEP_HZ = 20e6  # coarsest grid that the wide figures accept
+
+
 def band_responses(run_dir, mode, network):
     """S21 and S11 (dB) over the band sweep with 1575.42 MHz added, and their frequencies."""
     band = rf.read_touchstone(run_dir / f"{mode}_band.s2p")
@@ -64,12 +69,20 @@ def band_responses(run_dir, mode, network):
     return frequencies, rf.db20(s[:, 1, 0]), rf.db20(s[:, 0, 0])
 
 
+def wide_stability(run_dir, mode):
+    """Least Rollett K, its frequency in Hz and the largest abs(delta) from 10 to 30 GHz."""
+    network = rf.read_touchstone(run_dir / f"{mode}_wide.s2p")
+    rf.check_band_grid(network.f, WIDE_HZ, WIDE_STEP_HZ, name="wide")
+    return (*rf.least_k_point(network), rf.largest_delta(network))
+
+
 def sparam(run_dir):
     s21 = {}
     s11 = {}
     k_min = {}
     delta_max = {}
     band = {}
+    wide = {}
     for mode in MODES:
         network = rf.read_touchstone(run_dir / f"{mode}.s2p")
         s21[mode] = rf.s_db_at(network, 1, 0)
@@ -77,6 +90,7 @@ def sparam(run_dir):
         k_min[mode] = rf.least_k(network)
         delta_max[mode] = rf.largest_delta(network)
         band[mode] = band_responses(run_dir, mode, network)
+        wide[mode] = wide_stability(run_dir, mode)
 
     # BAND
     frequencies = band["hg"][0]
@@ -110,6 +124,12 @@ def sparam(run_dir):
         ("band_step_low_mhz", step_low[1], MHZ),
         ("band_step_db", step_high[0], DB),
         ("band_step_high_mhz", step_high[1], MHZ),
+        ("wide_hg_k_min", wide["hg"][0], SIX_DIGITS),
+        ("wide_hg_k_ghz", wide["hg"][1] / 1e9, GHZ),
+        ("wide_lg_k_min", wide["lg"][0], SIX_DIGITS),
+        ("wide_lg_k_ghz", wide["lg"][1] / 1e9, GHZ),
+        ("wide_hg_delta_max", wide["hg"][2], SIX_DIGITS),
+        ("wide_lg_delta_max", wide["lg"][2], SIX_DIGITS),
     ]
 
 

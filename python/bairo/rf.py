@@ -91,19 +91,19 @@ def grid_index(frequencies, target=F0_HZ, tolerance=F0_TOLERANCE_HZ):
     return index
 
 
-def check_band_grid(frequencies, band=BAND_HZ, step=BAND_STEP_HZ, tolerance=F0_TOLERANCE_HZ):
+def check_band_grid(frequencies, band=BAND_HZ, step=BAND_STEP_HZ, tolerance=F0_TOLERANCE_HZ, name="band"):
     """A band sweep must start and end on the band's edges, with no step over `step`."""
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.size < 2:
-        raise MeasurementError(f"band sweep has {frequencies.size} point, expected both edges")
+        raise MeasurementError(f"{name} sweep has {frequencies.size} point, expected both edges")
     low, high = frequencies[0], frequencies[-1]
     if abs(low - band[0]) > tolerance or abs(high - band[1]) > tolerance:
         raise MeasurementError(
-            f"band sweep runs from {low / 1e6:.6f} to {high / 1e6:.6f} MHz, "
+            f"{name} sweep runs from {low / 1e6:.6f} to {high / 1e6:.6f} MHz, "
             f"expected {band[0] / 1e6:.6f} to {band[1] / 1e6:.6f} MHz")
     widest = float(np.max(np.diff(frequencies)))
     if widest > step + tolerance:
-        raise MeasurementError(f"band sweep steps {widest / 1e6:.3f} MHz, more than {step / 1e6:g} MHz")
+        raise MeasurementError(f"{name} sweep steps {widest / 1e6:.3f} MHz, more than {step / 1e6:g} MHz")
     return frequencies
 
 
@@ -131,12 +131,16 @@ def rollett_k(s):
         return numerator / (2 * np.abs(s12 * s21))
 
 
-def least_k(network):
-    k = rollett_k(network.s)
-    worst = float(np.min(k))
+def least_k_point(network):
+    """Least Rollett K and its frequency in Hz."""
+    worst, frequency = worst_point(network.f, rollett_k(network.s), np.argmin)
     if not np.isfinite(worst):
         raise MeasurementError("Rollett K is not finite over the band (S12 S21 = 0)")
-    return worst
+    return worst, frequency
+
+
+def least_k(network):
+    return least_k_point(network)[0]
 
 
 def largest_delta(network):

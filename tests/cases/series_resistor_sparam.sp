@@ -10,10 +10,14 @@ sp lin 945 94.5252e6 10009.1684e6
 wrs2p hg.s2p
 sp lin 52 1559e6 1610e6
 wrs2p hg_band.s2p
+sp lin 2001 10e9 30e9
+wrs2p hg_wide.s2p
 alter rseries 100
 sp lin 945 94.5252e6 10009.1684e6
 wrs2p lg.s2p
 sp lin 52 1559e6 1610e6
 wrs2p lg_band.s2p
+sp lin 2001 10e9 30e9
+wrs2p lg_wide.s2p
 .endc
 .end

@@ -124,9 +124,9 @@ s11-gate-coil: setup layout
 	-$(S11_RUN) --at lg_scale=0.82,0.88,0.94,1,1.06,1.12,1.18 --out build/s11/s11-gate-coil
 	$(call s11_record,Band S11 against the gate coil,s11-gate-coil,doc/records_s11_gate_coil.rst)
 
-# board source coil from 0.4 to 1.2 nH, the gate coil 6.8 and 7.2 nH
+# board source coil from 0.4 to 1.2 nH, the gate coil 6.8 to 7.2 nH
 s11-source-coil: setup layout
-	-$(S11_RUN) --at ls_scale=0.67,1,1.33,1.67,2 --at lg_scale=1,1.06 --out build/s11/s11-source-coil
+	-$(S11_RUN) --at ls_scale=0.67,1,1.17,1.33,1.67,2 --at lg_scale=1,1.03,1.06 --out build/s11/s11-source-coil
 	$(call s11_record,Band S11 against the source coil,s11-source-coil,doc/records_s11_source_coil.rst)
 
 # load coil 10% either side, which moves S11 through the stage's reverse path

@@ -15,8 +15,12 @@ vstack srcret 0 0
 .param srf_scale = 1 bond_scale = 1 via_paddle = 0 via_rfgnd = 0.1n
 
 * POWER STEPS
-* -40 dBm, then -30 to 0 dBm in 1 dB steps. Each dwell is 80 periods,
-* so every step starts at a zero crossing of the tone.
+* -40 dBm, then -30 to -10 dBm in 1 dB steps. Each dwell is 80 periods,
+* so every step starts at a zero crossing of the tone. The sweep stops at
+* -10 dBm, 1.5 dB or more past the low-gain 1 dB point. From -8 dBm on the
+* rfout pad's ESD diode clamps the output near -0.6 V, and with the sweep
+* to 0 dBm every corner stopped between -7 and -1 dBm with a time step too
+* small at vddio's source.
 .param dwell = 50.7801n
 bemf source_emf 0 v = sqrt(0.4*pow(10, (time < dwell ? -40 : -30 + floor(time/dwell - 1))/10))
 + * sin(9.898656e9*time)
@@ -49,7 +53,7 @@ end
 set wr_singlescale
 set wr_vecnames
 let dwell = 50.7801e-9
-let steps = 32
+let steps = 22
 * quoted, or set keeps six digits and the grid misses a whole period
 set tstep = "9.91799p"
 if tran_half > 0
@@ -58,7 +62,7 @@ end
 save v(rfout_load) v(source_emf) i(vstack)
 
 * HIGH GAIN
-tran $tstep 1.62496u 0 $tstep
+tran $tstep 1.117162u 0 $tstep
 linearize v(rfout_load) v(source_emf)
 wrdata hg_compression.dat v(rfout_load) v(source_emf)
 
@@ -71,7 +75,7 @@ alter vgain dc = 0
 if tran_gear > 0
   option method=gear
 end
-tran $tstep 1.62496u 0 $tstep
+tran $tstep 1.117162u 0 $tstep
 linearize v(rfout_load) v(source_emf) i(vstack)
 wrdata lg_compression.dat v(rfout_load) v(source_emf)
 wrdata lg_source_current.dat i(vstack)

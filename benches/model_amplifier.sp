@@ -26,10 +26,11 @@ ren ensrc en 1k
 .control
 let Rbase = 50
 
-* DRAIN PAD BIAS, FOR THE PORTS DECK
+* DRAIN AND SRC PAD BIAS, FOR THE PORTS DECK
 op
 let drain_bias = v(pad_drain)
-echo "hg $&drain_bias" >> drain_bias.dat
+let source_bias = v(pad_src)
+echo "hg $&drain_bias $&source_bias" >> pad_bias.dat
 
 * 1575.42 MHz is the middle point
 sp lin 3 1574.42e6 1576.42e6
@@ -37,7 +38,8 @@ wrs2p hg.s2p
 alter vgain dc = 0
 op
 let drain_bias = v(pad_drain)
-echo "lg $&drain_bias" >> drain_bias.dat
+let source_bias = v(pad_src)
+echo "lg $&drain_bias $&source_bias" >> pad_bias.dat
 sp lin 3 1574.42e6 1576.42e6
 wrs2p lg.s2p
 .endc

@@ -21,7 +21,7 @@ Block diagram
                         +------------------------------- bairo_core ---------------------------------+
    50 ohm   gate coil   |                                                                            |
    source ----LLLL---- rfin --+-- DC block --+-- gate  M1 -- x --+-- M2, 2 units ----------------- drain --+-- load coil -- vdd
-            5.1 nH      |     |              |          |        |                                   |    |   14.6 nH
+            6.8 nH      |     |              |          |        |                                   |    |   14.6 nH
                         |  snubber       bairo_bias     |        +-- M3, 6 units -- vdd              |    |
                         |                 (mirror)      |                |                           |    +-- bairo_match -- rfout (50 ohm)
                         |                    |          +-- Cex to gate  g3 <-- bairo_mode <---------|--- gain        |
@@ -30,7 +30,7 @@ Block diagram
                         |   bairo_decap, vdd to vss     |                                            |
                         +------------------------------ src -----------------------------------------+
                                                         |
-                                              bond and via, 1.1 nH, to board ground
+                                  src bond and 0.6 nH board coil, 1.6 nH, to board ground
 
 In high gain g3 is held at vss, M3 is off and the whole signal current of
 M1 reaches the load. In low gain g3 is driven to vcas, the eight identical
@@ -48,8 +48,9 @@ Pins and package
 
 The die sits on the exposed paddle of a 16-terminal QFN, 3 x 3 x 0.85 mm
 with 0.5 mm pitch (JEDEC MO-220). The paddle is soldered to board ground.
-Every row below is measured through the package, with each bond wire
-modelled in the board fixture.
+Every row below is measured through the package and the pads, with each
+bond wire, the coupling of every pair of bonds on a side of the package,
+and each pad modelled in the board fixture.
 
 .. list-table::
    :header-rows: 1
@@ -59,55 +60,81 @@ modelled in the board fixture.
      - bonds
      - direction
      - function
+     - pad and protection
    * - rfin
      - 2
      - 1
      - input
      - RF input after the off-chip gate coil, DC-blocked on chip
+     - analog pad with minimal ESD, 200 fF of pad metal
    * - src
-     - 3
+     - 4
      - 1
      - inout
-     - source of the input device, to a ground via beside the lead (0.1 nH)
+     - source of the input device, to the source coil
+     - bond pad, none
    * - iref
      - 5
      - 1
      - input
      - 200 uA reference current into the pin
+     - bond pad, none
    * - gain
      - 6
      - 1
      - input
      - 1 selects high gain, 0 low gain (vdd-level CMOS)
+     - bond pad, none
    * - en
      - 7
      - 1
      - input
      - 1 turns the amplifier on, 0 powers it down (vdd-level CMOS)
+     - bond pad, none
+   * - rfgnd
+     - 9
+     - 2, side by side
+     - ground
+     - return of the output match, to a board via (0.1 nH)
+     - bond pad, none
    * - rfout
      - 10
      - 1
      - output
      - 50 ohm output of the tapped-capacitor match, DC-blocked
+     - analog pad with minimal ESD
    * - drain
      - 12
      - 1
      - inout
      - cascode drain, to the load coil from vdd
+     - bond pad, none
    * - vdd
      - 13, 14
      - 2, one to each lead
      - supply
      - 1.62 to 1.98 V
+     - bond pad, none
    * - vss
      - paddle
      - 8 down-bonds
      - ground
-     - returns of the cascode-gate bypass, mode capacitor, match shunt, bias and decoupling
+     - returns of the cascode-gate bypass, mode capacitor, bias and decoupling
+     -
 
-Leads 1, 4, 8, 11, 15 and 16 are not connected and go to board ground,
-and lead 9 carries the match's return, rfgnd. Lead 11 keeps rfout and drain apart. The source degeneration is the
-1 nH src bond and its via, so no source coil is placed on the board.
+Leads 1, 3, 8, 11, 15 and 16 are not connected and go to board ground.
+Lead 3 keeps src one lead away from rfin, which cuts their bonds' mutual
+inductance from 0.165 to 0.093 nH.
+
+Only rfin and rfout are protected, by the two diodes of the kit's analog
+pad with minimal ESD (``sky130_ef_io__analog_minesd_pad``): a pw2nd_11v0
+diode from vssio and a pd2nw_11v0 diode to vddio, 50 um2 each, about 80 fF
+together at 3.3 V. src, drain and rfgnd have no protection of their own,
+nor have iref, gain, en and vdd. src and rfgnd are ground returns, and the
+drain swings about 1 V above vdd, so a diode from it to vddio would conduct
+whenever vddio is below vdd. The chip that places Bairo must protect these
+pins itself. Every pad but rfin is a 60 x 60 um metal-5 bond pad of about
+32 fF to the substrate.
 
 Operating conditions
 --------------------
@@ -129,8 +156,10 @@ Operating conditions
      - vdd-level CMOS, 1 for on
    * - source and load
      - 50 ohm
+   * - pad supply vddio (rfin and rfout diodes), vssio on board ground
+     - 3.0 to 3.6 V
    * - board parts
-     - gate coil 5.1 nH (Coilcraft 0402CS-5N1), load coil 14.6 nH
+     - gate coil 6.8 nH (Coilcraft 0402CS-6N8), source coil 0.6 nH beside the 1 nH src bond, load coil 14.6 nH
 
 The sign-off runs every row at these corners:
 
@@ -179,7 +208,9 @@ Each row comes from a plain ngspice testbench in ``benches/`` that places
 the amplifier in the package fixture, and from the measurement code in
 ``python/bairo/post.py``. The sparam bench sweeps 0.1 to 10 GHz with port
 sources and reads S21 and S11 at 1575.42 MHz and K and abs(delta) over the
-sweep. The noise bench drives the input from a plain source behind a noisy
+sweep. It sweeps 10 to 30 GHz again on a 10 MHz grid for the wide
+stability rows, because the coupled rfin and src bonds and the pads put the
+source resonance near 12 to 13 GHz. The noise bench drives the input from a plain source behind a noisy
 50 ohm resistor, since the port sources make no noise, and refers the
 noise figure to a source at 290 K. The compression bench steps the
 available input power in a transient and places P1dB 1 dB below the gain
@@ -221,8 +252,8 @@ carrier (``make noise-minimum`` in the records).
 .. figure:: figures/stability.png
    :alt: Rollett K and abs(delta) in both modes at every corner
 
-   Rollett K and abs(delta) from 0.1 to 10 GHz in both modes at every
-   corner, from the sparam bench of the run.
+   Rollett K and abs(delta) from 0.1 to 30 GHz in both modes at every
+   corner, from both sweeps of the sparam bench of the run.
 
 .. figure:: figures/compression.png
    :alt: transducer gain against available input power

@@ -23,30 +23,50 @@ The core is reduced to one-way branches at 1575.42 MHz:
 
 Into rfin the core then shows ``Zin = 1/Yg + Zs (1 + Gm/Yg)``. With
 ``Yg = jwCt`` and ``Zs = jwLs`` this is the usual ``jwLs + 1/(jwCt) + gm Ls/Ct``,
-whose real part is matched to 50 ohm. The gate coil, the bond and the 200 fF
-pad sit ahead of it. The drain current drives the drain node, which holds
-the load coil and the tapped-capacitor match, and the match feeds the rfout
-bond and the 50 ohm load. C1's plate, C2's branch and the rfout resistor
-return through the rfgnd pad and its two bonds. The pad is a node of its
-own, which the equations eliminate, so the return's inductance raises C2's
-effective value in the band as it does in the amplifier.
+whose real part is matched to 50 ohm. The gate coil and the rfin bond sit
+ahead of it. The rfin bond runs beside the src bond, which is the source
+coil, so the gate path and the source path form one two-port with a mutual
+term (about 0.09 nH in the fixture). We therefore solve the rfin and src pad
+voltages together. The rfin pad holds the core's rfin shunt and the pad's
+own shunt (its metal and the two ESD diodes), and the src pad holds the
+core's src shunt and its bond pad.
+
+The drain current drives the drain pad, which holds the load coil and the
+tapped-capacitor match, and the match feeds the rfout bond and the 50 ohm
+load. C1's plate, C2's branch and the rfout resistor return through the
+rfgnd pad and its two bonds, so the return's inductance raises C2's
+effective value in the band as it does in the amplifier. The drain, rfout
+and rfgnd bonds are neighbours on one side of the package, and the load,
+the rfout bond and the match return form one three-port. The drain, rfout
+and rfgnd pads are the nodes of the output network, each with its pad
+shunt.
+
+Every board path is a port from its board end to its pad, with its current
+counted into the die. A mutual term is then ``+jwM`` for two wires whose
+currents aid. The 50 ohm source and load are put in series with the gate
+path and the rfout bond.
 
 The noise factor carries each generator to the load through the same
-equations: the gate path's loss, the source coil's loss, the rfin and src
-shunts, the channel noise of M1, the load coil's loss, the match's return
-and the rfout bond. The source is at 290 K and every part at the corner's
-temperature, as in the noise bench. The channel term is the drain noise of
-the core with rfin and src shorted, so it also holds the cascode's noise.
-Gate-induced noise is not modelled, because that fit cannot see a gate
-current.
+equations. The coupled paths make EMFs in series with their ports, and
+their covariance is ``4kT Re(Z)`` of the measured impedance matrix, so the
+mutual terms keep their correlation. Every shunt makes a current of
+``4kT Re(Y)``: the core's rfin and src shunts, the match's return and the
+five pads with their diodes, which sit near zero bias. The channel noise of
+M1 is the drain noise of the core with rfin and src shorted, so it also
+holds the cascode's noise. The source is at 290 K and every part at the
+corner's temperature, as in the noise bench. Gate-induced noise is not
+modelled, because that fit cannot see a gate current.
 
 Large signals go through harmonic balance on M1's transfer, for one or two
 tones, with the cascode's knee acting on the drain voltage. Each equation
 names its source in the code: B. Razavi, "RF Microelectronics", 2nd ed.
 (sections 2.2 and 2.3 on nonlinearity and noise, 2.6.3 on matching
-networks, 5.3.4 on the cascode CS stage with inductive degeneration), and
+networks, 5.3.4 on the cascode CS stage with inductive degeneration),
 S. A. Maas, "Nonlinear Microwave and RF Circuits", 2nd ed. (the chapter on
-harmonic-balance analysis).
+harmonic-balance analysis), and H. Hillbrand and P. H. Russer, "An
+Efficient Method for Computer Aided Noise Analysis of Linear Amplifier
+Networks", IEEE Transactions on Circuits and Systems, 1976 (the correlation
+matrix of a passive network in impedance form).
 
 Fitting
 -------
@@ -62,9 +82,21 @@ under test, which the ``model`` bench writes above it:
 - the drain admittance at 1575.42 MHz at drain biases from 0 to 2.7 V,
   because near the knee the cascode's conductance at RF is up to ten times
   its DC slope,
-- the two-port of bairo_match with rfgnd grounded, and every path of the
-  board fixture, the match's return among them, which the model takes as
-  measured.
+- the two-port of bairo_match with rfgnd grounded,
+- the board fixture's five RF paths and their pads, which the model takes
+  as measured.
+
+Each end of every board path has its own source, and the five pads (rfin,
+src, drain, rfout, rfgnd) are driven one at a time with everything else
+held at 0 V. The driven path's current is read at its board end and the
+other paths' currents at their pads, where a pad shunt has no voltage
+across it. This gives the admittance matrix of the paths, which the fit
+inverts into the impedances of the input two-port and of the output
+three-port. The driven pad's shunt is its source's current less that of
+its path, so every pad is counted once and no path holds a pad. The
+pads sit at 0 V DC as in the amplifier, with vddio at the corner's value.
+The fit refuses a board whose readings are not reciprocal, and a board
+whose input and output paths couple, which the equations leave out.
 
 The fit never reads device probes, because the extraction renumbers the
 devices. ``benches/model_amplifier.sp`` gives the transistor S21 in both
@@ -74,9 +106,9 @@ the run folder, and every figure is computed from that file as read back.
 Agreement with the transistors
 ------------------------------
 
-The model's figures below are from the ``model`` bench of ``signoff run
-signoff/bairo.toml`` on the extracted core and match. The transistor figures are from
-the sparam, noise and compression benches of the same run.
+The figures below are from ``signoff sim`` of the ``model`` and ``noise``
+benches of ``signoff/bairo.toml`` at the four corners, on the extracted core
+and match. The transistor S21 is the model bench's own amplifier run.
 
 .. list-table::
    :header-rows: 1
@@ -87,78 +119,94 @@ the sparam, noise and compression benches of the same run.
      - slow_hot
      - fast_cold
    * - high-gain S21, model (dB)
-     - 21.65
-     - 21.96
-     - 20.20
-     - 21.88
+     - 21.32
+     - 21.35
+     - 19.66
+     - 21.82
    * - high-gain S21, transistors (dB)
-     - 21.64
-     - 22.02
-     - 20.32
-     - 21.84
+     - 21.28
+     - 21.39
+     - 19.68
+     - 21.78
    * - model_s21: difference (dB, at most 0.5)
-     - 0.009
-     - 0.061
-     - 0.114
-     - 0.042
+     - 0.032
+     - 0.045
+     - 0.026
+     - 0.035
    * - low-gain S21, model and transistors (dB)
-     - 9.33, 9.37
-     - 9.47, 9.52
-     - 8.50, 8.57
-     - 9.38, 9.39
+     - 8.93, 9.02
+     - 8.78, 8.89
+     - 7.83, 7.96
+     - 9.27, 9.29
    * - high-gain NF, model and noise bench (dB)
-     - 1.87, 1.83
-     - 1.43, 1.38
-     - 2.57, 2.48
-     - 1.26, 1.25
-   * - low-gain input P1dB, model and compression bench (dBm)
-     - -11.7, -12.3
-     - -11.1, -11.9
-     - -11.0, -11.9
-     - -11.6, -12.1
-   * - high-gain input P1dB, model and compression bench (dBm)
-     - -25.2, -25.4
-     - -25.2, -25.5
-     - -25.2, -25.6
-     - -23.8, -23.7
+     - 2.18, 2.01
+     - 1.70, 1.55
+     - 2.93, 2.71
+     - 1.51, 1.40
+   * - low-gain input P1dB, model (dBm)
+     - -11.7
+     - -10.7
+     - -10.7
+     - -11.9
+   * - high-gain input P1dB, model (dBm)
+     - -25.1
+     - -24.6
+     - -24.7
+     - -24.2
    * - low-gain input IP3, model (dBm, stretch: at least -4)
-     - -0.3
-     - 0.3
+     - -0.4
      - 0.2
-     - 0.1
+     - 0.2
+     - -0.4
 
-The model reads high-gain S21 within 0.12 dB of the transistors, low at the
-slow corners and high at tt and fast_cold. Its match and board paths are measured, the
-match's return among them, so what is left is the core's reverse terms and
-the vss and vdd bonds, which it leaves out. Its noise figure reads 0.01 to
-0.09 dB high. Its P1dB lies 0.5 to 0.9 dB above the compression bench's in
-low gain and within 0.4 dB in high gain. The
-drain sits at the pad voltage of the amplifier in each mode, which in high
-gain is about 0.1 V below vdd because of the load coil's resistance. Its
-harmonic balance settles past both P1dB figures and at every point of
-``make records``. Deeper in compression a run can fail to settle, and it
-is then refused, never passed.
+The model reads high-gain S21 within 0.05 dB of the transistors, and
+low-gain S21 0.02 to 0.14 dB low. Two parts of the fit carry this. The
+board is measured with its coupling and its pads: the mutual inductance of
+the rfin bond and the source coil alone moves high-gain S21 by 0.29 dB at
+tt. The src pad is held at its DC voltage in the amplifier, about 11 mV
+above ground from the source coil's resistance, which lowers M1's current.
+With src at 0 V the model read 0.29 dB high at fast_cold. The drain is
+likewise held at its pad voltage, which in high gain is about 0.1 V below
+vdd because of the load coil's resistance. What is left is the core's
+reverse terms and the vss, vdd and control-pin bonds, which the model
+leaves out.
+
+The model's noise figure reads 0.11 to 0.23 dB above the noise bench's,
+most at slow_hot, and the cause is not yet traced. It is sensitive to the
+input network, since the 80 fF of the rfin pad's diodes raise it by
+0.14 dB at tt.
+
+The compression bench stops with a time step too small at the drain pad
+on the coupled package, so the P1dB rows hold the model's figures alone.
+The model's harmonic balance settles past both P1dB figures at every
+corner. Deeper in compression a run can fail to settle, and it is then
+refused, never passed.
 
 One case of the unit test is a listed miss, kept as an expected failure:
 noise that the cascode puts on node x. The model sends the whole fitted
 drain noise through M1's loop, but the cascode's share reaches the drain
-without it, so with the stand-in's cascode noise the model reads 2.30 dB
-against 2.55 dB from ngspice in high gain. Splitting the two would need a
+without it, so with the stand-in's cascode noise the model reads 2.47 dB
+against 2.68 dB from ngspice in high gain. Splitting the two would need a
 second drain-noise reading with a known impedance on src.
 
 The planted fault ``tests/faults/cex_to_x.patch`` ties Cex from the gate to
 node x in both the schematic and the layout. LVS still matches, and the
 fitted branches follow the new core, but the equations cannot hold the
-path from x back to the gate. With Cex at 0.16 pF the model's high-gain S21
-then misses the transistors' by 0.27 to 0.41 dB (0.41 dB at fast_cold),
-against 0.01 to 0.11 dB without the slip, in a run of the model bench on
-a copy of the tree with the patch applied. That stays under the 0.5 dB of
+path from x back to the gate. With Cex at 0.16 pF and the package before
+its bonds were coupled, the model's high-gain S21 then missed the
+transistors' by 0.27 to 0.41 dB, in a run of the model bench on a copy of
+the tree with the patch applied. That stays under the 0.5 dB of
 model_s21, and the sparam rows stay met too, so the sign-off's fault check
 fails on it. With Cex at 0.40 pF the miss was 0.64 dB. The fault is kept
 and listed as open in the pending list.
 
 The unit test ``tests/test_model.py`` checks the equations and the fit
-against a small linear network simulated in ngspice: S21 within 0.009 dB,
-S11 within 0.001 and the noise figure within 0.005 dB, in both modes and at
-27 C and 85 C, and the two-tone IIP3 of a cubic transfer within 0.2 dB of
-its closed form.
+against a small linear network simulated in ngspice, with a mutual
+inductance between the gate path and the source coil, mutual inductances
+among the output paths and a lossy shunt on every pad: S21 within
+0.009 dB, S11 within 0.001 and the noise figure within 0.005 dB, in both
+modes and at 27 C and 85 C, and the two-tone IIP3 of a cubic transfer
+within 0.2 dB of its closed form. Every small-signal term, each pad shunt
+and each mutual term among them, must move a figure by more than twice
+its tolerance when it is doubled, and each mutual term also when its sign
+is turned.

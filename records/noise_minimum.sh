@@ -8,13 +8,13 @@ out=build/noise-minimum
 rm -rf "$out"
 mkdir -p "$out"
 
-cex="s/^xcex src gate \(.*\) w=8.94 l=8.94/xcex src gate \1 w=SIDE l=SIDE/"
+cex="s/^xcex src gate \(.*\) w=5.5 l=5.5/xcex src gate \1 w=SIDE l=SIDE/"
 variants=(
     "as_drawn"
-    "lg_4n6|benches/fixture.spice|s/ lg=5.1n / lg=4.6n /"
-    "lg_5n6|benches/fixture.spice|s/ lg=5.1n / lg=5.6n /"
-    "cex_0p40|spice/bairo_input.spice|${cex//SIDE/14.14}|layout/bairo_core.py|s/^CEX_SIDE = 8.94/CEX_SIDE = 14.14/"
-    "cex_0p04|spice/bairo_input.spice|${cex//SIDE/4.47}|layout/bairo_core.py|s/^CEX_SIDE = 8.94/CEX_SIDE = 4.47/"
+    "lg_6n2|benches/fixture.spice|s/ lg=6.8n / lg=6.2n /"
+    "lg_7n5|benches/fixture.spice|s/ lg=6.8n / lg=7.5n /"
+    "cex_0p16|spice/bairo_input.spice|${cex//SIDE/8.94}|layout/bairo_core.py|s/^CEX_SIDE = 5.5$/CEX_SIDE = 8.94/"
+    "cex_0p04|spice/bairo_input.spice|${cex//SIDE/4.47}|layout/bairo_core.py|s/^CEX_SIDE = 5.5$/CEX_SIDE = 4.47/"
 )
 
 for variant in "${variants[@]}"; do

@@ -27,6 +27,7 @@ def write_sparam(folder, gain):
         write_touchstone(folder / f"{mode}.s2p", frequencies, s)
         band = np.linspace(1559e6, 1610e6, 52)
         write_touchstone(folder / f"{mode}_band.s2p", band, np.repeat(s[1:2], 52, axis=0))
+        write_touchstone(folder / f"{mode}_wide.s2p", np.array([10e9, 20e9, 30e9]), s)
 
 
 def write_noise(folder, temp_c, factor):
@@ -327,3 +328,11 @@ def test_touchstone_of_a_missing_corner_is_refused(tmp_path):
     shutil.rmtree(run_dir / "spec" / "sparam" / "tt")
     with pytest.raises(MeasurementError, match="no run of bench sparam at corner tt"):
         datasheet.write_touchstone_files(run_dir, list(CORNERS), tmp_path / "touchstone", "a run")
+
+
+def test_missing_wide_sweep_fails_before_any_plot(tmp_path, capsys):
+    run_dir = make_run(tmp_path / "run")
+    (run_dir / "spec" / "sparam" / "tt" / "lg_wide.s2p").unlink()
+    assert run_main(run_dir, tmp_path) == 1
+    assert "lg_wide.s2p" in capsys.readouterr().err
+    assert not (tmp_path / "figures").exists()

@@ -19,6 +19,7 @@ W0 = 2 * math.pi * F0_HZ
 # Near the core's fitted values at tt, so that every term moves a figure.
 ELEMENTS = {
     "vdd": 1.8,
+    "src_bias": 0.01,
     "rfin_r": 36.5,
     "rfin_c": 0.29e-12,
     "gate_c": 1.1e-12,
@@ -48,7 +49,6 @@ ELEMENTS = {
     "gate_l": 5.1e-9,
     "gate_r": 1.683,
     "gate_self_c": 0.2156e-12,
-    "pad_c": 200e-15,
     "source_l": 1.1e-9,
     "source_r": 1.089,
     "load_l": 16.3e-9,
@@ -57,7 +57,23 @@ ELEMENTS = {
     "bond_r": 0.02,
     "return_l": 0.71e-9,
     "return_r": 0.02,
+    "gate_source_m": 0.093e-9,
+    "load_bond_m": 0.093e-9,
+    "load_return_m": 0.065e-9,
+    "bond_return_m": 0.166e-9,
+    "rfin_pad_c": 200e-15,
+    "rfin_diode_c": 80e-15,
+    "rfin_diode_r": 100.0,
+    "src_pad_c": 100e-15,   # src and rfgnd pads well above the real ones, so that doubling them shows
+    "src_pad_g": 1e-3,
+    "drain_pad_c": 32e-15,
+    "drain_pad_g": 20e-6,
+    "rfout_pad_c": 112e-15,
+    "rfout_pad_g": 0.2e-3,
+    "rfgnd_pad_c": 1e-12,
+    "rfgnd_pad_g": 10e-3,
 }
+VDDIO = 3.3
 TRANSFER_VOLTAGE = np.linspace(-0.4, 0.4, 81)
 KNEE_VOLTAGE = np.linspace(0.0, 2.7, 136)
 RF_KNEE_VOLTAGE = np.linspace(0.0, 2.7, 28)
@@ -84,9 +100,25 @@ def coil(frequency, inductance, resistance):
     return 1j * 2 * np.pi * frequency * inductance + resistance
 
 
-def gate_path(frequency, elements):
+def input_paths(frequency, elements):
+    """Gate path and source coil as a two-port, the mutual inductance inside the gate coil's self-resonance."""
     w = 2 * np.pi * frequency
-    return 1 / (1 / coil(frequency, elements["gate_l"], elements["gate_r"]) + 1j * w * elements["gate_self_c"])
+    coil_path = coil(frequency, elements["gate_l"], elements["gate_r"])
+    self_capacitance = 1 / (1j * w * elements["gate_self_c"])
+    loop = coil_path + self_capacitance
+    mutual = 1j * w * elements["gate_source_m"]
+    return (coil_path * self_capacitance / loop,
+            coil(frequency, elements["source_l"], elements["source_r"]) - mutual ** 2 / loop,
+            mutual * self_capacitance / loop)
+
+
+def pad_shunts(frequency, elements):
+    w = 2 * np.pi * frequency
+    shunts = {"rfin_pad": 1j * w * elements["rfin_pad_c"]
+              + 1 / (elements["rfin_diode_r"] + 1 / (1j * w * elements["rfin_diode_c"]))}
+    for pad in ("src", "drain", "rfout", "rfgnd"):
+        shunts[f"{pad}_pad"] = 1j * w * elements[f"{pad}_pad_c"] + elements[f"{pad}_pad_g"]
+    return shunts
 
 
 def known_parameters(temperature_c, elements=ELEMENTS, transfer=None):
@@ -96,7 +128,7 @@ def known_parameters(temperature_c, elements=ELEMENTS, transfer=None):
     pole = share_pole_hz(elements)
     channel = thermal / elements["channel_r"] * elements["channel_gain"] ** 2
     if transfer is None:
-        transfer = elements["gm"] * TRANSFER_VOLTAGE
+        transfer = elements["gm"] * (TRANSFER_VOLTAGE - elements["src_bias"])
     modes = {}
     for name in model.MODES:
         share = elements[f"share_{name}"]
@@ -120,6 +152,7 @@ def known_parameters(temperature_c, elements=ELEMENTS, transfer=None):
             knee_voltage=[float(v) for v in KNEE_VOLTAGE],
             knee_current=[5e-3] * KNEE_VOLTAGE.size,
             drain_bias=elements["vdd"],
+            source_bias=elements["src_bias"],
             rf_knee_voltage=[float(v) for v in RF_KNEE_VOLTAGE],
             rf_knee_conductance=[elements[f"output_g_{name}"]] * RF_KNEE_VOLTAGE.size,
             rf_knee_capacitance=[elements[f"output_c_{name}"]] * RF_KNEE_VOLTAGE.size,
@@ -132,16 +165,22 @@ def known_parameters(temperature_c, elements=ELEMENTS, transfer=None):
         shunt_capacitance=elements["shunt_c"],
         load_conductance=1 / elements["load_r"],
     )
+    w = 2 * np.pi * BOARD_FREQUENCY
+    gate, source, gate_source = input_paths(BOARD_FREQUENCY, elements)
     board = model.Board(
         frequency=[float(f) for f in BOARD_FREQUENCY],
-        gate=list(gate_path(BOARD_FREQUENCY, elements)),
-        source=list(coil(BOARD_FREQUENCY, elements["source_l"], elements["source_r"])),
+        gate=list(gate),
+        source=list(source),
+        gate_source_mutual=list(gate_source),
         load=list(coil(BOARD_FREQUENCY, elements["load_l"], elements["load_coil_r"])),
         output_bond=list(coil(BOARD_FREQUENCY, elements["bond_l"], elements["bond_r"])),
         match_return=list(coil(BOARD_FREQUENCY, elements["return_l"], elements["return_r"])),
-        pad_capacitance=elements["pad_c"],
+        load_bond_mutual=list(1j * w * elements["load_bond_m"]),
+        load_return_mutual=list(1j * w * elements["load_return_m"]),
+        bond_return_mutual=list(1j * w * elements["bond_return_m"]),
+        **{name: list(shunt) for name, shunt in pad_shunts(BOARD_FREQUENCY, elements).items()},
     )
-    return model.Parameters(corner="linear", temperature_c=temperature_c, vdd=elements["vdd"],
+    return model.Parameters(corner="linear", temperature_c=temperature_c, vdd=elements["vdd"], vddio=VDDIO,
                             modes=modes, match=match, board=board)
 
 
@@ -182,8 +221,9 @@ def stand_in(tmp_path_factory):
             elements = {**ELEMENTS, **changes}
             simulate(folder, temperature_c, elements)
             runs[key] = {
-                "fitted": model_fit.fit(folder, "linear", temperature_c, elements["vdd"],
-                                       {mode: elements["vdd"] for mode in model.MODES}),
+                "folder": folder,
+                "fitted": model_fit.fit(folder, "linear", temperature_c, elements["vdd"], VDDIO,
+                                       {mode: (elements["vdd"], elements["src_bias"]) for mode in model.MODES}),
                 "known": known_parameters(temperature_c, elements),
                 "spice": simulated_figures(folder, temperature_c),
             }
@@ -210,10 +250,43 @@ def test_fit_returns_the_match_and_board(stand_in):
     fitted, known = run["fitted"], run["known"]
     for name in model.Match.__dataclass_fields__:
         assert getattr(fitted.match, name) == pytest.approx(getattr(known.match, name), rel=1e-6), name
-    for name in model.BOARD_PATHS:
+    for name in model.BOARD_CURVES:
         assert complex(fitted.board.at(name, F0_HZ)) == pytest.approx(complex(known.board.at(name, F0_HZ)),
                                                                          rel=1e-6), name
-    assert fitted.board.pad_capacitance == pytest.approx(known.board.pad_capacitance, rel=1e-6)
+
+
+def doctored_board(run, folder, file_name, column, change):
+    """A copy of a stand-in run with one complex column of one board file changed."""
+    shutil.copytree(run["folder"], folder)
+    path = folder / file_name
+    header, *rows = path.read_text().splitlines()
+    values = np.array([[float(value) for value in row.split()] for row in rows])
+    index = header.split().index(column)
+    values[:, index:index + 2] = change(values[:, index:index + 2])
+    path.write_text("\n".join([header] + [" ".join(f"{value:.10e}" for value in row) for row in values]) + "\n")
+    return folder
+
+
+def test_fit_refuses_paths_that_couple_across_sides(stand_in, tmp_path):
+    folder = doctored_board(stand_in(27.0), tmp_path / "run", "board_rfgnd.dat", "i(vboard_rfin)",
+                            lambda values: values + 1e-4)
+    with pytest.raises(MeasurementError, match="input and output paths couple"):
+        model_fit.fit_board(folder)
+
+
+def test_fit_refuses_a_board_that_is_not_reciprocal(stand_in, tmp_path):
+    folder = doctored_board(stand_in(27.0), tmp_path / "run", "board_src.dat", "i(vboard_rfin)",
+                            lambda values: -values)
+    with pytest.raises(MeasurementError, match="not reciprocal"):
+        model_fit.fit_board(folder)
+
+
+def test_fit_refuses_a_missing_board_run(stand_in, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(stand_in(27.0)["folder"], folder)
+    (folder / "board_drain.dat").unlink()
+    with pytest.raises(MeasurementError, match="board_drain.dat: file is missing"):
+        model_fit.fit_board(folder)
 
 
 def test_parameters_survive_the_file(stand_in, tmp_path):
@@ -225,6 +298,17 @@ def test_parameters_survive_the_file(stand_in, tmp_path):
         assert model.noise_figure_db(loaded, mode) == model.noise_figure_db(fitted, mode)
         assert model.Transfer(loaded.modes[mode].transfer_voltage, loaded.modes[mode].transfer_current).slope \
             == pytest.approx(ELEMENTS["gm"], rel=1e-6)
+
+
+# The stand-in's M1 passes gm times its gate-source voltage, which the src
+# bias lowers, so the current at the bias shows where the sweep is referred.
+# Both modes also carry the high-gain output conductance's current at vdd.
+@pytest.mark.parametrize("mode", model.MODES)
+def test_transfer_is_referred_to_the_source_bias(stand_in, mode):
+    fitted = stand_in(27.0)["fitted"].modes[mode]
+    transfer = model.Transfer(fitted.transfer_voltage, fitted.transfer_current)
+    expected = -ELEMENTS["gm"] * ELEMENTS["src_bias"] + ELEMENTS["vdd"] * ELEMENTS["output_g_hg"]
+    assert transfer.bias == pytest.approx(expected, rel=1e-6)
 
 
 # SMALL SIGNAL AGAINST NGSPICE
@@ -300,7 +384,7 @@ def figure_errors(parameters, reference):
 
 
 def doubled(name):
-    """Known parameters with one small-signal term doubled in both modes."""
+    """Known parameters with one small-signal term doubled in both modes, or a board term's sign turned."""
     parameters = known_parameters(27.0)
     group, _, field = name.partition(".")
     if group == "mode":
@@ -308,22 +392,28 @@ def doubled(name):
             setattr(mode, field, 2 * getattr(mode, field))
     elif group == "match":
         setattr(parameters.match, field, 2 * getattr(parameters.match, field))
-    elif field == "pad_capacitance":
-        parameters.board.pad_capacitance *= 2
     else:
-        path, part = field.split(":")
-        values = np.asarray(getattr(parameters.board, path))
-        values = values + (values.real if part == "real" else 1j * values.imag)
-        setattr(parameters.board, path, list(values))
+        curve, part = field.split(":")
+        values = np.asarray(getattr(parameters.board, curve))
+        if part == "sign":
+            values = -values
+        else:
+            values = values + (values.real if part == "real" else 1j * values.imag)
+        setattr(parameters.board, curve, list(values))
     return parameters
 
 
+# The wires' own resistance is too small to show, and the mutual terms have
+# next to no real part.
+UNSEEN_PARTS = {("output_bond", "real"), ("match_return", "real"), ("gate_source_mutual", "real"),
+                ("load_bond_mutual", "real"), ("load_return_mutual", "real"), ("bond_return_mutual", "real")}
+MUTUALS = list(model.INPUT_MUTUALS.values()) + list(model.OUTPUT_MUTUALS.values())
 SMALL_SIGNAL_TERMS = (
-    [f"mode.{name}" for name in MODE_FIELDS if name not in ("gm_dc", "drain_bias")]
+    [f"mode.{name}" for name in MODE_FIELDS if name not in ("gm_dc", "drain_bias", "source_bias")]
     + [f"match.{name}" for name in model.Match.__dataclass_fields__]
-    + ["board.pad_capacitance"]
-    + [f"board.{path}:{part}" for path in model.BOARD_PATHS for part in ("real", "imag")
-       if (path, part) not in (("output_bond", "real"), ("match_return", "real"))]
+    + [f"board.{curve}:{part}" for curve in model.BOARD_CURVES for part in ("real", "imag")
+       if (curve, part) not in UNSEEN_PARTS]
+    + [f"board.{mutual}:sign" for mutual in MUTUALS]
 )
 
 
@@ -338,11 +428,13 @@ def test_every_term_is_seen(name):
 CUBIC_BIAS = 5e-3     # A
 CUBIC_SLOPE = ELEMENTS["gm"]
 CUBIC_THIRD = -0.5    # A/V^3, IIP3 near 1 dBm
+# The closed form takes the gate loop as one series circuit, so it has no mutual term.
+CUBIC_ELEMENTS = {**ELEMENTS, "gate_source_m": 0.0}
 
 
 def cubic_parameters():
     current = CUBIC_BIAS + CUBIC_SLOPE * TRANSFER_VOLTAGE + CUBIC_THIRD * TRANSFER_VOLTAGE ** 3
-    return known_parameters(27.0, transfer=current)
+    return known_parameters(27.0, CUBIC_ELEMENTS, transfer=current)
 
 
 def textbook_iip3_dbm(elements):
@@ -353,12 +445,13 @@ def textbook_iip3_dbm(elements):
     (3/4) g3 A^3 T at 2 f1 - f2 against g1 A at f1.
     """
     w = W0
-    pad = 1j * w * elements["pad_c"] + 1 / (elements["rfin_r"] + 1 / (1j * w * elements["rfin_c"]))
-    source_side = Z0 + gate_path(F0_HZ, elements)
+    gate_path, source_path, _ = input_paths(F0_HZ, elements)
+    shunts = pad_shunts(F0_HZ, elements)
+    pad = shunts["rfin_pad"] + 1 / (elements["rfin_r"] + 1 / (1j * w * elements["rfin_c"]))
+    source_side = Z0 + gate_path
     thevenin_gain = 1 / (1 + source_side * pad)
     thevenin_impedance = source_side * thevenin_gain
-    source_node = 1 / (elements["source_g"] + 1j * w * elements["source_c"]
-                       + 1 / coil(F0_HZ, elements["source_l"], elements["source_r"]))
+    source_node = 1 / (elements["source_g"] + 1j * w * elements["source_c"] + shunts["src_pad"] + 1 / source_path)
     gate = elements["gate_g"] + 1j * w * elements["gate_c"]
     gm = gate_transconductance(elements)
     loop = 1 + (thevenin_impedance + source_node) * gate + source_node * gm
@@ -373,7 +466,7 @@ def textbook_iip3_dbm(elements):
 @pytest.mark.parametrize("level_dbm", [-40.0, -30.0])
 def test_iip3_of_a_cubic(mode, level_dbm):
     iip3, _ = model.input_ip3_dbm(cubic_parameters(), mode, level_dbm=level_dbm)
-    assert iip3 == pytest.approx(textbook_iip3_dbm(ELEMENTS), abs=0.2)
+    assert iip3 == pytest.approx(textbook_iip3_dbm(CUBIC_ELEMENTS), abs=0.2)
 
 
 @pytest.mark.parametrize("mode", model.MODES)
@@ -417,7 +510,7 @@ def test_parameter_file_that_is_not_json(tmp_path, parameter_record):
 
 def test_parameter_file_of_another_format(tmp_path, parameter_record):
     parameter_record["format"] = "bairo-model-0"
-    with pytest.raises(MeasurementError, match="not a parameter file of format bairo-model-2"):
+    with pytest.raises(MeasurementError, match="not a parameter file of format bairo-model-3"):
         model.load(write_record(tmp_path / "old.json", parameter_record))
 
 
@@ -428,12 +521,32 @@ def drop(record, path):
     del record[key]
 
 
-@pytest.mark.parametrize("path", ["vdd", "match", "modes.lg", "modes.hg.share", "match.shunt_capacitance",
-                                  "board.gate", "board.pad_capacitance"])
+@pytest.mark.parametrize("path", ["vdd", "vddio", "match", "modes.lg", "modes.hg.share", "match.shunt_capacitance",
+                                  "board.gate", "board.gate_source_mutual", "board.rfin_pad", "board.frequency"])
 def test_missing_key(tmp_path, parameter_record, path):
     drop(parameter_record, path)
     with pytest.raises(MeasurementError, match=path.rpartition(".")[2]):
         model.load(write_record(tmp_path / "short.json", parameter_record))
+
+
+# a board written before the pads and the mutual terms were measured
+def test_parameter_file_with_an_unknown_board_key(tmp_path, parameter_record):
+    parameter_record["board"]["pad_capacitance"] = 200e-15
+    with pytest.raises(MeasurementError, match=r"unknown \['pad_capacitance'\]"):
+        model.load(write_record(tmp_path / "old_board.json", parameter_record))
+
+
+def test_parameter_file_with_an_unknown_key(tmp_path, parameter_record):
+    parameter_record["vss"] = 0.0
+    with pytest.raises(MeasurementError, match=r"unknown \['vss'\]"):
+        model.load(write_record(tmp_path / "extra.json", parameter_record))
+
+
+@pytest.mark.parametrize("value", [[[1.0, 2.0, 3.0]], "rfin", [["a", "b"]] * 945, None])
+def test_garbled_board_curve(tmp_path, parameter_record, value):
+    parameter_record["board"]["rfin_pad"] = value
+    with pytest.raises(MeasurementError, match="rfin_pad|garbled"):
+        model.load(write_record(tmp_path / "garbled.json", parameter_record))
 
 
 def set_value(record, path, value):
@@ -451,10 +564,14 @@ def set_value(record, path, value):
     "modes.lg.transfer_current.3",
     "match.shunt_resistance",
     "board.gate.141.0",
-    "board.pad_capacitance",
+    "board.gate_source_mutual.141.1",
+    "board.bond_return_mutual.3.1",
+    "board.rfin_pad.141.0",
+    "board.rfgnd_pad.944.1",
     "board.frequency.944",
     "temperature_c",
     "vdd",
+    "vddio",
 ])
 @pytest.mark.parametrize("value", [math.nan, math.inf])
 def test_value_that_is_not_finite(tmp_path, parameter_record, path, value):

@@ -242,6 +242,12 @@ def read_networks(run_dir, corners):
     return networks
 
 
+def read_wide_networks(run_dir, corners):
+    """The sparam bench's 10 to 30 GHz sweeps, for the stability plot."""
+    return {(corner, mode): rf.read_touchstone(bench_folder(run_dir, "sparam", corner) / f"{mode}_wide.s2p")
+            for corner in corners for mode in MODES}
+
+
 def read_noise_figure(run_dir, corner, temp_c):
     data = read_wrdata(bench_folder(run_dir, "noise", corner) / "noise.dat")
     frequency = post.frequency_scale(data)
@@ -348,18 +354,21 @@ def plot_noise_figure(curves, path, footer):
     finish(figure, path, footer)
 
 
-def plot_stability(networks, corners, path, footer):
+def plot_stability(networks, wide, corners, path, footer):
     figure, axes = new_figure(2)
     styles = {"hg": "-", "lg": "--"}
     colours = dict(zip(corners, CORNER_COLOURS))
     for corner in corners:
         for mode, name in MODES.items():
-            network = networks[corner, mode]
-            frequency = network.f / 1e9
+            # the wide sweep takes over above the main sweep's last point
+            network, above = networks[corner, mode], wide[corner, mode]
+            keep = above.f > network.f[-1]
+            frequency = np.concatenate([network.f, above.f[keep]]) / 1e9
+            s = np.concatenate([network.s, above.s[keep]])
             label = f"{name}, {corner}"
-            axes[0].loglog(frequency, rf.rollett_k(network.s), styles[mode],
+            axes[0].loglog(frequency, rf.rollett_k(s), styles[mode],
                            color=colours.get(corner), linewidth=0.9, label=label)
-            axes[1].semilogx(frequency, np.abs(rf.determinant(network.s)), styles[mode],
+            axes[1].semilogx(frequency, np.abs(rf.determinant(s)), styles[mode],
                              color=colours.get(corner), linewidth=0.9, label=label)
     axes[0].axhline(1.0, color="black", linewidth=0.8)
     axes[1].axhline(1.0, color="black", linewidth=0.8)
@@ -560,6 +569,7 @@ def build(run_dir, limits_path=LIMITS, figure_dir=FIGURES, rows=ROWS, project_pa
     gain_corner = worst_corner(values, "hg_s21", min)
     noise_corner = worst_corner(values, "hg_nf", max)
     networks = read_networks(run_dir, corners)
+    wide = read_wide_networks(run_dir, corners)
     noise_corners = corner_pair(TYPICAL, noise_corner)
     curves = {corner: read_noise_figure(run_dir, corner, limits.corners[corner]["temp"])
               for corner in noise_corners}
@@ -574,7 +584,7 @@ def build(run_dir, limits_path=LIMITS, figure_dir=FIGURES, rows=ROWS, project_pa
     plot_sparameters(networks, gain_corners, figure_dir / "sparameters.png",
                      footer_text(label, "sparam", source, gain_corners))
     plot_noise_figure(curves, figure_dir / "noise_figure.png", footer_text(label, "noise", source, noise_corners))
-    plot_stability(networks, corners, figure_dir / "stability.png", footer_text(label, "sparam", source, corners))
+    plot_stability(networks, wide, corners, figure_dir / "stability.png", footer_text(label, "sparam", source, corners))
     plot_band(band, corners, figure_dir / "band.png", footer_text(label, "sparam and noise", source, corners)
               + ", 1559 to 1610 MHz")
     plot_compression(sweeps, corners, figure_dir / "compression.png",

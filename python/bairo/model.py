@@ -13,8 +13,12 @@ from bairo.spectrum import compression_point
 # [Razavi] B. Razavi, RF Microelectronics, 2nd ed.
 # [Maas] S. A. Maas, Nonlinear Microwave and RF Circuits, 2nd ed., chapter on
 #   harmonic-balance analysis.
+# [Hillbrand] H. Hillbrand and P. H. Russer, An Efficient Method for Computer
+#   Aided Noise Analysis of Linear Amplifier Networks, IEEE Trans. Circuits
+#   and Systems, CAS-23(4), 1976, on the impedance form of the correlation
+#   matrix of a passive two-port.
 
-PARAMETER_FORMAT = "bairo-model-2"
+PARAMETER_FORMAT = "bairo-model-3"
 MODES = ("hg", "lg")
 
 
@@ -44,6 +48,7 @@ class Mode:
     output_capacitance: float      # F
     drain_noise: float             # A^2/Hz, drain pin, rfin and src shorted
     drain_bias: float              # V, drain pad, below vdd by the load coil's drop
+    source_bias: float             # V, src pad, above ground by the source coil's drop
     transfer_voltage: list = field(default_factory=list)  # V, change of gate-source voltage
     transfer_current: list = field(default_factory=list)  # A, M1's current through the stack
     knee_voltage: list = field(default_factory=list)      # V, drain pin
@@ -63,32 +68,61 @@ class Match:
     load_conductance: float     # S, the rfout resistor
 
 
-BOARD_PATHS = ("gate", "source", "load", "output_bond", "match_return")
+# Each path is a port from its board end to its pad, its current counted
+# into the die, so a mutual term is +jwM for wires that aid.
+INPUT_PATHS = ("gate", "source")
+INPUT_MUTUALS = {(0, 1): "gate_source_mutual"}
+OUTPUT_PATHS = ("load", "output_bond", "match_return")
+OUTPUT_MUTUALS = {(0, 1): "load_bond_mutual", (0, 2): "load_return_mutual", (1, 2): "bond_return_mutual"}
+PADS = ("rfin_pad", "src_pad", "drain_pad", "rfout_pad", "rfgnd_pad")
+BOARD_CURVES = INPUT_PATHS + tuple(INPUT_MUTUALS.values()) + OUTPUT_PATHS + tuple(OUTPUT_MUTUALS.values()) + PADS
 
 
 @dataclass
 class Board:
-    """Impedances of the fixture's paths on the model's frequency grid.
+    """The fixture's paths and pads on the model's frequency grid.
 
     The board is the bench's own, so the model takes it as measured and fits
-    nothing to it.
+    nothing to it. Paths and mutual terms are impedances (ohm), pad shunts
+    admittances (S) from the pad to pad_vss, the pad's diodes included.
     """
     frequency: list
-    gate: list          # source lead to the rfin pad: gate coil and bond
-    source: list        # src pad to board ground
-    load: list          # drain pad to vdd
-    output_bond: list   # rfout pad to the rfout lead
-    match_return: list  # rfgnd pad to board ground: the two rfgnd bonds and the via
-    pad_capacitance: float
+    gate: list                # source lead to the rfin pad: gate coil and bond
+    source: list              # board ground to the src pad
+    gate_source_mutual: list
+    load: list                # vdd to the drain pad
+    output_bond: list         # rfout lead to the rfout pad
+    match_return: list        # board ground to the rfgnd pad: the two rfgnd bonds and the via
+    load_bond_mutual: list
+    load_return_mutual: list
+    bond_return_mutual: list
+    rfin_pad: list
+    src_pad: list
+    drain_pad: list
+    rfout_pad: list
+    rfgnd_pad: list
 
     def at(self, name, frequency):
         grid = np.asarray(self.frequency)
         values = np.asarray(getattr(self, name), dtype=complex)
         # Below the grid, the first point stands in: there every path is a
-        # few ohms at most and no figure of the model depends on it.
+        # few ohms at most, every pad a fraction of a millisiemens, and no
+        # figure of the model depends on it.
         f = np.clip(np.abs(frequency), grid[0], grid[-1])
         value = np.interp(f, grid, values.real) + 1j * np.interp(f, grid, values.imag)
         return np.where(np.asarray(frequency) < 0, np.conj(value), value)
+
+    def impedances(self, paths, mutuals, frequency):
+        """Impedance matrix of coupled paths, the last two axes path by path."""
+        diagonal = [self.at(name, frequency) for name in paths]
+        off_diagonal = {pair: self.at(name, frequency) for pair, name in mutuals.items()}
+        matrix = np.zeros(np.broadcast(*diagonal).shape + (len(paths), len(paths)), dtype=complex)
+        for index, value in enumerate(diagonal):
+            matrix[..., index, index] = value
+        for (row, column), value in off_diagonal.items():
+            matrix[..., row, column] = value
+            matrix[..., column, row] = value
+        return matrix
 
 
 @dataclass
@@ -96,6 +130,7 @@ class Parameters:
     corner: str
     temperature_c: float
     vdd: float
+    vddio: float  # V, the pads' diodes
     modes: dict
     match: Match
     board: Board
@@ -109,7 +144,7 @@ class Parameters:
 def save(parameters, path):
     record = asdict(parameters)
     record["format"] = PARAMETER_FORMAT
-    for name in BOARD_PATHS:
+    for name in BOARD_CURVES:
         record["board"][name] = [[z.real, z.imag] for z in np.asarray(record["board"][name], dtype=complex)]
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
@@ -130,6 +165,9 @@ def _build(cls, record, where):
     return cls(**record)
 
 
+RECORD_KEYS = {"format", "corner", "temperature_c", "vdd", "vddio", "modes", "match", "board"}
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():
@@ -141,17 +179,28 @@ def load(path):
     if not isinstance(record, dict) or record.get("format") != PARAMETER_FORMAT:
         raise MeasurementError(f"{path}: not a parameter file of format {PARAMETER_FORMAT}")
     try:
+        for where, keys, expected in (("", record, RECORD_KEYS),
+                                      ("board: ", record["board"], set(Board.__dataclass_fields__))):
+            missing = expected - set(keys)
+            extra = set(keys) - expected
+            if missing or extra:
+                raise MeasurementError(f"{path}: {where}missing {sorted(missing)}, unknown {sorted(extra)}")
         board = dict(record["board"])
-        for name in BOARD_PATHS:
+        frequency = np.asarray(board["frequency"], dtype=float)
+        if frequency.ndim != 1 or frequency.size < 2:
+            raise MeasurementError(f"{path}: board.frequency must be a list of frequencies")
+        board["frequency"] = [float(f) for f in frequency]
+        for name in BOARD_CURVES:
             pairs = np.asarray(board[name], dtype=float)
-            if pairs.ndim != 2 or pairs.shape[1] != 2 or pairs.shape[0] != len(board["frequency"]):
+            if pairs.ndim != 2 or pairs.shape[1] != 2 or pairs.shape[0] != frequency.size:
                 raise MeasurementError(f"{path}: board.{name} must hold one [re, im] pair a frequency")
-            board[name] = list(pairs[:, 0] + 1j * pairs[:, 1])
+            board[name] = [complex(real, imaginary) for real, imaginary in pairs]
         modes = {name: _build(Mode, record["modes"][name], f"{path}: modes.{name}") for name in MODES}
         parameters = Parameters(
             corner=str(record["corner"]),
             temperature_c=float(record["temperature_c"]),
             vdd=float(record["vdd"]),
+            vddio=float(record["vddio"]),
             modes=modes,
             match=_build(Match, record["match"], f"{path}: match"),
             board=Board(**board),
@@ -160,9 +209,8 @@ def load(path):
         raise MeasurementError(f"{path}: model parameter file is incomplete or garbled ({error!r})") from None
     board = parameters.board
     for name, values in (("temperature_c", parameters.temperature_c), ("vdd", parameters.vdd),
-                         ("board.frequency", board.frequency), ("board.pad_capacitance", board.pad_capacitance),
-                         *((f"board.{name}", getattr(board, name))
-                           for name in BOARD_PATHS)):
+                         ("vddio", parameters.vddio), ("board.frequency", board.frequency),
+                         *((f"board.{name}", getattr(board, name)) for name in BOARD_CURVES)):
         if not np.all(np.isfinite(np.asarray(values, dtype=complex))):
             raise MeasurementError(f"{path}: {name}: not a finite number")
     if np.any(np.diff(board.frequency) <= 0):
@@ -206,108 +254,140 @@ def output_admittance(mode, frequency):
     return mode.output_conductance + 1j * omega(frequency) * mode.output_capacitance
 
 
+# NODE EQUATIONS
+# Vectors and matrices over nodes or paths run along the last axes, so
+# every function takes one frequency or a grid of them.
+
+def solve(matrix, currents):
+    return np.linalg.solve(matrix, currents[..., None])[..., 0]
+
+
+def stacked(*values):
+    return np.stack(np.broadcast_arrays(*(np.asarray(value, dtype=complex) for value in values)), axis=-1)
+
+
+def unit(size, index):
+    return np.eye(size)[index]
+
+
+def three_node(between_01, between_02, between_12):
+    """Admittance matrix of three nodes joined pairwise."""
+    zero = np.zeros(np.broadcast(between_01, between_02, between_12).shape, dtype=complex)
+    matrix = np.array([[between_01 + between_02, -between_01, -between_02],
+                       [-between_01, between_01 + between_12, -between_12],
+                       [-between_02, -between_12, between_02 + between_12]]) + zero
+    return np.moveaxis(matrix, (0, 1), (-2, -1))
+
+
 # INPUT NETWORK
 
 @dataclass
 class Input:
-    thevenin_gain: np.ndarray       # EMF at the rfin pad per source EMF
-    thevenin_impedance: np.ndarray  # seen from the rfin pad back to the source
-    source_node: np.ndarray         # src node to ground: coil and damper
-    loop: np.ndarray                # impedance of the gate loop
-    source_side: np.ndarray         # 50 ohm and the gate path
-    pad_admittance: np.ndarray
-    input_impedance: np.ndarray     # into rfin, past the pad
+    paths: np.ndarray   # admittance of the gate path with the 50 ohm source, and of the source path
+    matrix: np.ndarray  # node admittance at the rfin and src pads
+    gm: np.ndarray
 
 
 def input_network(parameters, mode, frequency):
-    """Gate loop of the inductively degenerated stage.
+    """Gate loop of the inductively degenerated stage, with the coupled board paths.
 
     Into rfin the core shows Zin = 1/Yg + Zs (1 + Gm/Yg), with Yg the gate
     branch and Zs the src node. With Yg = jwCt and Zs = jwLs this is the
     familiar jw Ls + 1/(jwCt) + gm Ls/Ct, whose real part matches 50 ohm
     ([Razavi] section 5.3.4, Cascode CS Stage with Inductive Degeneration).
+    The rfin bond and the source coil sit side by side in the package, so
+    the gate path and the source path are one two-port and the rfin and
+    src pads are solved together. The source's 50 ohm is put in series with
+    the gate path, whose far end then holds the source EMF.
     """
     board = parameters.board
-    w = omega(frequency)
-    source_side = Z0 + board.at("gate", frequency)
-    pad = 1j * w * board.pad_capacitance + rfin_shunt(mode, frequency)
-    thevenin_gain = 1 / (1 + source_side * pad)
-    thevenin_impedance = source_side * thevenin_gain
-
-    source_node = 1 / (source_shunt(mode, frequency) + 1 / board.at("source", frequency))
+    impedance = board.impedances(INPUT_PATHS, INPUT_MUTUALS, frequency)
+    impedance[..., 0, 0] += Z0
+    paths = np.linalg.inv(impedance)
     gate = gate_admittance(mode, frequency)
     gm = transconductance(mode, frequency)
-    input_impedance = 1 / gate + source_node * (1 + gm / gate)
-    return Input(thevenin_gain, thevenin_impedance, source_node, thevenin_impedance + input_impedance,
-                 source_side, pad, input_impedance)
+    rfin = rfin_shunt(mode, frequency) + board.at("rfin_pad", frequency)
+    src = source_shunt(mode, frequency) + board.at("src_pad", frequency)
+    # M1 takes gm times the gate branch's voltage from x into src.
+    core = np.array([[rfin + gate, -gate], [-(gate + gm), src + gate + gm]])
+    return Input(paths, paths + np.moveaxis(core, (0, 1), (-2, -1)), gm)
 
 
-def gate_current(network, emf=1.0, source_current=0.0, channel_current=0.0):
-    """Current through the gate branch.
+def input_voltages(network, path_emf, pad_current=0.0):
+    """rfin and src pad voltages for EMFs in series with the two paths and currents into the pads."""
+    path_emf = np.asarray(path_emf, dtype=complex)
+    currents = np.einsum("...ij,...j->...i", network.paths, path_emf) + pad_current
+    return solve(network.matrix, currents)
 
-    A current pushed into src from ground (the damper's or the source coil's
-    noise) or from node x (M1's channel noise, its distortion) shifts src, so
-    it acts in the loop like a source of -Zs times that current.
+
+def gate_voltage(network, emf=1.0, source_current=0.0):
+    """Voltage across the gate branch.
+
+    A current pushed into src from ground (the damper's noise) or from
+    node x (M1's channel noise, its distortion) shifts src, so it acts in
+    the loop against the source EMF.
     """
-    return (emf * network.thevenin_gain
-            - network.source_node * (source_current + channel_current)) / network.loop
+    voltages = input_voltages(network, stacked(emf, 0.0), stacked(0.0, source_current))
+    return voltages[..., 0] - voltages[..., 1]
 
 
 # OUTPUT NETWORK
 
 def match_admittances(parameters, frequency):
-    """C1 from drain to rfout, and the part of the match that returns through rfgnd.
-
-    C1's plate, C2's branch and the rfout resistor all reach board ground
-    through the rfgnd bonds, so the rfgnd pad is a node of its own. It is
-    eliminated here, which leaves a 2 x 2 admittance on drain and rfout.
-    """
+    """C1 from drain to rfout, its plate from drain to rfgnd, and from rfout to rfgnd C2's branch and the resistor."""
     match = parameters.match
     w = omega(frequency)
     series = match.series_conductance + 1j * w * match.series_capacitance
     plate = 1j * w * match.drain_capacitance
     branches = match.load_conductance + 1 / (match.shunt_resistance + 1 / (1j * w * match.shunt_capacitance))
-    pad = plate + branches + 1 / parameters.board.at("match_return", frequency)
-    returned = np.array([[plate - plate * plate / pad, -plate * branches / pad],
-                         [-plate * branches / pad, branches - branches * branches / pad]])
-    return series, np.moveaxis(returned, (0, 1), (-2, -1))
+    return series, plate, branches
+
+
+@dataclass
+class Output:
+    paths: np.ndarray   # admittance of the load, the rfout bond with the 50 ohm load, and the match return
+    matrix: np.ndarray  # node admittance at the drain, rfout and rfgnd pads
 
 
 def output_network(parameters, mode, frequency):
-    """Drain node and rfout pad, with C1 from drain to rfout and C2 to rfgnd.
+    """Drain, rfout and rfgnd pads, with C1 from drain to rfout and C2 to rfgnd.
 
     The tapped capacitors show the 50 ohm load as (1 + C2/C1)^2 times larger
     at the drain ([Razavi] section 2.6.3, Basic Matching Networks), and the
-    load coil with its Q resonates what the drain node holds.
-    Returns the node admittance matrix.
+    load coil with its Q resonates what the drain node holds. C1's plate,
+    C2's branch and the rfout resistor all reach board ground through the
+    rfgnd bonds, so the rfgnd pad is a node of its own. The drain, rfout and
+    rfgnd bonds are neighbours on one side of the package, so the load, the
+    rfout bond and the match return are one three-port. The 50 ohm load is
+    put in series with the rfout bond.
     """
     board = parameters.board
-    series, returned = match_admittances(parameters, frequency)
-    termination = 1 / (Z0 + board.at("output_bond", frequency))
-    load = 1 / board.at("load", frequency)
-    drain_node = output_admittance(mode, frequency) + load + series + returned[..., 0, 0]
-    rfout_node = termination + series + returned[..., 1, 1]
-    across = -series + returned[..., 0, 1]
-    matrix = np.array([[drain_node, across], [across, rfout_node]])
-    return np.moveaxis(matrix, (0, 1), (-2, -1))
+    impedance = board.impedances(OUTPUT_PATHS, OUTPUT_MUTUALS, frequency)
+    impedance[..., 1, 1] += Z0
+    paths = np.linalg.inv(impedance)
+    series, plate, branches = match_admittances(parameters, frequency)
+    drain = output_admittance(mode, frequency) + board.at("drain_pad", frequency)
+    shunts = stacked(drain, board.at("rfout_pad", frequency), board.at("rfgnd_pad", frequency))
+    matrix = paths + three_node(series, plate, branches) + shunts[..., None] * np.eye(3)
+    return Output(paths, matrix)
 
 
-def output_voltages(parameters, mode, frequency, drain_current, rfout_current=0.0):
-    """Drain and rfout pad voltages for a current drawn into the drain pin.
+def output_voltages(network, drain_current, path_emf=0.0, pad_current=0.0):
+    """Pad voltages for a current drawn into the drain pin, EMFs in series with the paths and currents into the pads.
 
     The current drawn by the cascode leaves the drain node, so it enters the
     node equations with a minus sign.
     """
-    matrix = output_network(parameters, mode, frequency)
-    currents = np.stack(np.broadcast_arrays(-np.asarray(drain_current, dtype=complex),
-                                            np.asarray(rfout_current, dtype=complex)), axis=-1)
-    voltages = np.linalg.solve(matrix, currents[..., None])[..., 0]
-    return voltages[..., 0], voltages[..., 1]
+    path_emf = np.zeros(3, dtype=complex) + path_emf
+    currents = (stacked(-np.asarray(drain_current, dtype=complex), 0.0, 0.0)
+                + np.einsum("...ij,...j->...i", network.paths, path_emf) + pad_current)
+    return solve(network.matrix, currents)
 
 
-def load_voltage(parameters, frequency, rfout_pad):
-    bond = parameters.board.at("output_bond", frequency)
-    return rfout_pad * Z0 / (Z0 + bond)
+def load_voltage(network, voltages, path_emf=0.0):
+    """Voltage on the 50 ohm load, which carries the rfout bond's current."""
+    path_emf = np.zeros(3, dtype=complex) + path_emf
+    return Z0 * np.einsum("...ij,...j->...i", network.paths, voltages - path_emf)[..., 1]
 
 
 # SMALL SIGNAL
@@ -315,28 +395,33 @@ def load_voltage(parameters, frequency, rfout_pad):
 def channel_transfer(parameters, mode, frequency):
     """Current into node x per unit current from M1's channel, with the loop closed."""
     network = input_network(parameters, mode, frequency)
-    gm = transconductance(mode, frequency)
-    gate = gate_admittance(mode, frequency)
-    return 1 + gm / gate * gate_current(network, emf=0.0, channel_current=1.0)
+    return 1 + network.gm * gate_voltage(network, emf=0.0, source_current=1.0)
 
 
 def s21(parameters, mode_name, frequency=F0_HZ):
     mode = parameters.mode(mode_name)
     network = input_network(parameters, mode, frequency)
-    node_x = transconductance(mode, frequency) / gate_admittance(mode, frequency) * gate_current(network)
-    _, rfout_pad = output_voltages(parameters, mode, frequency, share(mode, frequency) * node_x)
-    return 2 * load_voltage(parameters, frequency, rfout_pad)
+    node_x = network.gm * gate_voltage(network)
+    output = output_network(parameters, mode, frequency)
+    return 2 * load_voltage(output, output_voltages(output, share(mode, frequency) * node_x))
 
 
 def s11(parameters, mode_name, frequency=F0_HZ):
+    """Reflection at the source lead, from the gate path's current for a unit EMF behind 50 ohm."""
     mode = parameters.mode(mode_name)
     network = input_network(parameters, mode, frequency)
-    pad = 1 / (network.pad_admittance + 1 / network.input_impedance)
-    impedance = parameters.board.at("gate", frequency) + pad
-    return (impedance - Z0) / (impedance + Z0)
+    path_emf = stacked(1.0, 0.0)
+    voltages = input_voltages(network, path_emf)
+    gate_path_current = np.einsum("...ij,...j->...i", network.paths, path_emf - voltages)[..., 0]
+    return 1 - 2 * Z0 * gate_path_current
 
 
 # NOISE
+
+def quadratic(transfer, covariance):
+    """Power of sum_i t_i e_i for generators e of covariance E[e_i e_j*]."""
+    return np.real(np.einsum("...i,...ij,...j->...", transfer, covariance, np.conj(transfer)))
+
 
 def noise_factor(parameters, mode_name, frequency=F0_HZ):
     """Noise factor with the source at 290 K and every part at the corner's temperature.
@@ -345,58 +430,57 @@ def noise_factor(parameters, mode_name, frequency=F0_HZ):
     equations and its power is compared with that of the source resistor
     at 290 K, the definition of [Razavi] section 2.3, Noise. The classical
     terms of the inductively degenerated stage ([Razavi] section 5.3.4) are
-    all here: the gate path's loss, the source coil's loss, the channel noise
-    of M1, and the rfin shunt, where the bias feed sits behind the DC block.
-    The channel term is fitted from the drain noise of the core with rfin
-    and src shorted, so it holds the cascode units as well. Gate-induced
-    noise is not modelled, because that fit cannot see a gate current.
+    all here: the loss of the gate path and of the source coil, the channel
+    noise of M1, and the rfin shunt, where the bias feed sits behind the DC
+    block. The coupled board paths make EMFs in series with their ports
+    whose covariance is 4kT Re(Z) ([Hillbrand]), so the mutual terms carry
+    their correlation. Every shunt makes a current of 4kT Re(Y), the pads'
+    diodes among them, which sit near zero bias. The channel term is fitted
+    from the drain noise of the core with rfin and src shorted, so it holds
+    the cascode units as well. Gate-induced noise is not modelled, because
+    that fit cannot see a gate current.
     """
     mode = parameters.mode(mode_name)
-    kelvin = parameters.temperature_c + KELVIN_OFFSET
-    thermal = 4 * BOLTZMANN * kelvin
+    thermal = 4 * BOLTZMANN * (parameters.temperature_c + KELVIN_OFFSET)
     board = parameters.board
     network = input_network(parameters, mode, frequency)
-    gm_per_gate = transconductance(mode, frequency) / gate_admittance(mode, frequency)
+    output = output_network(parameters, mode, frequency)
     drain_share = share(mode, frequency)
 
-    def at_load(x_current, drain_extra=0.0, rfout_extra=0.0):
-        drain_current = drain_share * x_current + drain_extra
-        _, rfout_pad = output_voltages(parameters, mode, frequency, drain_current, rfout_extra)
-        return load_voltage(parameters, frequency, rfout_pad)
+    def at_load(x_current, path_emf=0.0, pad_current=0.0):
+        voltages = output_voltages(output, drain_share * x_current, path_emf, pad_current)
+        return load_voltage(output, voltages, path_emf)
 
-    def from_emf(emf):
-        return at_load(gm_per_gate * gate_current(network, emf=emf))
+    def from_input(path_emf=(0.0, 0.0), pad_current=(0.0, 0.0)):
+        voltages = input_voltages(network, stacked(*path_emf), stacked(*pad_current))
+        return at_load(network.gm * (voltages[..., 0] - voltages[..., 1]))
 
-    per_emf = abs(from_emf(1.0)) ** 2
-    source = per_emf * 4 * BOLTZMANN * T0 * Z0
+    input_transfer = stacked(from_input(path_emf=(1.0, 0.0)), from_input(path_emf=(0.0, 1.0)))
+    source = abs(input_transfer[..., 0]) ** 2 * 4 * BOLTZMANN * T0 * Z0
 
     added = []
-    gate_path = board.at("gate", frequency)
-    added.append(per_emf * thermal * gate_path.real)
-    # A current into the rfin pad acts as an EMF of that current times the source side.
-    shunt = rfin_shunt(mode, frequency)
-    added.append(abs(from_emf(network.source_side)) ** 2 * thermal * shunt.real)
+    input_paths = board.impedances(INPUT_PATHS, INPUT_MUTUALS, frequency)
+    added.append(quadratic(input_transfer, thermal * input_paths.real))
 
-    # The damper's and the source coil's noise both enter src from ground.
-    source_coil = board.at("source", frequency)
-    x_current = gm_per_gate * gate_current(network, emf=0.0, source_current=1.0)
-    for conductance in (source_shunt(mode, frequency).real, (1 / source_coil).real):
-        added.append(abs(at_load(x_current)) ** 2 * thermal * conductance)
+    rfin = rfin_shunt(mode, frequency).real + board.at("rfin_pad", frequency).real
+    added.append(abs(from_input(pad_current=(1.0, 0.0))) ** 2 * thermal * rfin)
+    src = source_shunt(mode, frequency).real + board.at("src_pad", frequency).real
+    added.append(abs(from_input(pad_current=(0.0, 1.0))) ** 2 * thermal * src)
 
     channel = mode.drain_noise / abs(drain_share) ** 2
     added.append(abs(at_load(channel_transfer(parameters, mode, frequency))) ** 2 * channel)
 
-    load = board.at("load", frequency)
-    added.append(abs(at_load(0.0, drain_extra=1.0)) ** 2 * thermal * (1 / load).real)
-    # The match's return network makes correlated currents at drain and
-    # rfout, 4kT times the real part of its admittance.
-    returned = match_admittances(parameters, frequency)[1]
-    to_load = np.stack(np.broadcast_arrays(at_load(0.0, drain_extra=-1.0), at_load(0.0, rfout_extra=1.0)), axis=-1)
-    added.append(thermal * np.real(np.einsum("...i,...ij,...j->...", np.conj(to_load), returned.real, to_load)))
-    bond = board.at("output_bond", frequency)
-    # The bond's EMF drops across the load directly as well as through the pad.
-    bond_emf = at_load(0.0, rfout_extra=1.0 / (Z0 + bond)) - Z0 / (Z0 + bond)
-    added.append(abs(bond_emf) ** 2 * thermal * bond.real)
+    output_transfer = stacked(*(at_load(0.0, path_emf=unit(3, index)) for index in range(3)))
+    output_paths = board.impedances(OUTPUT_PATHS, OUTPUT_MUTUALS, frequency)
+    added.append(quadratic(output_transfer, thermal * output_paths.real))
+
+    # The match's return network makes correlated currents at the three pads.
+    _, plate, branches = match_admittances(parameters, frequency)
+    returned = three_node(0.0, plate, branches)
+    pad_transfer = stacked(*(at_load(0.0, pad_current=unit(3, index)) for index in range(3)))
+    added.append(quadratic(pad_transfer, thermal * returned.real))
+    for index, name in enumerate(("drain_pad", "rfout_pad", "rfgnd_pad")):
+        added.append(abs(pad_transfer[..., index]) ** 2 * thermal * board.at(name, frequency).real)
     return 1 + sum(added) / source
 
 
@@ -616,17 +700,15 @@ class Tones:
         mode = self.mode
         network = input_network(parameters, mode, f)
         # Voltage across M1's gate and source per voltage across the gate branch.
-        self.gate_ratio = transconductance(mode, f) / self.transfer.slope
-        self.from_emf = np.where(self.dc, 0, gate_current(network) / gate_admittance(mode, f) * self.gate_ratio)
-        self.from_channel = np.where(
-            self.dc, 0, gate_current(network, emf=0.0, channel_current=1.0) / gate_admittance(mode, f)
-            * self.gate_ratio)
+        self.gate_ratio = network.gm / self.transfer.slope
+        self.from_emf = np.where(self.dc, 0, gate_voltage(network) * self.gate_ratio)
+        self.from_channel = np.where(self.dc, 0, gate_voltage(network, emf=0.0, source_current=1.0)
+                                     * self.gate_ratio)
         self.share = np.where(self.dc, mode.share, share(mode, f))
-        matrix = output_network(parameters, mode, f)
-        drain_impedance = np.linalg.inv(matrix)
-        self.drain_impedance = np.where(self.dc, 0, drain_impedance[..., 0, 0])
-        self.rfout_per_drain = np.where(self.dc, 0, drain_impedance[..., 1, 0] / drain_impedance[..., 0, 0])
-        self.load_per_rfout = Z0 / (Z0 + parameters.board.at("output_bond", f))
+        output = output_network(parameters, mode, f)
+        pad_impedance = np.linalg.inv(output.matrix)[..., :, 0]
+        self.drain_impedance = np.where(self.dc, 0, pad_impedance[..., 0])
+        self.load_per_drain = np.where(self.dc, 0, load_voltage(output, pad_impedance) / pad_impedance[..., 0])
 
         # the two transforms as matrices on flattened grids, for the Jacobians
         points = self.SIZE ** 2
@@ -684,7 +766,7 @@ class Tones:
         delivered = steady_state(knee_error, knee_jacobian, drain_current, "the cascode knee")
         delivered[0, 0] = 0
         drain_voltage = -self.drain_impedance * delivered
-        return drain_voltage * self.rfout_per_drain * self.load_per_rfout
+        return drain_voltage * self.load_per_drain
 
 
 def input_p1db_dbm(parameters, mode_name, start_dbm=-40.0, stop_dbm=10.0, step_db=0.5):

@@ -49,17 +49,17 @@ def run_ngspice(deck):
         raise MeasurementError(f"{deck.name}: ngspice failed ({first}), see {log}")
 
 
-def drain_biases(run_dir):
-    """Drain pad voltage of the amplifier in each mode, as the amplifier deck echoed it."""
-    path = run_dir / "drain_bias.dat"
+def pad_biases(run_dir):
+    """Drain and src pad voltages of the amplifier in each mode, as the amplifier deck echoed them."""
+    path = run_dir / "pad_bias.dat"
     biases = {}
     for line_number, line in enumerate(read_lines(path), start=1):
         fields = line.split()
-        if len(fields) != 2 or fields[0] not in model.MODES or fields[0] in biases:
-            raise MeasurementError(f"{path}:{line_number}: expected one 'MODE VOLTS' line a mode")
-        biases[fields[0]] = parse_number(fields[1], path, line_number)
+        if len(fields) != 3 or fields[0] not in model.MODES or fields[0] in biases:
+            raise MeasurementError(f"{path}:{line_number}: expected one 'MODE DRAIN_VOLTS SRC_VOLTS' line a mode")
+        biases[fields[0]] = tuple(parse_number(field, path, line_number) for field in fields[1:])
     if set(biases) != set(model.MODES):
-        raise MeasurementError(f"{path}: drain bias missing for {sorted(set(model.MODES) - set(biases))}")
+        raise MeasurementError(f"{path}: pad bias missing for {sorted(set(model.MODES) - set(biases))}")
     return biases
 
 
@@ -88,17 +88,19 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     temperature = float(environment("SIGNOFF_TEMP"))
     vdd = float(environment("SIGNOFF_VDD"))
+    vddio = float(environment("SIGNOFF_VDDIO"))
 
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     # The RF knee sweeps append line by line, so no earlier file may remain.
     for old in run_dir.glob("*.dat"):
         old.unlink()
     run_ngspice(write_deck("model_amplifier", root, run_dir, header, netlist))
-    biases = drain_biases(run_dir)
-    drain_parameters = "".join(f".param drain_{mode} = {bias:.6g}\n" for mode, bias in biases.items())
-    run_ngspice(write_deck("model_ports", root, run_dir, header, netlist, drain_parameters))
+    biases = pad_biases(run_dir)
+    bias_parameters = "".join(f".param drain_{mode} = {drain:.6g}\n.param src_{mode} = {source:.6g}\n"
+                              for mode, (drain, source) in biases.items())
+    run_ngspice(write_deck("model_ports", root, run_dir, header, netlist, bias_parameters))
 
-    parameters = model_fit.fit(run_dir, corner, temperature, vdd, biases)
+    parameters = model_fit.fit(run_dir, corner, temperature, vdd, vddio, biases)
     model.save(parameters, run_dir / "model_parameters.json")
     # Read back, so that every figure comes from the file that the records use.
     parameters = model.load(run_dir / "model_parameters.json")

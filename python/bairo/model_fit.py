@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bairo import MeasurementError, rf
+from bairo import MeasurementError, model, rf
 from bairo.model import MODES, Board, Match, Mode, Parameters, Transfer, omega
 from bairo.ngspice_data import read_number_rows, read_wrdata
 from bairo.post import frequency_scale
@@ -48,7 +48,7 @@ def series_rc(admittance, w, what):
     return impedance.real, -1 / (w * impedance.imag)
 
 
-def fit_mode(run_dir, mode_name, hg_sweep, drain_bias):
+def fit_mode(run_dir, mode_name, hg_sweep, biases):
     run_dir = Path(run_dir)
     grid, y = admittance_matrix(run_dir, mode_name)
     index = rf.grid_index(grid)
@@ -72,10 +72,11 @@ def fit_mode(run_dir, mode_name, hg_sweep, drain_bias):
     noise = read_wrdata(run_dir / f"{mode_name}_noise.dat")
     drain_noise = at_f0(frequency_scale(noise), noise.real("onoise_spectrum")) ** 2
 
+    drain_bias, source_bias = biases
     if mode_name == "hg":
-        voltage, current = hg_transfer(hg_sweep)
+        voltage, current = hg_transfer(hg_sweep, source_bias)
     else:
-        voltage, current = stack_transfer(run_dir, mode_name, hg_sweep)
+        voltage, current = stack_transfer(run_dir, mode_name, hg_sweep, source_bias)
     knee = read_wrdata(run_dir / f"{mode_name}_knee.dat")
     rf_knee = read_number_rows(run_dir / f"{mode_name}_knee_rf.dat", 3)
     return Mode(
@@ -94,6 +95,7 @@ def fit_mode(run_dir, mode_name, hg_sweep, drain_bias):
         output_capacitance=float(y0[2, 2].imag / w),
         drain_noise=float(drain_noise),
         drain_bias=float(drain_bias),
+        source_bias=float(source_bias),
         transfer_voltage=[float(v) for v in voltage],
         transfer_current=[float(i) for i in current],
         knee_voltage=[float(v) for v in sweep_scale(knee)],
@@ -109,18 +111,19 @@ def read_transfer(run_dir, mode_name):
     return sweep_scale(data), data.real("i(vsrc)"), -data.real("i(vdrain)")
 
 
-def hg_transfer(hg_sweep):
+def hg_transfer(hg_sweep, source_bias):
     """M1's current against the rise of its gate-source voltage, in high gain.
 
-    The src pin is swept, so the gate-source voltage rises by -v(src). In
-    high gain the whole stack current reaches the drain pin.
+    The src pin is swept, so the gate-source voltage rises by as much as src
+    falls below its bias. In high gain the whole stack current reaches the
+    drain pin.
     """
     source_voltage, _, drain = hg_sweep
     order = np.argsort(-source_voltage)
-    return -source_voltage[order], drain[order]
+    return source_bias - source_voltage[order], drain[order]
 
 
-def stack_transfer(run_dir, mode_name, hg_sweep):
+def stack_transfer(run_dir, mode_name, hg_sweep, source_bias):
     """M1's current in another mode: the src pin current less the damper's.
 
     The damper's current is the high-gain src current less the drain
@@ -132,7 +135,7 @@ def stack_transfer(run_dir, mode_name, hg_sweep):
         raise MeasurementError(f"{mode_name} and hg transfer sweeps differ")
     stack = source - (hg_source - hg_drain)
     order = np.argsort(-source_voltage)
-    return -source_voltage[order], stack[order]
+    return source_bias - source_voltage[order], stack[order]
 
 
 def fit_match(run_dir):
@@ -169,36 +172,81 @@ def fit_match(run_dir):
     )
 
 
-def fit_board(run_dir):
+# In the model's order of paths: path, pad, the sources at its board end and at its pad, and the run
+# that drives the pad
+BOARD_ENDS = (
+    ("gate", "rfin_pad", "i(vboard_in)", "i(vboard_rfin)", "board_rfin.dat"),
+    ("source", "src_pad", "i(vboard_srcret)", "i(vboard_src)", "board_src.dat"),
+    ("load", "drain_pad", "i(vboard_vdd)", "i(vboard_drain)", "board_drain.dat"),
+    ("output_bond", "rfout_pad", "i(vboard_rfout)", "i(vboard_pad_rfout)", "board_rfout.dat"),
+    ("match_return", "rfgnd_pad", "i(vboard_ground)", "i(vboard_rfgnd)", "board_rfgnd.dat"),
+)
+# A coupling below this share of the paths' own admittances is taken as none.
+UNCOUPLED = 1e-6
+
+
+def board_admittances(run_dir):
+    """Admittance matrix of the five board paths with every end held, and each pad's shunt.
+
+    Each path is a port from its board end to its pad. With one pad driven,
+    the driven path's current is read at its board end and every other
+    path's at its pad, where no shunt carries current. What the driven pad's
+    source gives beyond its path's current is the pad's shunt. A source's
+    current flows into its + node from the circuit.
+    """
     run_dir = Path(run_dir)
-    paths = read_wrdata(run_dir / "board_paths.dat")
-    grid = frequency_scale(paths)
-    ground = read_wrdata(run_dir / "board_vss.dat")
-    if not np.array_equal(grid, frequency_scale(ground)):
-        raise MeasurementError(f"{ground.path}: frequency grid differs from {paths.path}")
-    index = rf.grid_index(grid)
+    grid = None
+    columns, shunts = [], []
+    for _, _, board_end, pad_end, file_name in BOARD_ENDS:
+        data = read_wrdata(run_dir / file_name)
+        frequency = frequency_scale(data)
+        if grid is not None and not np.array_equal(frequency, grid):
+            raise MeasurementError(f"{data.path}: frequency grid differs from the gate path's run")
+        grid = frequency
+        column = [-data.vector(other_pad) for _, _, _, other_pad, _ in BOARD_ENDS]
+        column[len(columns)] = data.vector(board_end)
+        columns.append(column)
+        shunts.append(-data.vector(pad_end) - data.vector(board_end))
+    # columns[k][p]: path p's row with path k's pad driven
+    matrix = np.array(columns).transpose(2, 1, 0)
 
-    def impedance(name):
-        return [complex(z) for z in -1 / paths.vector(name)]
-
-    return Board(
-        frequency=[float(f) for f in grid],
-        gate=impedance("i(vboard_in)"),
-        source=impedance("i(vboard_src)"),
-        load=impedance("i(vboard_drain)"),
-        output_bond=impedance("i(vboard_rfout)"),
-        match_return=impedance("i(vboard_rfgnd)"),
-        pad_capacitance=float(ground.vector("i(vboard_rfin)")[index].imag / omega(grid[index])),
-    )
+    scale = np.sqrt(np.abs(np.einsum("fi,fj->fij", np.diagonal(matrix, axis1=1, axis2=2),
+                                     np.diagonal(matrix, axis1=1, axis2=2))))
+    inputs = len(model.INPUT_PATHS)
+    across = np.abs(matrix) > UNCOUPLED * scale
+    if np.any(across[:, :inputs, inputs:]) or np.any(across[:, inputs:, :inputs]):
+        raise MeasurementError(f"{run_dir}: input and output paths couple, which the model leaves out")
+    if np.any(np.abs(matrix - matrix.transpose(0, 2, 1)) > UNCOUPLED * scale):
+        raise MeasurementError(f"{run_dir}: board paths are not reciprocal, so an end is read wrongly")
+    return grid, matrix, np.array(shunts).T
 
 
-def fit(run_dir, corner, temperature_c, vdd, drain_biases):
+def fit_board(run_dir):
+    grid, admittance, shunts = board_admittances(run_dir)
+    inputs = len(model.INPUT_PATHS)
+    input_paths = np.linalg.inv(admittance[:, :inputs, :inputs])
+    output_paths = np.linalg.inv(admittance[:, inputs:, inputs:])
+    values = {"frequency": [float(f) for f in grid]}
+    for impedance, paths, mutuals in ((input_paths, model.INPUT_PATHS, model.INPUT_MUTUALS),
+                                      (output_paths, model.OUTPUT_PATHS, model.OUTPUT_MUTUALS)):
+        for index, name in enumerate(paths):
+            values[name] = [complex(z) for z in impedance[:, index, index]]
+        for (row, column), name in mutuals.items():
+            values[name] = [complex(z) for z in impedance[:, row, column]]
+    for index, (_, pad, *_) in enumerate(BOARD_ENDS):
+        values[pad] = [complex(y) for y in shunts[:, index]]
+    return Board(**values)
+
+
+def fit(run_dir, corner, temperature_c, vdd, vddio, biases):
+    """Parameters of one corner. `biases` holds the drain and src pad voltages of each mode."""
     hg_sweep = read_transfer(run_dir, "hg")
     return Parameters(
         corner=corner,
         temperature_c=temperature_c,
         vdd=vdd,
-        modes={mode: fit_mode(run_dir, mode, hg_sweep, drain_biases[mode]) for mode in MODES},
+        vddio=vddio,
+        modes={mode: fit_mode(run_dir, mode, hg_sweep, biases[mode]) for mode in MODES},
         match=fit_match(run_dir),
         board=fit_board(run_dir),
     )

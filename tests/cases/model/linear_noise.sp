@@ -8,7 +8,7 @@ linear amplifier with a noisy 50 ohm source and a silent load, noise in both mod
 xcore pad_rfin pad_src pad_drain linear_core share={lowgain ? share_lg : share_hg}
 + output_g={lowgain ? output_g_lg : output_g_hg} output_c={lowgain ? output_c_lg : output_c_hg}
 xmatch pad_drain pad_rfout pad_rfgnd linear_match
-xfix in 0 rfout 0 pad_rfin pad_src pad_drain pad_rfout pad_rfgnd 0 linear_fixture
+xfix in 0 rfout 0 0 pad_rfin pad_src pad_drain pad_rfout pad_rfgnd 0 linear_fixture
 
 * TERMINATIONS
 vsrc emf 0 dc 0 ac 1

@@ -9,7 +9,7 @@ linear stand-ins measured at their ports in the files of the model bench
 xcore rfin src drain linear_core share={lowgain ? share_lg : share_hg}
 + output_g={lowgain ? output_g_lg : output_g_hg} output_c={lowgain ? output_c_lg : output_c_hg}
 vrfin rfin 0 dc 0 ac 0
-vsrc src 0 dc 0 ac 0
+vsrc src 0 dc {src_bias} ac 0
 vdrain drain 0 dc {vdd} ac 0
 hsense drain_noise 0 vdrain 1
 
@@ -19,15 +19,17 @@ vmatch_drain match_drain 0 dc 0 ac 0
 vmatch_rfout match_rfout 0 dc 0 ac 0
 
 * BOARD
-xboard board_in 0 board_rfout board_vdd board_rfin board_src board_drain board_pad_rfout board_rfgnd board_vss
-+ linear_fixture
+xboard board_in board_srcret board_rfout board_vdd board_ground board_rfin board_src board_drain
++ board_pad_rfout board_rfgnd board_vss linear_fixture
 vboard_in board_in 0 dc 0 ac 0
 vboard_rfin board_rfin 0 dc 0 ac 0
+vboard_srcret board_srcret 0 dc 0 ac 0
 vboard_src board_src 0 dc 0 ac 0
-vboard_drain board_drain 0 dc 0 ac 0
 vboard_vdd board_vdd 0 dc 0 ac 0
+vboard_drain board_drain 0 dc 0 ac 0
 vboard_rfout board_rfout 0 dc 0 ac 0
 vboard_pad_rfout board_pad_rfout 0 dc 0 ac 0
+vboard_ground board_ground 0 dc 0 ac 0
 vboard_rfgnd board_rfgnd 0 dc 0 ac 0
 vboard_vss board_vss 0 dc 0 ac 0
 
@@ -41,42 +43,56 @@ set wr_vecnames
 set points = 945
 set start = "94.5252e6"
 set stop = "10009.1684e6"
+set board_currents = ( i(vboard_in) i(vboard_rfin) i(vboard_srcret) i(vboard_src) i(vboard_vdd) i(vboard_drain)
++ i(vboard_rfout) i(vboard_pad_rfout) i(vboard_ground) i(vboard_rfgnd) )
 
-* PASSIVE PARTS, DRIVEN WITH THE CORE'S RFIN AND SRC PORTS
+* CORE AND MATCH
 alter @vrfin[acmag] = 1
 alter @vmatch_drain[acmag] = 1
-alter @vboard_in[acmag] = 1
-alter @vboard_src[acmag] = 1
-alter @vboard_drain[acmag] = 1
-alter @vboard_rfout[acmag] = 1
-alter @vboard_rfgnd[acmag] = 1
 ac lin $points $start $stop
 wrdata hg_rfin.dat i(vrfin) i(vsrc) i(vdrain)
 wrdata match_drain.dat i(vmatch_drain) i(vmatch_rfout)
-wrdata board_paths.dat i(vboard_in) i(vboard_src) i(vboard_drain) i(vboard_rfout) i(vboard_rfgnd)
 alter @vrfin[acmag] = 0
 alter @vmatch_drain[acmag] = 0
-alter @vboard_in[acmag] = 0
-alter @vboard_src[acmag] = 0
-alter @vboard_drain[acmag] = 0
-alter @vboard_rfout[acmag] = 0
-alter @vboard_rfgnd[acmag] = 0
 
 alter @vsrc[acmag] = 1
 alter @vmatch_rfout[acmag] = 1
-alter @vboard_vss[acmag] = 1
 ac lin $points $start $stop
 wrdata hg_src.dat i(vrfin) i(vsrc) i(vdrain)
 wrdata match_rfout.dat i(vmatch_drain) i(vmatch_rfout)
-wrdata board_vss.dat i(vboard_vss) i(vboard_rfin)
 alter @vsrc[acmag] = 0
 alter @vmatch_rfout[acmag] = 0
-alter @vboard_vss[acmag] = 0
 
 alter @vdrain[acmag] = 1
 ac lin $points $start $stop
 wrdata hg_drain.dat i(vrfin) i(vsrc) i(vdrain)
 alter @vdrain[acmag] = 0
+
+* BOARD, ONE PAD AT A TIME
+alter @vboard_rfin[acmag] = 1
+ac lin $points $start $stop
+wrdata board_rfin.dat $board_currents
+alter @vboard_rfin[acmag] = 0
+
+alter @vboard_src[acmag] = 1
+ac lin $points $start $stop
+wrdata board_src.dat $board_currents
+alter @vboard_src[acmag] = 0
+
+alter @vboard_drain[acmag] = 1
+ac lin $points $start $stop
+wrdata board_drain.dat $board_currents
+alter @vboard_drain[acmag] = 0
+
+alter @vboard_pad_rfout[acmag] = 1
+ac lin $points $start $stop
+wrdata board_rfout.dat $board_currents
+alter @vboard_pad_rfout[acmag] = 0
+
+alter @vboard_rfgnd[acmag] = 1
+ac lin $points $start $stop
+wrdata board_rfgnd.dat $board_currents
+alter @vboard_rfgnd[acmag] = 0
 
 * DRAIN NOISE, RFIN AND SRC SHORTED
 alter @vrfin[acmag] = 1

@@ -9,14 +9,14 @@ the input stays matched when the gain changes. Every row is judged over the
 GNSS band from 1559 to 1610 MHz as well as at the carrier.
 
 ```
- 50 ohm  Lg 5.1 nH  bond  pad 200 fF                                 bond  Ld 14.6 nH to vdd
+ 50 ohm  Lg 6.8 nH  bond  ESD pad, 200 fF                            bond  Ld 14.6 nH to vdd
  source ---LLLL------+---[ rfin -|Cdc|- gate(M1) -- x -- M2 (2 units) -- drain ]---+---[ C1 ]--+-- bond --- rfout
                      |   [  snubber   |Cex|        |    M3 (6 units) -- vdd   ]       [    C2 ]  |
                     ===  [  src --- M1 source      g3 <- bairo_mode <- gain    ]       [ rfgnd ]--+-- 2 bonds, lead 9
                          [   |  damper   bias mirror <- iref  vcas 0.8 vdd     ]       bairo_match
                          [   |           en -> divider switch, mirror pull-down,    ]
                          [   |                 g3 hold                              ]
-                             src bond + via, 1.1 nH, to board ground
+                             src bond, coupled to the rfin bond, + 0.6 nH board coil, 1.6 nH to board ground
 ```
 
 In high gain g3 is held at vss, M3 is off and the whole signal current of M1
@@ -74,26 +74,41 @@ with 0.5 mm pitch (JEDEC MO-220, the outline of NXP's SOT758-2 HVQFN16).
 The paddle is soldered to board ground. The vias under the paddle and
 beside the rfgnd lead are fixture parameters (none under the paddle and
 0.1 nH under rfgnd as simulated; `make board-via` puts 0.2 nH under each).
-Every pad but src has its own bond wires, each modelled as a separate
-inductor and resistor in `benches/fixture.spice`, so every row is measured
-through the package. No node of any subcircuit is named gnd, because
-ngspice would take it as node 0.
+Every pad has its own bond wires and its own pad model in
+`benches/fixture.spice`, so every row is measured through the package and
+the pads. No node of any subcircuit is named gnd, because ngspice would take
+it as node 0.
 
-| lead | pad | bonds | board side | what the return carries |
-|---|---|---|---|---|
-| 2 | rfin | 1 | gate coil from the 50 ohm source | input signal, with the 200 fF pad capacitance to vss |
-| 3 | src | 1 | ground via to board ground (0.1 nH) | stack current and the signal current of M1, apart from vss |
-| 5 | iref | 1 | 200 uA reference | |
-| 6 | gain | 1 | mode pin | |
-| 7 | en | 1 | enable pin | |
-| 9 | rfgnd | 2, side by side | ground via to board ground (0.1 nH) | the output match's shunt and load currents |
-| 10 | rfout | 1 | 50 ohm load | |
-| 12 | drain | 1 | load coil from vdd | |
-| 13, 14 | vdd | 2, one to each lead | supply | supply current, the low-gain share of the signal current |
-| paddle | vss | 8 down-bonds | board ground | cascode-gate bypass, mode capacitor, bias, mode and enable returns, supply decoupling |
+| lead | pad | bonds | pad cell and protection | board side | what the return carries |
+|---|---|---|---|---|---|
+| 2 | rfin | 1 | analog pad with minimal ESD (one diode to vssio, one to vddio), 200 fF of pad metal | gate coil from the 50 ohm source | input signal |
+| 3 | none | | | board ground, between rfin and src | |
+| 4 | src | 1 | bond pad, no protection | source coil to board ground | stack current and the signal current of M1, apart from vss |
+| 5 | iref | 1 | bond pad, no protection | 200 uA reference | |
+| 6 | gain | 1 | bond pad, no protection | mode pin | |
+| 7 | en | 1 | bond pad, no protection | enable pin | |
+| 9 | rfgnd | 2, side by side | bond pad, no protection | ground via to board ground (0.1 nH) | the output match's shunt and load currents |
+| 10 | rfout | 1 | analog pad with minimal ESD | 50 ohm load | |
+| 12 | drain | 1 | bond pad, no protection | load coil from vdd | |
+| 13, 14 | vdd | 2, one to each lead | bond pad, no protection | supply | supply current, the low-gain share of the signal current |
+| paddle | vss | 8 down-bonds | | board ground | cascode-gate bypass, mode capacitor, bias, mode and enable returns, supply decoupling |
 
-Leads 1, 4, 8, 11, 15 and 16 are not connected and go to board ground.
-Lead 8 keeps en apart from rfgnd, and lead 11 keeps rfout and drain apart.
+Leads 1, 3, 8, 11, 15 and 16 are not connected and go to board ground.
+Lead 3 keeps src one lead away from rfin, lead 8 keeps en apart from rfgnd,
+and lead 11 keeps rfout and drain apart.
+
+Only rfin and rfout carry ESD protection: the two diodes of the kit's
+`sky130_ef_io__analog_minesd_pad` (a pw2nd_11v0 diode from vssio and a
+pd2nw_11v0 diode to vddio, 50 um2 each, about 80 fF together at 3.3 V).
+vssio is board ground and vddio a second supply of 3.0 to 3.6 V (3.3 V at
+tt, 3.0 V at the slow corners and 3.6 V at fast_cold). src, drain and rfgnd
+have no protection of their own: src and rfgnd are ground returns, and the
+drain sits at vdd and swings about 1 V above it, so a diode to vddio would
+conduct whenever vddio is below vdd (47.6 mA through the load coil with
+vddio off). The chip that instantiates Bairo must protect those pins at its
+own level. Every pad other than rfin is a 60 x 60 um metal-5 bond pad,
+32.08 fF to the substrate by the kit's Magic figures (6.32 aF/um2 and
+38.85 aF/um of edge).
 
 Each bond is 25 um gold. Signal and supply pads bond to their leads with
 1.0 mm of wire and the down-bonds are 0.5 mm long. We take 1 nH/mm from
@@ -106,38 +121,49 @@ frequency because it damps least. The search for a package maker's table of
 lead and bond parasitics found none with readable figures, so these
 per-length figures and our wire lengths stand in for one.
 
-The vss down-bonds stand side by side at 0.1 mm pitch, so each pair is
-coupled by the mutual inductance of parallel straight filaments (F. W.
-Grover, "Inductance Calculations", the chapter on parallel straight
-filaments of equal length). The eight then act as about 140 pH instead of
-62 pH. The two 1 mm rfgnd bonds are coupled the same way and act as about
-0.71 nH.
+Every pair of bonds on one side of the package is coupled by the mutual
+inductance of parallel straight filaments of equal length at the lead
+pitch (F. W. Grover, "Inductance Calculations", the chapter on parallel
+straight filaments of equal length), with the sign of each K line set by
+the direction in which its inductors are written. `benches/downbond_coupling.py`
+types the K lines out as expressions of the bond length, and a test checks
+that the fixture holds exactly its lines. The rfin and src bonds, one lead
+apart, share 0.093 nH, which subtracts from the degeneration because the
+gate current enters the die and the source current leaves it. With src on
+lead 3 it was 0.165 nH. The eight vss down-bonds at 0.1 mm pitch act as
+about 140 pH instead of 62 pH, and the two rfgnd bonds as about 0.71 nH.
+Bonds on different sides cross at right angles and are not coupled. The
+coupling of the down-bonds to the lead bonds is not modelled.
 
 The board parts:
 
-- The gate coil is a Coilcraft 0402CS-5N1 (5.1 nH, Q 30 kept as the fixed
-  series resistor). Its self-resonance, 4.8 GHz typical in the electrical
+- The gate coil is a Coilcraft 0402CS-6N8 (6.8 nH, Q 30 kept as the fixed
+  series resistor). Its self-resonance, at least 4.8 GHz in the electrical
   specifications table of "Chip Inductors 0402CS Series" (Coilcraft), is a
-  capacitor across the coil.
-- The source coil absorbs the src bond: the 1 nH bond and 0.1 nH of
-  ground via beside the src lead are the whole degeneration, modelled as
-  one lumped coil of Q 10. With more inductance on src the input resistance
-  turns negative near 10 GHz.
+  capacitor across the coil, placed at that minimum.
+- The source coil is 0.6 nH on the board (a printed coil and the ground via
+  beside the src lead) in series with the 1 nH src bond, modelled as one
+  lumped coil of 1.6 nH and Q 10. The pads' capacitance across the
+  capacitive core divides its input resistance by about 1.6, and the
+  board's 0.6 nH gives it back.
 - The load coil is 14.6 nH on the board, 15.6 nH with the drain bond. It
   was tuned once with C1 and C2 on the extracted core and match, with the
-  rfgnd return in place, for the high-gain S21 of the worst corner, and
-  then frozen.
+  rfgnd return in place, and then frozen. A scan of the load coil and C1
+  with the pads in place kept these values (S21 traded against S11 through
+  the stage's reverse path).
 
 On the die, a 20 pF supply decoupling capacitor in series with 25 ohm ties
 vdd to vss. The resistance damps the loop of the vdd bonds, the capacitor
-and the down-bonds, which otherwise resonates near 1 to 1.5 GHz. About
-100 ohm from src to vss and a snubber of 0.08 pF and 100 ohm from rfin to
-vss damp the source resonance near 10 GHz and above, and about 45 ohm of
-stoppers in the main units' drains damp the stack's negative drain
-resistance from 4 to 10 GHz. In the match, 12.5 ohm in series with C2
+and the down-bonds, which otherwise resonates near 1 to 1.5 GHz. Two bars
+of about 100 ohm from src to vss and a snubber of 0.08 pF and 100 ohm from
+rfin to vss damp the source resonance near 10 GHz and above, which the
+rfin-src coupling would otherwise take below K = 1 near 12.5 GHz, and about
+45 ohm of stoppers in the main units' drains damp the stack's negative
+drain resistance from 4 to 10 GHz. In the match, 12.5 ohm in series with C2
 damps its resonance with the rfgnd bonds near 5 to 6 GHz, and 2.1 kohm from
 rfout to rfgnd holds abs(delta) below 1 at the bottom of the sweep. Each of
-these was kept after a run with and without it (`make loss-elements`).
+these was kept after a run with and without it (`make loss-elements`, on
+the design before the pads).
 
 ## Results
 

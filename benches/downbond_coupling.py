@@ -11,10 +11,9 @@ END = "* END COUPLING"
 # bonds and the down-bonds sit 0.1 mm apart. lead_first tells which end of
 # the wire the inductor's first node is on, which signs its K lines.
 SIDES = {
-    # leads 1 to 4: lead 3 is grounded on the board and has no bond
+    # leads 1 to 4: rfin alone on lead 2
     "input": [
         ("lrfin", 0.5, 1.0, "1n*bond_scale", True),
-        ("lls", 1.5, 1.0, "ls*ls_scale + 1n*bond_scale", False),
     ],
     # leads 5 to 8
     "control": [
@@ -29,10 +28,11 @@ SIDES = {
         ("lrfout", 0.5, 1.0, "1n*bond_scale", True),
         ("ldrain", 1.5, 1.0, "1n*bond_scale", True),
     ],
-    # leads 13 and 14
+    # leads 13 to 16: vdd on 13 and 14, src on 16 beside rfin's corner
     "supply": [
         ("lvdd1", 0.0, 1.0, "1n*bond_scale", True),
         ("lvdd2", 0.5, 1.0, "1n*bond_scale", True),
+        ("lls", 1.5, 1.0, "ls*ls_scale + 1n*bond_scale", False),
     ],
     # eight down-bonds to the paddle
     "paddle": [(f"lvss{index}", 0.1 * (index - 1), 0.5, "0.5n*bond_scale", True) for index in range(1, 9)],

@@ -8,7 +8,7 @@
 * pessimistic case for the stability rows.
 .subckt bairo_fixture in srcret rfout iref gain en vdd vddio board
 + pad_rfin pad_src pad_drain pad_rfout pad_rfgnd pad_iref pad_gain pad_en pad_vdd pad_vss
-+ lg=6.8n srf=4.8g srf_scale=1 ls=0.6n ld=14.6n bond_scale=1 via_paddle=0 via_rfgnd=0.1n
++ lg=6.8n srf=4.8g srf_scale=1 ls=0.45n ld=14.6n bond_scale=1 via_paddle=0 via_rfgnd=0.1n
 + lg_scale=1 ls_scale=1 ld_scale=1
 
 * GATE COIL, Q 30
@@ -36,13 +36,15 @@ xpad_en pad_en pad_vss bairo_pad
 xpad_vdd pad_vdd pad_vss bairo_pad
 
 * SOURCE COIL, Q 10
-* src bonds to lead 4, with lead 3 grounded on the board between it and
-* rfin. The src bond and the board's part of the coil (ls, a printed coil
-* and the ground via beside the src lead) are one lumped coil of Q 10, like
-* the load coil, so the src bond has no instance of its own below. ls is
-* 0.6 nH: the pads' capacitance across the capacitive core divides its
-* input resistance by about 1.6, and the 0.1 nH of via alone left S11 above
-* -8.1 dB in the band at slow_hot whatever the gate coil.
+* src bonds to lead 16, on the side next to rfin's lead 2, so the two bonds
+* cross at right angles and share no mutual inductance. Beside lead 3 the
+* rfin bond's coupling (0.093 nH) cancelled part of the degeneration and of
+* the damping of the source resonance. The src bond and the board's part of
+* the coil (ls, a printed coil and the ground via beside the src lead) are
+* one lumped coil of Q 10, like the load coil, so the src bond has no
+* instance of its own below. ls is 0.45 nH: the pads' capacitance across
+* the capacitive core divides its input resistance by about 1.6, and the
+* 0.1 nH of via alone left S11 above -10 dB in the band.
 lls pad_src source_coil {ls*ls_scale + 1n*bond_scale}
 rls source_coil srcret {9.898656e9*(ls*ls_scale + 1n*bond_scale)/10}
 
@@ -125,7 +127,6 @@ rvss8 vss_wire8 pad_vss {10m*bond_scale}
 * are coupled among themselves only: they leave the die below the lead
 * bonds' line, and their coupling to the lead bonds is not modelled.
 * BEGIN COUPLING, typed out by benches/downbond_coupling.py
-krfin_ls lrfin lls {-bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(ls*ls_scale + 1n*bond_scale))}
 kiref_gain liref lgain {bond_mutual(1*bond_scale, 0.5)/sqrt((1n*bond_scale)*(1n*bond_scale))}
 kiref_en liref len {bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(1n*bond_scale))}
 kgain_en lgain len {bond_mutual(1*bond_scale, 0.5)/sqrt((1n*bond_scale)*(1n*bond_scale))}
@@ -136,6 +137,8 @@ krfgnd2_rfout lrfgnd2 lrfout {bond_mutual(1*bond_scale, 0.45)/sqrt((1n*bond_scal
 krfgnd2_drain lrfgnd2 ldrain {bond_mutual(1*bond_scale, 1.45)/sqrt((1n*bond_scale)*(1n*bond_scale))}
 krfout_drain lrfout ldrain {bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(1n*bond_scale))}
 kvdd1_vdd2 lvdd1 lvdd2 {bond_mutual(1*bond_scale, 0.5)/sqrt((1n*bond_scale)*(1n*bond_scale))}
+kvdd1_ls lvdd1 lls {-bond_mutual(1*bond_scale, 1.5)/sqrt((1n*bond_scale)*(ls*ls_scale + 1n*bond_scale))}
+kvdd2_ls lvdd2 lls {-bond_mutual(1*bond_scale, 1)/sqrt((1n*bond_scale)*(ls*ls_scale + 1n*bond_scale))}
 kvss1_vss2 lvss1 lvss2 {bond_mutual(0.5*bond_scale, 0.1)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
 kvss1_vss3 lvss1 lvss3 {bond_mutual(0.5*bond_scale, 0.2)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}
 kvss1_vss4 lvss1 lvss4 {bond_mutual(0.5*bond_scale, 0.3)/sqrt((0.5n*bond_scale)*(0.5n*bond_scale))}

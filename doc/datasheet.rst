@@ -30,7 +30,7 @@ Block diagram
                         |   bairo_decap, vdd to vss     |                                            |
                         +------------------------------ src -----------------------------------------+
                                                         |
-                                  src bond and 0.6 nH board coil, 1.6 nH, to board ground
+                                  src bond and 0.45 nH board coil, 1.45 nH, to board ground
 
 In high gain g3 is held at vss, M3 is off and the whole signal current of
 M1 reaches the load. In low gain g3 is driven to vcas, the eight identical
@@ -68,7 +68,7 @@ and each pad modelled in the board fixture.
      - RF input after the off-chip gate coil, DC-blocked on chip
      - analog pad with minimal ESD, 200 fF of pad metal
    * - src
-     - 4
+     - 16
      - 1
      - inout
      - source of the input device, to the source coil
@@ -122,9 +122,9 @@ and each pad modelled in the board fixture.
      - returns of the cascode-gate bypass, mode capacitor, bias and decoupling
      -
 
-Leads 1, 3, 8, 11, 15 and 16 are not connected and go to board ground.
-Lead 3 keeps src one lead away from rfin, which cuts their bonds' mutual
-inductance from 0.165 to 0.093 nH.
+Leads 1, 3, 4, 8, 11 and 15 are not connected and go to board ground. src
+sits on lead 16, on the side next to rfin's, so their bonds cross at right
+angles and share no mutual inductance.
 
 Only rfin and rfout are protected, by the two diodes of the kit's analog
 pad with minimal ESD (``sky130_ef_io__analog_minesd_pad``): a pw2nd_11v0
@@ -159,7 +159,7 @@ Operating conditions
    * - pad supply vddio (rfin and rfout diodes), vssio on board ground
      - 3.0 to 3.6 V
    * - board parts
-     - gate coil 6.8 nH (Coilcraft 0402CS-6N8), source coil 0.6 nH beside the 1 nH src bond, load coil 14.6 nH
+     - gate coil 6.8 nH (Coilcraft 0402CS-6N8), source coil 0.45 nH beside the 1 nH src bond, load coil 14.6 nH
 
 The sign-off runs every row at these corners:
 

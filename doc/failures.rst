@@ -497,11 +497,12 @@ Input match and stability with the package's coupling
   leaves it on lead 3, so the mutual inductance subtracts from the
   degeneration in the input resistance, and from the damping of the source
   resonance near 13 GHz.
-- Fix: src moved to lead 4 with lead 3 grounded between (0.093 nH), every
-  pair of bonds on a side coupled in the fixture, and the input retuned
-  with the pads in place (next two entries). These figures come from decks
-  of the earlier netlists edited by hand, which are not part of the
-  project.
+- Fix: every pair of bonds on a side of the package coupled in the
+  fixture, and src moved away from rfin: first to lead 4 with lead 3
+  grounded between (0.093 nH), then to lead 16, on the side next to rfin's,
+  where the two bonds cross at right angles and do not couple (next two
+  entries). These figures come from decks of the earlier netlists edited
+  by hand, which are not part of the project.
 
 Pads divide the input resistance
 --------------------------------
@@ -516,10 +517,13 @@ Pads divide the input resistance
   about 9% of the degeneration. Cex and the gate coil alone reached
   -8.07 dB at best, because a smaller Cex lowers Ct only a little against
   Cgs and the Miller capacitance.
-- Fix: 0.6 nH of board source coil beside the src bond (1.6 nH in all),
-  a 6.8 nH gate coil (Coilcraft 0402CS-6N8) and Cex at 0.06 pF. The worst
-  S11 in the band is now below -9.5 dB. More source coil reaches -10 dB,
-  but the noise figure at slow_hot then passes 2.8 dB.
+- Fix: a 6.8 nH gate coil (Coilcraft 0402CS-6N8), Cex at 0.06 pF and more
+  source coil. With src on lead 4, 0.6 nH of board coil beside the src bond
+  brought the worst band S11 to -9.57 dB (low gain, fast_cold), and three
+  sweeps of the gate, source and load coils met both -10 dB aims only with
+  a noise figure of 2.84 dB or more at slow_hot. With src on lead 16 and no
+  coupling left, 0.45 nH of board coil gives -10.38 dB in high gain and
+  -10.61 dB in low gain at the worst corner, with 2.69 dB of noise figure.
 
 Stability near 12.5 GHz with the coupled package
 ------------------------------------------------
@@ -531,9 +535,49 @@ Stability near 12.5 GHz with the coupled package
   above 1.05 to 30 GHz) and the src pad's 32 fF, which together undo the
   damping of the source resonance.
 - Fix: a second damper bar (about 50 ohm from src to vss), for 0.05 dB of
-  noise figure at slow_hot. A larger snubber also held K, for 0.2 dB.
-  A 0.5 pF MIM in series with the damper, meant to keep it off the band,
-  made a new resonance with the source coil and took K to -0.88 near
-  10.7 GHz, and a 0.03 pF snubber took it to 0.31. Both were dropped.
-  These figures come from tuning decks of the extracted netlists that are
-  not part of the project.
+  noise figure at slow_hot, and src moved to lead 16, which takes the
+  coupling away. K is now at least 1.07 from 10 to 30 GHz at every corner.
+  A larger snubber also held K, for 0.2 dB of noise figure. A 0.5 pF MIM
+  in series with the damper, meant to keep it off the band, made a new
+  resonance with the source coil and took K to -0.88 near 10.7 GHz, and a
+  0.03 pF snubber took it to 0.31. Both were dropped. These figures come
+  from tuning decks of the extracted netlists that are not part of the
+  project.
+
+Compression bench stopped by the pad diodes
+-------------------------------------------
+
+- Symptom: with the kit's pad diodes in the fixture, the compression bench
+  stopped at every corner with a time step too small, first at -28 dBm in
+  high gain (at pad_drain), and once that was mended between -7 and -1 dBm
+  in one mode or the other (at vddio's source). At tt a high-gain sweep ran
+  15 minutes before stopping.
+- Cause: ngspice's level-3 diode starts the sidewall charge above fcs times
+  php of forward bias from the bottom junction's F1, not the sidewall's
+  own, so the pw2nd diode's charge jumps by about 2 fC as soon as rfout
+  swings 0.15 V below vssio. Without the sidewall capacitance, or with fcs
+  at 0.9, the sweep ran on. Above about -7 dBm the rfout diode clamps the
+  output near -0.6 V, and the runs stopped there too. The kit's pd2nw diode
+  stops a plain 1 V swing through 50 ohm as it turns forward. Only a zero
+  series resistance let it run, and that moved the pad diodes' forward
+  current at 0.75 V by more than a hundredfold, so it is not used.
+- Fix: the pw2nd diode is the kit's model in two devices, one with every
+  current and the bottom charge, one with only the sidewall charge and its
+  own F1 (the pad_diode bench holds the pair within 0.03% of the kit's
+  current and 1e-14 of its capacitance at every corner). The sweep stops at
+  -10 dBm, 1.5 dB or more past the low-gain 1 dB point, and a sweep that
+  never compresses by 1 dB still fails. The pd2nw diode stays the kit's
+  own, since it is reverse-biased in every bench.
+
+Every bond 50% longer
+---------------------
+
+- Symptom: ``make package-long`` gives high-gain K of 0.75 near 10 GHz at
+  fast_cold, where the design before the pads held 1.89.
+- Cause: no single element. Without the output bonds' coupling K rose to
+  0.88, and without rfout's pad diodes to 0.96. With src still on lead 4,
+  a third damper bar took it to 0.02. A 0.098 pF snubber held it at 1.03, but left the noise figure
+  at 2.78 dB and the high-gain band S11 at -9.98 dB on the nominal package.
+- Fix: none in the design. The nominal package meets every row and aim,
+  and the bond lengths that hold K above 1 are stated with the package
+  (``make package-long`` and the bond-length record in the records).

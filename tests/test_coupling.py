@@ -42,9 +42,9 @@ def test_far_filaments_follow_the_dipole_limit():
 
 # SIGNS
 
-def test_rfin_and_src_are_coupled_with_opposite_sign():
+def test_src_written_pad_to_lead_takes_the_opposite_sign():
     lines = coupling.coupling_lines()
-    line = next(line for line in lines if line.startswith("krfin_ls "))
+    line = next(line for line in lines if line.startswith("kvdd2_ls "))
     assert "{-bond_mutual(1*bond_scale, 1)" in line
 
 
@@ -58,6 +58,7 @@ def test_bonds_on_different_sides_are_not_coupled():
     lines = coupling.coupling_lines()
     assert not any(" lrfin " in line and " ldrain" in line for line in lines)
     assert not any(" lls " in line and " liref" in line for line in lines)
+    assert not any(" lrfin " in line and " lls" in line for line in lines)
 
 
 def test_unequal_lengths_are_refused(monkeypatch):
@@ -75,6 +76,7 @@ def test_fixture_holds_the_typed_lines():
 
 def test_changed_coupling_line_fails(tmp_path):
     text = FIXTURE.read_text().replace("{-bond_mutual(1*bond_scale, 1)", "{bond_mutual(1*bond_scale, 1)")
+    assert text != FIXTURE.read_text()
     changed = tmp_path / "fixture.spice"
     changed.write_text(text)
     assert check(changed).returncode == 1
@@ -94,5 +96,5 @@ def test_missing_formula_fails(tmp_path):
 
 
 def test_coupling_factor_at_nominal_length():
-    # rfin and src one lead apart with lead 3 between: 0.0934 nH over sqrt(1 nH x 1.6 nH)
-    assert coupling.mutual_nh(1.0, 1.0) / math.sqrt(1.0 * 1.6) == pytest.approx(0.0739, abs=2e-4)
+    # src two leads from vdd's second bond: 0.0934 nH over sqrt(1 nH x 1.45 nH)
+    assert coupling.mutual_nh(1.0, 1.0) / math.sqrt(1.0 * 1.45) == pytest.approx(0.0776, abs=2e-4)

@@ -16,7 +16,7 @@ GNSS band from 1559 to 1610 MHz as well as at the carrier.
                          [   |  damper   bias mirror <- iref  vcas 0.8 vdd     ]       bairo_match
                          [   |           en -> divider switch, mirror pull-down,    ]
                          [   |                 g3 hold                              ]
-                             src bond, coupled to the rfin bond, + 0.6 nH board coil, 1.6 nH to board ground
+                             src bond (lead 16) + 0.45 nH board coil, 1.45 nH to board ground
 ```
 
 In high gain g3 is held at vss, M3 is off and the whole signal current of M1
@@ -82,8 +82,6 @@ it as node 0.
 | lead | pad | bonds | pad cell and protection | board side | what the return carries |
 |---|---|---|---|---|---|
 | 2 | rfin | 1 | analog pad with minimal ESD (one diode to vssio, one to vddio), 200 fF of pad metal | gate coil from the 50 ohm source | input signal |
-| 3 | none | | | board ground, between rfin and src | |
-| 4 | src | 1 | bond pad, no protection | source coil to board ground | stack current and the signal current of M1, apart from vss |
 | 5 | iref | 1 | bond pad, no protection | 200 uA reference | |
 | 6 | gain | 1 | bond pad, no protection | mode pin | |
 | 7 | en | 1 | bond pad, no protection | enable pin | |
@@ -91,10 +89,12 @@ it as node 0.
 | 10 | rfout | 1 | analog pad with minimal ESD | 50 ohm load | |
 | 12 | drain | 1 | bond pad, no protection | load coil from vdd | |
 | 13, 14 | vdd | 2, one to each lead | bond pad, no protection | supply | supply current, the low-gain share of the signal current |
+| 16 | src | 1 | bond pad, no protection | source coil to board ground | stack current and the signal current of M1, apart from vss |
 | paddle | vss | 8 down-bonds | | board ground | cascode-gate bypass, mode capacitor, bias, mode and enable returns, supply decoupling |
 
-Leads 1, 3, 8, 11, 15 and 16 are not connected and go to board ground.
-Lead 3 keeps src one lead away from rfin, lead 8 keeps en apart from rfgnd,
+Leads 1, 3, 4, 8, 11 and 15 are not connected and go to board ground.
+src sits on lead 16, on the side next to rfin's, so the rfin and src bonds
+cross at right angles and do not couple. Lead 8 keeps en apart from rfgnd,
 and lead 11 keeps rfout and drain apart.
 
 Only rfin and rfout carry ESD protection: the two diodes of the kit's
@@ -127,10 +127,12 @@ pitch (F. W. Grover, "Inductance Calculations", the chapter on parallel
 straight filaments of equal length), with the sign of each K line set by
 the direction in which its inductors are written. `benches/downbond_coupling.py`
 types the K lines out as expressions of the bond length, and a test checks
-that the fixture holds exactly its lines. The rfin and src bonds, one lead
-apart, share 0.093 nH, which subtracts from the degeneration because the
-gate current enters the die and the source current leaves it. With src on
-lead 3 it was 0.165 nH. The eight vss down-bonds at 0.1 mm pitch act as
+that the fixture holds exactly its lines. rfin and src have their bonds on
+adjacent sides. Side by side, their mutual inductance (0.165 nH one lead
+apart, 0.093 nH two leads apart) subtracted from the degeneration, because
+the gate current enters the die and the source current leaves it, and it
+took high-gain K below 1 near 12.5 GHz. The src bond now couples only to
+the two vdd bonds (0.093 and 0.063 nH). The eight vss down-bonds at 0.1 mm pitch act as
 about 140 pH instead of 62 pH, and the two rfgnd bonds as about 0.71 nH.
 Bonds on different sides cross at right angles and are not coupled. The
 coupling of the down-bonds to the lead bonds is not modelled.
@@ -141,11 +143,11 @@ The board parts:
   series resistor). Its self-resonance, at least 4.8 GHz in the electrical
   specifications table of "Chip Inductors 0402CS Series" (Coilcraft), is a
   capacitor across the coil, placed at that minimum.
-- The source coil is 0.6 nH on the board (a printed coil and the ground via
-  beside the src lead) in series with the 1 nH src bond, modelled as one
-  lumped coil of 1.6 nH and Q 10. The pads' capacitance across the
+- The source coil is 0.45 nH on the board (a printed coil and the ground
+  via beside the src lead) in series with the 1 nH src bond, modelled as
+  one lumped coil of 1.45 nH and Q 10. The pads' capacitance across the
   capacitive core divides its input resistance by about 1.6, and the
-  board's 0.6 nH gives it back.
+  board's 0.45 nH gives it back.
 - The load coil is 14.6 nH on the board, 15.6 nH with the drain bond. It
   was tuned once with C1 and C2 on the extracted core and match, with the
   rfgnd return in place, and then frozen. A scan of the load coil and C1
@@ -156,8 +158,7 @@ On the die, a 20 pF supply decoupling capacitor in series with 25 ohm ties
 vdd to vss. The resistance damps the loop of the vdd bonds, the capacitor
 and the down-bonds, which otherwise resonates near 1 to 1.5 GHz. Two bars
 of about 100 ohm from src to vss and a snubber of 0.08 pF and 100 ohm from
-rfin to vss damp the source resonance near 10 GHz and above, which the
-rfin-src coupling would otherwise take below K = 1 near 12.5 GHz, and about
+rfin to vss damp the source resonance near 10 GHz and above, and about
 45 ohm of stoppers in the main units' drains damp the stack's negative
 drain resistance from 4 to 10 GHz. In the match, 12.5 ohm in series with C2
 damps its resonance with the rfgnd bonds near 5 to 6 GHz, and 2.1 kohm from

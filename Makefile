@@ -39,17 +39,17 @@ sim: setup
 
 # RECORDED RUNS
 
-# trap against gear and against half the step, every transient figure, with .ac beside it
+# trap against gear and against half the step, every transient figure, with .ac beside it; the corners side by side
 CONVERGENCE_CORNERS ?= tt slow_cold
 CONVERGENCE_RUN = $(SIGNOFF) sim $(CONFIG) compression function supply --samples 0 -j 3
 convergence: setup
 	rm -rf build/convergence
 	for corner in $(CONVERGENCE_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) sparam --corner $$corner --samples 0 --out build/convergence/$$corner/ac; \
+	  ( $(SIGNOFF) sim $(CONFIG) sparam --corner $$corner --samples 0 --out build/convergence/$$corner/ac; \
 	  $(CONVERGENCE_RUN) --corner $$corner --at tran_gear=0 --at tran_half=0 --out build/convergence/$$corner/trap; \
 	  $(CONVERGENCE_RUN) --corner $$corner --at tran_gear=1 --at tran_half=0 --out build/convergence/$$corner/gear; \
-	  $(CONVERGENCE_RUN) --corner $$corner --at tran_gear=0 --at tran_half=1 --out build/convergence/$$corner/half; \
-	done
+	  $(CONVERGENCE_RUN) --corner $$corner --at tran_gear=0 --at tran_half=1 --out build/convergence/$$corner/half ) & \
+	done; wait
 	env PYTHONPATH=python $(PYTHON) -m bairo.convergence build/convergence $(CONVERGENCE_CORNERS) | tee build/convergence/table.md
 
 # the turnon and powerdown benches with trap, gear and half the step, at tt and slow_cold

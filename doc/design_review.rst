@@ -20,7 +20,10 @@ DC (24 to 33 uA in the damper) and large signal (the low-gain P1dB moved
 by 0.2 dB).
 
 R20 was found by rerunning the drawn core with a board via under the
-paddle. R21 to R25 come from a reading of the plan for power-down, the
+paddle. R27, R30, R32, R33 and R36 come from a review of the landed design
+against what a real package and the kit's pads bring to the RF pins, and
+were confirmed with decks made from the sign-off run's own (see the design
+failures notes for the reproduction of R27). R21 to R25 come from a reading of the plan for power-down, the
 drawn match and the band against the netlists, and their failing cases are
 hand estimates, which the runs in the last column confirm or correct.
 
@@ -371,3 +374,69 @@ on the extracted core unless they say otherwise.
        (at 1559 MHz at every corner), gain step 11.71 to 12.56 dB. ``make
        noise-minimum`` for where the minimum lies (1355 to 1415 MHz) and
        why it stays there.
+   * - R27
+     - high
+     - The rfin and src bonds sat on neighbouring leads (2 and 3) and the
+       fixture left them uncoupled. With Grover's 0.165 nH between them the
+       extracted sparam deck at tt gave low-gain S11 of -7.68 dB and
+       high-gain S11 of -8.43 dB, because the gate current enters the die and
+       the source current leaves it, so the coupling cancels part of the
+       degeneration.
+     - Every pair of bonds on a side of the package is coupled in the
+       fixture, typed out by ``benches/downbond_coupling.py`` from the lead
+       pitch and bond lengths and signed by the direction in which each
+       inductor is written. src moved to lead 16, on the side next to
+       rfin's, where the two bonds cross at right angles. rfin and rfout
+       carry the kit's minimal-ESD pad diodes, the other pins 60 x 60 um
+       bond pads. The input was retuned once with all of it in place
+       (6.8 nH gate coil, 0.45 nH board source coil, Cex 0.06 pF, two
+       damper bars).
+     - ``signoff run``: worst S11 over the band -10.38 dB in high gain and
+       -10.61 dB in low gain (slow_hot), both aims met. ``make package-long``,
+       ``make board-via``, ``make wideband`` and ``make crossings`` on the
+       final tree (records of the package and pads).
+   * - R30
+     - medium
+     - The plan's 0.15 pF budget on src counted M1's own drain junction,
+       137 to 172 fF alone, so no layout could meet it.
+     - The budget is replaced by what it was for: K above 1 and abs(delta)
+       below 1 from 10 to 30 GHz in both modes at every corner, from a second
+       sweep of the sparam bench. The layout report still prints the src
+       capacitance (90.5 fF as drawn, 58.8 fF less M1's well overlap, at
+       tt). The pending row is gone.
+     - Rows ``wide_hg_k``, ``wide_lg_k``, ``wide_hg_delta`` and
+       ``wide_lg_delta`` in ``signoff run``: K at least 1.07 and abs(delta)
+       at most 0.978 at every corner.
+   * - R32
+     - high
+     - The model bench measured the board with every path driven at once,
+       so it could not see the coupling between paths or the pads' diodes,
+       and would have misread a coupled gate path by 0.9 nH.
+     - The model bench drives each end of each board path alone, so the
+       gate and source paths are measured as a two-port and the output
+       bonds as a three-port with their mutual terms, and each pad's shunt
+       with its own source and vddio at the corner value. ``model.py``
+       solves the input and output nodes through those networks, with the
+       paths' noise as correlated EMFs.
+     - ``tests/test_model.py`` against a linear stand-in with mutual terms
+       and lossy pads (a flipped or doubled term is caught).
+       ``model.hg_s21_error_db`` at every corner in ``signoff run``.
+   * - R33
+     - high
+     - With the coupling, least high-gain K from 10 to 30 GHz fell to 0.64
+       at slow_cold and 0.37 at fast_cold. With src on lead 4 and the pads
+       in place it was still 0.886 near 12.5 GHz at fast_cold.
+     - A second damper bar and src on lead 16. The snubber and the pad
+       metal stay as drawn.
+     - The wide rows at every corner in ``signoff run``, and ``make
+       wideband`` at the corners and crossings. With every bond 50% longer
+       K falls to 0.75 near 10 GHz at fast_cold (``make package-long``),
+       which is recorded with the bond lengths that hold.
+   * - R36
+     - medium
+     - A pad diode from the drain to vddio would conduct whenever vddio is
+       below vdd (47.6 mA through the load coil with vddio off).
+     - The drain, src and rfgnd pads carry no diode. The datasheet says
+       that they have no protection of their own.
+     - The fixture, and the powerdown bench with vddio at its corner
+       value in ``signoff run``.

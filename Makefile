@@ -4,7 +4,7 @@ CONFIG := signoff/bairo.toml
 
 .PHONY: all setup signoff test datasheet model-schematic sim convergence crossings coil-srf-low package-long \
   noise-breakdown budgets switch-cost powerdown-crossings wideband board-via noise-minimum turnon-convergence records records-transistor \
-  loss-elements match-tune s11-gate-coil s11-source-coil s11-load-coil clean
+  bond-length loss-elements match-tune s11-gate-coil s11-source-coil s11-load-coil clean
 
 all: setup
 
@@ -72,11 +72,12 @@ crossings: setup
 coil-srf-low: setup
 	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at srf_scale=0.8 --out build/signoff/coil-srf-low
 
-# 0.2 nH of board via under the paddle, under rfgnd, and under both
+# 0.2 nH of board via under the paddle, under rfgnd, and under both. A missed aim makes signoff exit with 1,
+# so each run goes on and the tables show what was met.
 board-via: setup layout
-	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0.2n --at via_rfgnd=0.1n --out build/board-via/paddle
-	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0 --at via_rfgnd=0.2n --out build/board-via/rfgnd
-	$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0.2n --at via_rfgnd=0.2n --out build/board-via/both
+	-$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0.2n --at via_rfgnd=0.1n --out build/board-via/paddle
+	-$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0 --at via_rfgnd=0.2n --out build/board-via/rfgnd
+	-$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at via_paddle=0.2n --at via_rfgnd=0.2n --out build/board-via/both
 	cat build/board-via/*/spec/table.md
 
 # noise minimum against the gate coil and Cex, at tt and slow_hot on the extracted core
@@ -86,6 +87,12 @@ noise-minimum: setup
 # every bond wire 50% longer
 package-long: setup
 	$(SIGNOFF) sim $(CONFIG) sparam noise --samples 0 -j 2 --at bond_scale=1.5 --out build/signoff/package-long
+
+# every bond 10 to 40% longer, for the longest bonds that hold the stability rows
+bond-length: setup
+	-$(SIGNOFF) sim $(CONFIG) sparam --samples 0 -j 2 --at bond_scale=1.1,1.2,1.3,1.4 --out build/bond-length
+	env PYTHONPATH=python $(PYTHON) -m bairo.sweeps build/bond-length/spec/values.csv \
+	  hg_stability_k,lg_stability_k,wide_hg_k,wide_lg_k,hg_s11,lg_s11 | tee build/bond-length/table.rst
 
 # stability rows swept to 30 GHz, at the corners and the crossings
 wideband: setup

@@ -186,27 +186,32 @@ cmetal pad substrate {metal}
 .subckt bairo_pad_esd pad substrate vssio vddio metal=32.08f
 cmetal pad substrate {metal}
 xdn vssio pad bairo_pw2nd_11v0 area=50 perim=102
-xdp pad vddio sky130_fd_pr__diode_pd2nw_11v0 area=50 perim=102
+xdp pad vddio bairo_pd2nw_11v0 area=50 perim=102
 .ends bairo_pad_esd
 
-* PW2ND_11V0 IN TWO PARTS
-* The kit's sky130_fd_pr__diode_pw2nd_11v0 (its model ndiode_h, parameters
-* as the kit gives them), split in two devices. Above fcs times php of
-* forward bias ngspice's level-3 diode starts the sidewall charge from the
-* bottom junction's F1, not the sidewall's own, so the charge of this diode
-* jumps by about 2 fC there. With the kit's device the compression bench
-* stopped with a time step too small once rfout swung 0.15 V below vssio,
-* at -28 dBm in high gain. The first device is the
-* kit's model without sidewall capacitance, so every current and the bottom
-* charge are the kit's. The second holds only the sidewall charge, with its
-* bottom junction's pb, mj and tpb set to the sidewall's own so that its F1
-* is the sidewall's. The pad_diode bench compares the pair with the kit's
-* device. The pd2nw diode to vddio stays reverse-biased in every bench and
-* is the kit's own.
+* PAD DIODES IN TWO PARTS
+* The kit's sky130_fd_pr__diode_pw2nd_11v0 and sky130_fd_pr__diode_pd2nw_11v0
+* (their models ndiode_h and pdiode_h, parameters as the kit gives them),
+* each split in two devices. Above fcs times php of forward bias ngspice's
+* level-3 diode starts the sidewall charge from the bottom junction's F1,
+* not the sidewall's own, so the charge of the pw2nd diode jumps by about
+* 2 fC there. With the kit's devices the compression bench stopped with a
+* time step too small once rfout swung 0.15 V below vssio, at -28 dBm in
+* high gain, and the turn-on bench stopped at fast_cold as en rose in low
+* gain, at vddio's source. The first device of each pair is the kit's model
+* without sidewall capacitance, so every current and the bottom charge are
+* the kit's. The second holds only the sidewall charge, with its bottom
+* junction's pb, mj and tpb set to the sidewall's own so that its F1 is the
+* sidewall's. The pad_diode bench compares each pair with the kit's device.
 .subckt bairo_pw2nd_11v0 a c area=1 perim=1
 djunction a c bairo_pw2nd_junction area={area} pj={perim}
 dsidewall a c bairo_pw2nd_sidewall area={area} pj={perim}
 .ends bairo_pw2nd_11v0
+
+.subckt bairo_pd2nw_11v0 a c area=1 perim=1
+djunction a c bairo_pd2nw_junction area={area} pj={perim}
+dsidewall a c bairo_pd2nw_sidewall area={area} pj={perim}
+.ends bairo_pd2nw_11v0
 
 .model bairo_pw2nd_junction d level=3 tlevc=1 area=1e12
 + cj={0.0008512*1e-12*sw_func_nsd_pw_cj} mj=0.295 pb=0.72468 cta=0.00067434 tpb=0.001344
@@ -220,3 +225,16 @@ dsidewall a c bairo_pw2nd_sidewall area={area} pj={perim}
 + cj=0 mj=0.037586 pb=0.29067 cta=0.00067434 tpb=0.00099005
 + cjsw={8.5204e-011*1e-6*sw_func_nsd_pw_cj} mjsw=0.037586 php=0.29067 ctp=0.0002493 tphp=0.00099005
 + js=0 jsw=0 n=1.0773 eg=0.92 xti=0.76 tref=30
+
+.model bairo_pd2nw_junction d level=3 tlevc=1 area=1e12
++ cj={0.00077547*1e-12*sw_func_psd_nw_cj} mj=0.33956 pb=0.6587 cta=0.00096 tpb=0.001671
++ cjsw=0 mjsw=0.24676 php=1 ctp=3e-005 tphp=0
++ js=2.1483e-017 jsw=4.02e-018 n=1.3632 rs=600e-12 ik={4.76e-008/1e-12} ikr=0
++ bv={12.69/sw_func_psd_nw_cj} ibv=0.00106 trs=0 eg=1.05 xti=10 tref=30
++ tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
++ lm=0 lp=0 wm=0 wp=0 xm=0 xoi=10000 xom=10000 xp=0 xw=0
+
+.model bairo_pd2nw_sidewall d level=3 tlevc=1 area=1e12
++ cj=0 mj=0.24676 pb=1 cta=0.00096 tpb=0
++ cjsw={9.8717e-011*1e-6*sw_func_psd_nw_cj} mjsw=0.24676 php=1 ctp=3e-005 tphp=0
++ js=0 jsw=0 n=1.3632 eg=1.05 xti=10 tref=30

@@ -4,7 +4,7 @@ Datasheet
 Bairo is a 1575.42 MHz GPS L1 low-noise amplifier for SKY130. It is a
 cascode common-source stage with inductive source degeneration and a
 current-steering gain step. The gain pin selects high gain for weak
-satellites or low gain, about 12.9 dB lower, for a strong nearby blocker.
+satellites or low gain, about 12 dB lower, for a strong nearby blocker.
 The input device, its bias and its match do not change with the mode, so
 the input stays matched across the step.
 
@@ -135,6 +135,10 @@ drain swings about 1 V above vdd, so a diode from it to vddio would conduct
 whenever vddio is below vdd. The chip that places Bairo must protect these
 pins itself. Every pad but rfin is a 60 x 60 um metal-5 bond pad of about
 32 fF to the substrate.
+
+The bonds are 1.0 mm of 25 um gold to the leads and 0.5 mm down to the
+paddle. They must stay within 30% of these lengths: with every bond 40%
+longer, high-gain K falls below 1 near 10 GHz at fast_cold.
 
 Operating conditions
 --------------------

@@ -544,30 +544,33 @@ Stability near 12.5 GHz with the coupled package
   from tuning decks of the extracted netlists that are not part of the
   project.
 
-Compression bench stopped by the pad diodes
--------------------------------------------
+Transients stopped by the pad diodes
+------------------------------------
 
 - Symptom: with the kit's pad diodes in the fixture, the compression bench
   stopped at every corner with a time step too small, first at -28 dBm in
   high gain (at pad_drain), and once that was mended between -7 and -1 dBm
   in one mode or the other (at vddio's source). At tt a high-gain sweep ran
-  15 minutes before stopping.
+  15 minutes before stopping. The turn-on bench then stopped at fast_cold
+  0.36 ns after en rose in low gain, also at vddio's source.
 - Cause: ngspice's level-3 diode starts the sidewall charge above fcs times
   php of forward bias from the bottom junction's F1, not the sidewall's
   own, so the pw2nd diode's charge jumps by about 2 fC as soon as rfout
   swings 0.15 V below vssio. Without the sidewall capacitance, or with fcs
   at 0.9, the sweep ran on. Above about -7 dBm the rfout diode clamps the
-  output near -0.6 V, and the runs stopped there too. The kit's pd2nw diode
-  stops a plain 1 V swing through 50 ohm as it turns forward. Only a zero
-  series resistance let it run, and that moved the pad diodes' forward
-  current at 0.75 V by more than a hundredfold, so it is not used.
-- Fix: the pw2nd diode is the kit's model in two devices, one with every
-  current and the bottom charge, one with only the sidewall charge and its
-  own F1 (the pad_diode bench holds the pair within 0.03% of the kit's
-  current and 1e-14 of its capacitance at every corner). The sweep stops at
-  -10 dBm, 1.5 dB or more past the low-gain 1 dB point, and a sweep that
-  never compresses by 1 dB still fails. The pd2nw diode stays the kit's
-  own, since it is reverse-biased in every bench.
+  output near -0.6 V, and the runs stopped there too. The turn-on case ran
+  with the pd2nw diode split the same way or removed, and stopped with the
+  kit's device.
+- Fix: both pad diodes are the kit's models in two devices each, one with
+  every current and the bottom charge, one with only the sidewall charge
+  and its own F1. The pad_diode bench holds each pair within 0.03% of the
+  kit's current and 1e-14 of its capacitance at every corner. The
+  compression sweep stops at -10 dBm, 1.5 dB or more past the low-gain
+  1 dB point, and a sweep that never compresses by 1 dB still fails. In a
+  plain 1 V swing through 50 ohm the pd2nw pair still stops as it turns
+  forward, as the kit's device does. Only a zero series resistance let it
+  run, and that moved its forward current at 0.9 V by a factor of about
+  400, so it is not used. No bench drives that diode forward.
 
 Every bond 50% longer
 ---------------------

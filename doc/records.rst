@@ -3,7 +3,11 @@ Records
 
 These runs are outside CI. Each section names the make target that made
 it; every figure is from the extracted core in the package fixture unless
-the section says otherwise.
+the section says otherwise. The sections below were made on the design
+before the package's bonds were coupled and the kit's pads were added (src
+on lead 3, a 5.1 nH gate coil, Cex at 0.16 pF and one damper bar). The
+records rerun on the final design, with the pads, the coupled bonds and
+src on lead 16, are in ``doc/records_package.rst``.
 
 Transient convergence
 ---------------------

@@ -137,6 +137,11 @@ about 140 pH instead of 62 pH, and the two rfgnd bonds as about 0.71 nH.
 Bonds on different sides cross at right angles and are not coupled. The
 coupling of the down-bonds to the lead bonds is not modelled.
 
+Bonds must stay within 30% of these lengths (1.3 mm to the leads, 0.65 mm
+down to the paddle). With every bond 40% longer, high-gain K falls to 0.93
+at fast_cold, and with 50% to 0.76 (`make bond-length`, `make
+package-long`).
+
 The board parts:
 
 - The gate coil is a Coilcraft 0402CS-6N8 (6.8 nH, Q 30 kept as the fixed

@@ -43,9 +43,12 @@ ren ensrc en 1k
 
 .control
 option noinit
-if tran_gear > 0
-  option method=gear
-end
+* Gear whatever tran_gear says. This bench reads a DC leakage near 1 nA with
+* no tone, and after en falls trap rings at half the step rate on the pads'
+* network: at tt and slow_cold its peaks read 57 to 360 nA and its mean up
+* to 13 nA, where gear reads a flat 0.3 to 0.7 nA. make turnon-convergence
+* still compares the step and half of it.
+option method=gear
 set wr_singlescale
 set wr_vecnames
 set tstep = "2n"

@@ -584,3 +584,18 @@ Every bond 50% longer
 - Fix: none in the design. The nominal package meets every row and aim,
   and the bond lengths that hold K above 1 are stated with the package
   (``make package-long`` and the bond-length record in the records).
+
+Power-down current ringing with trap
+------------------------------------
+
+- Symptom: with the pads in place, the powerdown bench read 127 to 257 nA
+  at the corners with the reference off, against about 1 nA before. The
+  current in the window carried a ripple of about 190 nA at 0.25 GHz, half
+  the rate of the bench's 2 ns step, around a mean of about 1 nA.
+- Cause: trap's point-to-point ringing on a stiff node of the pads'
+  network after en falls. Half the step rang as well, while gear read a
+  flat 0.3 to 0.7 nA at tt and slow_cold. Which node rings has not been
+  traced.
+- Fix: the powerdown bench, which reads a DC leakage with no tone,
+  integrates with gear. Its rows read at most 1.9 nA at the corners and
+  147 nA at ff, 1.98 V, 85 C, the levels of the design before the pads.

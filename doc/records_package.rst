@@ -168,3 +168,115 @@ low-gain band S11 to -10.37 dB.
      - 2.95 / 3.25
      - 1.054 / 1.052
      - -9.63 / -10.37
+
+Transient convergence
+---------------------
+
+``make convergence`` reruns the compression, function and supply benches
+with gear and with half the step, at tt and slow_cold, beside the sparam
+bench. It ran with the pw2nd pad diode in two parts and the kit's own
+pd2nw diode, before that diode was split too. The split changes neither its
+current nor its capacitance (the pad_diode bench), only how ngspice
+integrates its sidewall charge above its knee, which no bench reaches.
+
+Every figure in dB moves by at most 0.044 dB between trap, gear and half
+the step (the high-gain function gain at slow_cold), and the function
+bench's gain and step lie within 0.071 dB of .ac. The compression sweep to
+-10 dBm gives a low-gain P1dB of -12.48 to -12.43 dBm at tt and -11.85 to
+-11.83 dBm at slow_cold. The table's one line marked not converged is
+vcas_settle in high gain at tt: 2.6 uV with trap and 2.5 uV with gear, a
+move of 0.1 uV against the row's 5 mV, which the table's dB measure reads
+as 0.34 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - figure
+     - trap
+     - gear
+     - half step
+     - from .ac (dB)
+   * - tt
+     - low-gain input P1dB (dBm)
+     - -12.460
+     - -12.434
+     - -12.482
+     -
+   * - tt
+     - high-gain input P1dB (dBm)
+     - -25.811
+     - -25.826
+     - -25.810
+     -
+   * - tt
+     - function, high gain (dB)
+     - 21.324
+     - 21.305
+     - 21.321
+     - 0.036
+   * - tt
+     - function, gain step (dB)
+     - 12.090
+     - 12.088
+     - 12.079
+     - 0.025
+   * - tt
+     - supply power (mW)
+     - 13.686
+     - 13.686
+     - 13.686
+     -
+   * - slow_cold
+     - low-gain input P1dB (dBm)
+     - -11.834
+     - -11.836
+     - -11.849
+     -
+   * - slow_cold
+     - high-gain input P1dB (dBm)
+     - -25.440
+     - -25.433
+     - -25.459
+     -
+   * - slow_cold
+     - function, high gain (dB)
+     - 21.434
+     - 21.390
+     - 21.446
+     - 0.071
+   * - slow_cold
+     - function, gain step (dB)
+     - 12.311
+     - 12.301
+     - 12.313
+     - 0.033
+   * - slow_cold
+     - supply power (mW)
+     - 11.431
+     - 11.431
+     - 11.431
+     -
+
+Turn-on and power-down convergence
+----------------------------------
+
+``make turnon-convergence`` reruns the turnon and powerdown benches with
+trap and gear, and at the bench's step and half of it, at tt and
+slow_cold. It ran before the pd2nw pad diode was split into two parts, and
+before the powerdown bench was set to integrate with gear.
+
+The turn-on figure converges. The gain 2 us after en rises lies within
+0.011 dB of its settled value in every run (the worst is low gain at
+slow_cold: 0.0111, 0.0109 and 0.0112 dB with trap, gear and half the step),
+and the settled gain is reached 250 to 430 ns after en in each. The settled
+gains themselves read 0.2 to 0.3 dB lower with gear, which damps a tone at
+32 points a period, and agree within 0.05 dB between trap and half the
+step.
+
+The power-down currents did not converge with trap. After en falls, trap
+rings at half the step rate on the pads' network, so the largest current
+in the window read 57 to 360 nA with trap and with half the step, and the
+mean up to 13 nA, where gear reads a flat 0.3 to 0.7 nA. The powerdown
+bench therefore integrates with gear, and its rows in the sign-off run are
+gear's. Which node rings has not been traced.

@@ -248,10 +248,11 @@ plots.
    tt and at the corner of greatest noise figure.
 
 In the noise bench of the same run, the minimum lies below the band:
-1.73 dB near 1395 MHz at tt against 1.83 dB at 1575.42 MHz, and 2.31 dB
-near 1355 MHz at slow_hot against 2.48 dB. Cex sets where it lies, and a
-Cex small enough to move it into the band leaves the input unstable at the
-carrier (``make noise-minimum`` in the records).
+1.66 dB near 1295 MHz at tt against 2.00 dB at 1575.42 MHz, and 2.18 dB
+near 1275 MHz at slow_hot against 2.69 dB. Neither the neighbouring stock
+gate coils nor a Cex from 0.04 to 0.16 pF moves it into the band without
+losing a band S11 aim or noise figure at the carrier (``make
+noise-minimum`` in the records of the package and pads).
 
 .. figure:: figures/stability.png
    :alt: Rollett K and abs(delta) in both modes at every corner

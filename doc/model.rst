@@ -24,10 +24,11 @@ The core is reduced to one-way branches at 1575.42 MHz:
 Into rfin the core then shows ``Zin = 1/Yg + Zs (1 + Gm/Yg)``. With
 ``Yg = jwCt`` and ``Zs = jwLs`` this is the usual ``jwLs + 1/(jwCt) + gm Ls/Ct``,
 whose real part is matched to 50 ohm. The gate coil and the rfin bond sit
-ahead of it. The rfin bond runs beside the src bond, which is the source
-coil, so the gate path and the source path form one two-port with a mutual
-term (about 0.09 nH in the fixture). We therefore solve the rfin and src pad
-voltages together. The rfin pad holds the core's rfin shunt and the pad's
+ahead of it. The gate path and the source path form one two-port with a
+mutual term. In the fixture src bonds to lead 16, so its bond crosses the
+rfin bond at right angles and the term is zero, but the model measures it
+and keeps it, so a pin plan with neighbouring bonds is modelled too. We
+therefore solve the rfin and src pad voltages together. The rfin pad holds the core's rfin shunt and the pad's
 own shunt (its metal and the two ESD diodes), and the src pad holds the
 core's src shunt and its bond pad.
 
@@ -106,9 +107,10 @@ the run folder, and every figure is computed from that file as read back.
 Agreement with the transistors
 ------------------------------
 
-The figures below are from ``signoff sim`` of the ``model`` and ``noise``
-benches of ``signoff/bairo.toml`` at the four corners, on the extracted core
-and match. The transistor S21 is the model bench's own amplifier run.
+The figures below are from ``signoff run signoff/bairo.toml`` (``make
+signoff``): its model, noise and compression benches at the four corners,
+on the extracted core and match. The transistor S21 is the model bench's
+own amplifier run.
 
 .. list-table::
    :header-rows: 1
@@ -119,68 +121,65 @@ and match. The transistor S21 is the model bench's own amplifier run.
      - slow_hot
      - fast_cold
    * - high-gain S21, model (dB)
-     - 21.32
      - 21.35
-     - 19.66
-     - 21.82
-   * - high-gain S21, transistors (dB)
-     - 21.28
      - 21.39
      - 19.68
-     - 21.78
+     - 21.85
+   * - high-gain S21, transistors (dB)
+     - 21.34
+     - 21.46
+     - 19.73
+     - 21.84
    * - model_s21: difference (dB, at most 0.5)
-     - 0.032
-     - 0.045
-     - 0.026
-     - 0.035
+     - 0.007
+     - 0.074
+     - 0.053
+     - 0.007
    * - low-gain S21, model and transistors (dB)
-     - 8.93, 9.02
-     - 8.78, 8.89
-     - 7.83, 7.96
-     - 9.27, 9.29
+     - 8.96, 9.24
+     - 8.83, 9.13
+     - 7.87, 8.17
+     - 9.29, 9.51
    * - high-gain NF, model and noise bench (dB)
-     - 2.18, 2.01
-     - 1.70, 1.55
-     - 2.93, 2.71
-     - 1.51, 1.40
-   * - low-gain input P1dB, model (dBm)
-     - -11.7
-     - -10.7
-     - -10.7
-     - -11.9
-   * - high-gain input P1dB, model (dBm)
-     - -25.1
-     - -24.6
-     - -24.7
-     - -24.2
+     - 2.18, 2.00
+     - 1.69, 1.54
+     - 2.93, 2.69
+     - 1.50, 1.39
+   * - low-gain input P1dB, model and compression bench (dBm)
+     - -11.7, -12.5
+     - -10.7, -11.8
+     - -10.7, -11.8
+     - -11.9, -12.5
+   * - high-gain input P1dB, model and compression bench (dBm)
+     - -25.2, -25.8
+     - -24.7, -25.4
+     - -24.7, -25.5
+     - -24.3, -24.7
    * - low-gain input IP3, model (dBm, stretch: at least -4)
      - -0.4
      - 0.2
      - 0.2
-     - -0.4
+     - -0.3
 
-The model reads high-gain S21 within 0.05 dB of the transistors, and
-low-gain S21 0.02 to 0.14 dB low. Two parts of the fit carry this. The
-board is measured with its coupling and its pads: the mutual inductance of
-the rfin bond and the source coil alone moves high-gain S21 by 0.29 dB at
-tt. The src pad is held at its DC voltage in the amplifier, about 11 mV
-above ground from the source coil's resistance, which lowers M1's current.
-With src at 0 V the model read 0.29 dB high at fast_cold. The drain is
-likewise held at its pad voltage, which in high gain is about 0.1 V below
-vdd because of the load coil's resistance. What is left is the core's
-reverse terms and the vss, vdd and control-pin bonds, which the model
-leaves out.
+The model reads high-gain S21 within 0.08 dB of the transistors, and
+low-gain S21 0.22 to 0.30 dB low. The board is measured with its coupling
+and its pads, each path alone, and the src and drain pads are held at their
+DC voltages in the amplifier. With src at 0 V, on the design with src on
+lead 4, the model read 0.29 dB high at fast_cold, because the source coil's
+resistance lifts src by about 11 mV and lowers M1's current. What is left
+is the core's reverse terms and the vss, vdd and control-pin bonds, which
+the model leaves out.
 
-The model's noise figure reads 0.11 to 0.23 dB above the noise bench's,
-most at slow_hot, and the cause is not yet traced. It is sensitive to the
+The model's noise figure reads 0.12 to 0.24 dB above the noise bench's,
+most at slow_hot, and the cause is not traced. It is sensitive to the
 input network, since the 80 fF of the rfin pad's diodes raise it by
-0.14 dB at tt.
+0.14 dB at tt. The model's P1dB sits 0.4 to 1.1 dB above the compression
+bench's, most in low gain at the slow corners.
 
-The compression bench stops with a time step too small at the drain pad
-on the coupled package, so the P1dB rows hold the model's figures alone.
-The model's harmonic balance settles past both P1dB figures at every
-corner. Deeper in compression a run can fail to settle, and it is then
-refused, never passed.
+The compression bench sweeps to -10 dBm, past both P1dB figures, so the
+model's P1dB sits beside the transistors' in the table. The model's
+harmonic balance settles past both P1dB figures at every corner. Deeper in
+compression a run can fail to settle, and it is then refused, never passed.
 
 One case of the unit test is a listed miss, kept as an expected failure:
 noise that the cascode puts on node x. The model sends the whole fitted
@@ -192,13 +191,13 @@ second drain-noise reading with a known impedance on src.
 The planted fault ``tests/faults/cex_to_x.patch`` ties Cex from the gate to
 node x in both the schematic and the layout. LVS still matches, and the
 fitted branches follow the new core, but the equations cannot hold the
-path from x back to the gate. With Cex at 0.16 pF and the package before
-its bonds were coupled, the model's high-gain S21 then missed the
-transistors' by 0.27 to 0.41 dB, in a run of the model bench on a copy of
-the tree with the patch applied. That stays under the 0.5 dB of
-model_s21, and the sparam rows stay met too, so the sign-off's fault check
-fails on it. With Cex at 0.40 pF the miss was 0.64 dB. The fault is kept
-and listed as open in the pending list.
+path from x back to the gate. With Cex at 0.06 pF, in the sign-off's own
+rerun of the model bench on the faulted tree, the model's high-gain S21
+then misses the transistors' by 0.17 to 0.25 dB, against 0.007 to 0.074 dB
+without the slip. That stays under the 0.5 dB of model_s21, and the sparam
+rows stay met too, so the sign-off's fault check fails on it. With Cex at
+0.16 pF the miss was 0.27 to 0.41 dB, and at 0.40 pF 0.64 dB. The fault is
+kept and listed as open in the pending list.
 
 The unit test ``tests/test_model.py`` checks the equations and the fit
 against a small linear network simulated in ngspice, with a mutual

@@ -222,7 +222,7 @@ over the corners). Over ten fixed-seed mismatch samples at tt the gain
 step stays within 12.03 to 12.16 dB and the supply power within 13.20 to
 14.41 mW. The core and match in every run, mismatch samples included, are
 the extraction. The whole of CI, `.ci/run` on a clean clone with 8 cores,
-took CI_MINUTES minutes. The compression bench takes about 12 minutes a
+took 15.9 minutes. The compression bench takes about 12 minutes a
 corner on the extracted core, over the 90 s of the architecture's budget.
 
 Every row and aim is also met at the five crossings of `make crossings`,

@@ -51,23 +51,28 @@ FUNCTION = (".func bond_mutual(length, distance) {0.2n*length*(log(length/distan
             " - sqrt(1 + (distance/length)**2) + distance/length)}")
 
 
-def coupling_lines():
-    lines = []
-    for bonds in SIDES.values():
+def pairs():
+    """Every pair of bonds on one side, with the side's name."""
+    for side, bonds in SIDES.items():
         for first_index, first in enumerate(bonds):
             for second in bonds[first_index + 1:]:
-                name_a, position_a, length_a, inductance_a, lead_first_a = first
-                name_b, position_b, length_b, inductance_b, lead_first_b = second
-                if length_a != length_b:
-                    raise ValueError(f"{name_a} and {name_b}: the formula is for equal lengths")
-                distance = abs(position_b - position_a)
-                # Currents into the die in both wires aid. ngspice signs K by
-                # each inductor's first node, so a wire written pad to lead
-                # flips the sign.
-                sign = "" if lead_first_a == lead_first_b else "-"
-                lines.append(f"k{name_a[1:]}_{name_b[1:]} {name_a} {name_b} "
-                             f"{{{sign}bond_mutual({length_a:g}*bond_scale, {distance:g})"
-                             f"/sqrt(({inductance_a})*({inductance_b}))}}")
+                yield side, first, second
+
+
+def coupling_lines():
+    lines = []
+    for _, first, second in pairs():
+        name_a, position_a, length_a, inductance_a, lead_first_a = first
+        name_b, position_b, length_b, inductance_b, lead_first_b = second
+        if length_a != length_b:
+            raise ValueError(f"{name_a} and {name_b}: the formula is for equal lengths")
+        distance = abs(position_b - position_a)
+        # Currents into the die in both wires aid. ngspice signs K by each
+        # inductor's first node, so a wire written pad to lead flips the sign.
+        sign = "" if lead_first_a == lead_first_b else "-"
+        lines.append(f"k{name_a[1:]}_{name_b[1:]} {name_a} {name_b} "
+                     f"{{{sign}bond_mutual({length_a:g}*bond_scale, {distance:g})"
+                     f"/sqrt(({inductance_a})*({inductance_b}))}}")
     return lines
 
 
@@ -75,8 +80,7 @@ def block():
     return "\n".join([BEGIN, *coupling_lines(), END])
 
 
-def fixture_block(path):
-    text = Path(path).read_text()
+def fixture_block(path, text):
     if BEGIN not in text or END not in text:
         raise SystemExit(f"{path}: no coupling block")
     start = text.index(BEGIN)
@@ -89,13 +93,12 @@ def main():
     parser.add_argument("--table", action="store_true", help="print each pair's mutual inductance at nominal length")
     arguments = parser.parse_args()
     if arguments.table:
-        for side, bonds in SIDES.items():
-            for first_index, (name_a, position_a, length, _, _) in enumerate(bonds):
-                for name_b, position_b, _, _, _ in bonds[first_index + 1:]:
-                    print(f"{side} {name_a} {name_b} {mutual_nh(length, abs(position_b - position_a)):.4f} nH")
+        for side, (name_a, position_a, length, _, _), (name_b, position_b, _, _, _) in pairs():
+            print(f"{side} {name_a} {name_b} {mutual_nh(length, abs(position_b - position_a)):.4f} nH")
         return
     if arguments.check:
-        if FUNCTION not in Path(arguments.check).read_text().splitlines() or fixture_block(arguments.check) != block():
+        text = Path(arguments.check).read_text()
+        if FUNCTION not in text.splitlines() or fixture_block(arguments.check, text) != block():
             print(f"{arguments.check}: coupling block differs from benches/downbond_coupling.py", file=sys.stderr)
             sys.exit(1)
         return

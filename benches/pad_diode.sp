@@ -1,4 +1,5 @@
 bairo pad diode
+* typed out by benches/pad_diode.py
 .include $ROOT/benches/fixture.spice
 
 * KIT DEVICES AND THE TWO-PART COPIES

@@ -206,6 +206,11 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*PINS[metal])).insert(db.DBox(x1, y1, x2, y2))
         self.cell.shapes(self.layout.layer(*LABELS[metal])).insert(db.DText(text, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
+    def name(self, metal, text, box):
+        """A text on an inner net, with no pin, so that the extraction keeps the net's name for probes."""
+        x1, y1, x2, y2 = box
+        self.cell.shapes(self.layout.layer(*LABELS[metal])).insert(db.DText(text, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
     def place(self, child, x, y, turns=0):
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(turns, False, x, y)))
 
@@ -677,7 +682,8 @@ def block_mode(layout, devices):
     d.cuts("via1", (hold_gate[0], enb_y[0], hold_gate[2], enb_y[1]), 0.15, 0.4, 0.09)
     d.cuts("via2", (enb[0], enb_y[0], enb[2], enb_y[1]), 0.2, 0.45, 0.09)
     outline = (-2.0, -3.2, right + 0.4, p_top + 3.4)
-    return cell, {"gain": gain, "en": en, "enb": enb, "g3": outputs[2], "vss": vss_rail, "vdd": vdd_rail,
+    return cell, {"gain": gain, "en": en, "enb": enb, "gainb": outputs[0], "gainbuf": outputs[1], "g3": outputs[2],
+                  "vss": vss_rail, "vdd": vdd_rail,
                   "vcas": vcas_rail, "outline": outline}
 
 
@@ -805,6 +811,7 @@ def build(devices_folder, out_gds):
             drain_pads.append(high)
         group = union(*bottoms)
         d.box("m3", strip[0], strip[1], strip[2], group[3])
+        d.name("m3", "d" + "ab"[k], strip)
         d.box("m3", min(strip[0], group[0]), group[1], max(strip[2], group[2]), group[3])
     drain = union(*drain_pads)
     d.box("m3", *drain)
@@ -986,6 +993,8 @@ def build(devices_folder, out_gds):
     # gain and en
     d.label("m2", "gain", mode["gain"])
     d.label("m2", "en", mode["en"])
+    d.name("m3", "gainb", mode["gainb"])
+    d.name("m3", "gainbuf", mode["gainbuf"])
 
     # DIVIDER SWITCH
     # The switch sits right of the mode driver. Its drain runs back to the nsw lane in metal 3 above the split's
@@ -1003,6 +1012,7 @@ def build(devices_folder, out_gds):
     d.cuts("via2", (riser[0], drain[1], riser[2], drain[3]), 0.2, 0.45, 0.09)
     d.box("m3", lane[0], nsw_y[0], riser[2], nsw_y[1])
     d.box("m4", lane[0], divider["nsw"][1], lane[1], nsw_y[1])
+    d.name("m3", "nsw", riser)
     d.cuts("via3", (lane[0], nsw_y[0], lane[1], nsw_y[1]), 0.2, 0.45, 0.1)
 
     enb = mode["enb"]

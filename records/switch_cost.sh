@@ -35,7 +35,7 @@ copy_tree "$out/without"
     sed -i -e 's/^xrt1 nsw /xrt1 vdd /' -e '/^xrt[12] /s/l=3\.81/l=4.0/' spice/bairo_vcas.spice
     drop_instances spice/bairo_bias.spice xnpd
     drop_instances spice/bairo_mode.spice xn4 xp4 xn5
-    if grep -Eq '^(xsw|xnpd|xn4|xp4|xn5) |nsw|l=3\.81' spice/bairo_vcas.spice spice/bairo_bias.spice \
+    if grep -Eq '^(xsw|xnpd|xn4|xp4|xn5) |^x.* nsw( |$)|l=3\.81' spice/bairo_vcas.spice spice/bairo_bias.spice \
         spice/bairo_mode.spice; then
         echo "switch_cost: a power-down device is still in the copy without them" >&2
         exit 1

@@ -1,5 +1,5 @@
 * cascode split, 2 main units to drain and 6 steering units to vdd
-.subckt bairo_cascode x vcas g3 drain vdd vss
+.subckt bairo_cascode x vcas g3 drain da db vdd vss
 
 * unit: 20 fingers of 5 um at L 0.25, one deep n-well, p-well tied to x
 * The split is set 1:3 by unit count, so every unit is the same device.

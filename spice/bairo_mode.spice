@@ -1,5 +1,5 @@
 * gain and enable buffers and steering gate driver
-.subckt bairo_mode gain en vcas g3 enb vdd vss
+.subckt bairo_mode gain en vcas g3 enb gainb gainbuf vdd vss
 
 * input buffer at vdd
 xn1 gainb gain vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1

@@ -1,5 +1,5 @@
 * cascode gate divider at 0.8 vdd, opened while en is low
-.subckt bairo_vcas vdd vcas enb vss
+.subckt bairo_vcas vdd vcas nsw enb vss
 
 * divider switch, 12 fingers of 10 um at L 0.25, n-well at vdd
 * About 55 ohm at slow_hot, 4% of the top leg, so vcas moves little with

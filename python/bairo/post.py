@@ -15,6 +15,8 @@ SETTLE_S = 500e-9  # wait after a gain-pin edge before the low-gain or second hi
 MEASURE_FRACTION = 0.5  # last part of each compression dwell used for the DFT
 PIN_TOLERANCE_DB = 0.1
 PEAK_CURRENT_PIN_DBM = -16.0  # the low-gain P1dB limit
+PEAK_LEVEL_DBM = {"lg": -16.0, "hg": -25.0}  # low-gain P1dB limit, about the high-gain P1dB
+DEVICE_RATING_V = 1.95  # the kit's 1.8 V MOS, VDS and VGS; the supply where it is higher
 SUPPLY_START_S = 1e-6
 VCAS_WINDOW_S = 10 / F0_HZ  # ten periods of the tone average the ripple out of vcas
 VCAS_NODE = "v(xlna.xcore.vcas)"
@@ -23,6 +25,7 @@ SUPPLY_MIN_END_S = 1.1e-6
 DB = "%.4f"
 SHARE = "%.4f"
 MV = "%.1f"
+VOLT = "%.4f"
 MHZ = "%.2f"
 GHZ = "%.3f"
 RATIO = "%.4f"
@@ -265,14 +268,114 @@ def source_peak_ratio(data_path, steps_path):
     return float(np.max(np.abs(current[inside] - bias)) / bias)
 
 
+def read_devices(path):
+    """MOS list of the compression bench: one `name drain gate source` line each, nets as ngspice names them."""
+    devices = []
+    for number, line in enumerate(read_lines(path), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise MeasurementError(f"{path}:{number}: expected 'name drain gate source', found '{line.strip()}'")
+        devices.append(tuple(words))
+    if not devices:
+        raise MeasurementError(f"{path}: no devices listed")
+    names = [device[0] for device in devices]
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: a device is listed twice")
+    return devices
+
+
+def sampled_peak(values):
+    """Largest value of a sampled waveform, the top refined by a parabola through the largest sample and its neighbours.
+
+    At 64 samples a period the largest sample of a sine lies up to 0.12% of its
+    amplitude below the crest, about 1 mV on a volt of swing.
+    """
+    index = int(np.argmax(values))
+    top = float(values[index])
+    if 0 < index < len(values) - 1:
+        before, after = float(values[index - 1]), float(values[index + 1])
+        curvature = before - 2 * top + after
+        if curvature < 0:
+            top -= (after - before) ** 2 / (8 * curvature)
+    return top
+
+
+def terminal_peaks(data, devices, steps):
+    """Largest abs(VDS), abs(VGS) and abs(VGD) of any device in the window of each dwell.
+
+    Returns one (peak_v, device, quantity) for each step, the device and the
+    quantity naming where the peak sits.
+    """
+    time = time_scale(data)
+    net = {}
+    for device in devices:
+        for name in device[1:]:
+            if name not in net:
+                net[name] = data.real(f"v({name})")
+    peaks = []
+    for step in steps:
+        start, stop = measure_window(step)
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"{data.path}: fewer than two points between {start:.6g} and {stop:.6g} s")
+        worst = (-1.0, "", "")
+        for name, drain, gate, source in devices:
+            pairs = {"vds": (drain, source), "vgs": (gate, source), "vgd": (gate, drain)}
+            for quantity, (high, low) in pairs.items():
+                difference = net[high][inside] - net[low][inside]
+                peak = max(sampled_peak(difference), sampled_peak(-difference))
+                if peak > worst[0]:
+                    worst = (peak, name, quantity)
+        peaks.append(worst)
+    return peaks
+
+
+def input_limit_dbm(input_dbm, peak_v, limit_v):
+    """Largest listed input at and below which every peak stays within limit_v, or None if the first fails."""
+    order = np.argsort(input_dbm)
+    best = None
+    for index in order:
+        if peak_v[index] > limit_v:
+            break
+        best = float(input_dbm[index])
+    return best
+
+
+def device_voltages(run_dir, mode, steps_path, limit_v):
+    devices = read_devices(run_dir / "devices.dat")
+    steps = read_steps(steps_path)
+    peaks = terminal_peaks(read_wrdata(run_dir / f"{mode}_terminals.dat"), devices, steps)
+    input_dbm = np.array([step.pin_dbm for step in steps])
+    peak_v = np.array([peak[0] for peak in peaks])
+    with open(run_dir / f"{mode}_peaks.txt", "w") as table:
+        table.write("input_dbm peak_v device quantity\n")
+        for step, (peak, name, quantity) in zip(steps, peaks):
+            table.write(f"{step.pin_dbm:.1f} {peak:.4f} {name} {quantity}\n")
+    chosen = [k for k, step in enumerate(steps) if abs(step.pin_dbm - PEAK_LEVEL_DBM[mode]) < 1e-6]
+    if len(chosen) != 1:
+        raise MeasurementError(f"{steps_path}: expected one step at {PEAK_LEVEL_DBM[mode]:g} dBm, found {len(chosen)}")
+    figures = [(f"{mode}_peak_v", peak_v[chosen[0]], VOLT)]
+    # no input limit is printed where the lowest level already passes the limit
+    limit_dbm = input_limit_dbm(input_dbm, peak_v, limit_v)
+    if limit_dbm is not None:
+        figures.append((f"{mode}_input_limit_dbm", limit_dbm, DB))
+        figures.append((f"{mode}_input_limit_below_top", float(limit_dbm < input_dbm.max()), "%d"))
+    return figures
+
+
 def compression(run_dir):
     figures = []
+    limit_v = max(DEVICE_RATING_V, environment_number("SIGNOFF_VDD"))
     for mode in ("lg", "hg"):
-        input_dbm, gain_db = compression_sweep(
-            run_dir / f"{mode}_compression.dat", run_dir / f"{mode}_compression_steps.dat")
+        steps_path = run_dir / f"{mode}_compression_steps.dat"
+        input_dbm, gain_db = compression_sweep(run_dir / f"{mode}_compression.dat", steps_path)
         figures.append((f"{mode}_ip1db_dbm", spectrum.compression_point(input_dbm, gain_db), DB))
+        figures.extend(device_voltages(run_dir, mode, steps_path, limit_v))
     ratio = source_peak_ratio(run_dir / "lg_source_current.dat", run_dir / "lg_compression_steps.dat")
     figures.append(("lg_source_peak_ratio", ratio, DB))
+    figures.append(("device_limit_v", limit_v, VOLT))
     return figures
 
 

@@ -15,6 +15,11 @@ rinput rfin 0 50
 bamplifier rfout_load 0 v = {a1} * v(rfin) - {a3} * v(rfin) * v(rfin) * v(rfin)
 rload rfout_load 0 50
 
+* probe device: drain at 1 V plus 7 times the source EMF, gate at 0.5 V
+bdrain d 0 v = 1 + 7 * v(source_emf)
+vgate g 0 0.5
+vsource s 0 0
+
 * source return of the low-gain mode: 7 mA of bias and 50 mS from rfin
 bstack 0 stack i = 7m + 0.05 * v(rfin)
 vstack stack 0 0
@@ -32,17 +37,20 @@ foreach level $levels
   let start = stop
 end
 shell cp hg_compression_steps.dat lg_compression_steps.dat
+echo "probe d g s" > devices.dat
 
 tran 1.9835980246537432e-11 360n 0 1.9835980246537432e-11
-linearize v(rfout_load) v(source_emf)
+linearize v(rfout_load) v(source_emf) v(d) v(g) v(s)
 wrdata hg_compression.dat v(rfout_load) v(source_emf)
+wrdata hg_terminals.dat v(d) v(g) v(s)
 
 alterparam a1 = 3
 alterparam a3 = 100
 reset
 tran 1.9835980246537432e-11 360n 0 1.9835980246537432e-11
-linearize v(rfout_load) v(source_emf) i(vstack)
+linearize v(rfout_load) v(source_emf) i(vstack) v(d) v(g) v(s)
 wrdata lg_compression.dat v(rfout_load) v(source_emf)
 wrdata lg_source_current.dat i(vstack)
+wrdata lg_terminals.dat v(d) v(g) v(s)
 .endc
 .end

@@ -425,8 +425,10 @@ def block_input(layout, devices):
     gate = d.box("m3", x1 + 2, outline[1], x2 - 2, m1.bottom_bar[3])
     d.cuts("via2", (gate[0], m1.bottom_bar[1], gate[2], m1.bottom_bar[3]), 0.2, 0.45, 0.09)
 
-    # source up to metal 4 past the right tie, and out well above the n-well and substrate rings
-    d.stack((tie[2] - 0.6, src[1], tie[2], src[3]), "m2", "m4")
+    # source up to metal 4 along the whole bus, and out well above the n-well and substrate rings
+    # Via rows along the whole bus let each stripe's current rise beside it. A single stack at the bus's end put
+    # about 2.4 mA through each via 2 and via 3, five times their DC limit.
+    d.stack(src, "m2", "m4")
     src_out = d.box("m4", tie[2] - 0.6, src[1] - 0.8, outline[2] + 4.0, src[3] + 2.0)
     return cell, {"x": x_plate, "gate": gate, "src": src_out, "ntap": ring["ntap"], "substrate": ring["substrate"],
                   "outline": outline}
@@ -558,14 +560,15 @@ def block_divider(layout, devices):
             else:
                 y1 = bottom_edge - 1.1 - k * 1.0
             xs = [x for x, where, name, _ in terminals if where == channel and name == net]
-            tracks[(channel, net)] = (min(xs) - 0.3, y1, max(xs) + 0.3, y1 + 0.5)
+            tracks[(channel, net)] = (min(xs) - 0.4, y1, max(xs) + 0.4, y1 + 0.5)
+    # two via 1 a terminal, since the divider's 0.4 mA is over one cut's DC limit
     for x, where, net, edge in terminals:
         track = tracks[(where, net)]
         if where == "top":
-            d.box("m1", x - 0.3, edge - 0.5, x + 0.3, track[3])
+            d.box("m1", x - 0.4, edge - 0.5, x + 0.4, track[3])
         else:
-            d.box("m1", x - 0.3, track[1], x + 0.3, edge + 0.5)
-        d.cuts("via1", (x - 0.3, track[1], x + 0.3, track[3]), 0.15, 0.4, 0.09)
+            d.box("m1", x - 0.4, track[1], x + 0.4, edge + 0.5)
+        d.cuts("via1", (x - 0.4, track[1], x + 0.4, track[3]), 0.15, 0.4, 0.09)
     for track in tracks.values():
         d.box("m2", *track)
     outline = (-0.2, min(t[1] for t in tracks.values()), (count + 2) * pitch - 1.5 + 0.2,

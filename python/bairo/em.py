@@ -151,7 +151,8 @@ def judge(drawn, section, current):
             if count == 0:
                 raise MeasurementError(f"{section['path']}, {section['what']}: no {layer} inside the section")
             each = current / count
-            rows.append((layer, current, CUT_LIMITS[layer], each / CUT_LIMITS[layer], f"{count} cuts, {each:.3f} mA a cut"))
+            cuts = "1 cut" if count == 1 else f"{count} cuts"
+            rows.append((layer, current, CUT_LIMITS[layer], each / CUT_LIMITS[layer], f"{cuts}, {each:.3f} mA a cut"))
         return rows
     widths = {layer: sum(drawn.widths(layer, section["box"], section["flow"], net)) for layer in section["metals"]}
     conductance = sum(width / SHEET[layer] for layer, width in widths.items())
@@ -195,13 +196,14 @@ def check(gds, sections_file, currents):
 
 
 def worst(rows):
-    """The row of largest ratio for each path and layer, in the order the paths first appear."""
-    kept = {}
+    """The row of largest ratio for each path and layer, paths in the order they first appear."""
+    kept, order = {}, {}
     for row in rows:
+        order.setdefault(row[0], len(order))
         key = (row[0], row[2])
         if key not in kept or row[5] > kept[key][5]:
             kept[key] = row
-    return list(kept.values())
+    return sorted(kept.values(), key=lambda row: order[row[0]])
 
 
 def table(cell, rows, every=False):

@@ -182,7 +182,7 @@ clean:
 PYTHON_EXE ?= python3
 LAYOUT := build/layout
 
-.PHONY: layout layout-png layout-report junction junction-effect antenna
+.PHONY: layout layout-png layout-report junction junction-effect antenna em
 
 layout: $(LAYOUT)/bairo_core.gds $(LAYOUT)/bairo_match.gds
 
@@ -227,3 +227,15 @@ antenna: setup layout
 	$(PYTHON_EXE) tests/cases/antenna/antenna_case.py build/antenna/antenna_case.gds
 	env PYTHONPATH=python $(PYTHON) -m bairo.antenna --case build/antenna/antenna_case.gds antenna_case \
 	  --cell $(LAYOUT)/bairo_core.gds bairo_core --cell $(LAYOUT)/bairo_match.gds bairo_match
+
+# current density of the drawn core against the kit's DC limits, once it has failed the made-up case in
+# tests/cases/em. The match is left out: C1 blocks the drain's DC, and its resistors only join rfout, C2 and
+# rfgnd, which all sit at ground.
+EM_CORNERS = tt,slow_cold,slow_hot,fast_cold
+em: setup layout
+	rm -rf build/em
+	mkdir -p build/em
+	$(PYTHON_EXE) tests/cases/em/em_case.py build/em/em_case.gds
+	$(SIGNOFF) sim records/em.toml em --schematic --corner $(EM_CORNERS) --samples 0 -j 2 --out build/em/op
+	env PYTHONPATH=python $(PYTHON_EXE) -m bairo.em --case build/em/em_case.gds build/em/em_case.em.json \
+	  --cell $(LAYOUT)/bairo_core.gds $(LAYOUT)/bairo_core.em.json --op build/em/op/spec/em --corners $(EM_CORNERS)

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -208,6 +209,19 @@ class Drawing:
 
     def place(self, child, x, y, turns=0):
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(turns, False, x, y)))
+
+
+def em_section(path, current, what, box, layers, flow=None, share=1.0, net=None):
+    """A section for make em: the cuts of layers inside box, or with a flow ('x' or 'y') the metal of layers across box.
+
+    current names a figure of the em bench, of which the section carries share; net, a label, keeps other nets out."""
+    section = {"path": path, "what": what, "current": current, "share": round(share, 6),
+               "box": [round(value, 4) for value in box], ("metals" if flow else "cuts"): list(layers)}
+    if flow:
+        section["flow"] = flow
+    if net:
+        section["net"] = net
+    return section
 
 
 def snap(value, grid=0.005):
@@ -431,7 +445,8 @@ def block_input(layout, devices):
     d.stack(src, "m2", "m4")
     src_out = d.box("m4", tie[2] - 0.6, src[1] - 0.8, outline[2] + 4.0, src[3] + 2.0)
     return cell, {"x": x_plate, "gate": gate, "src": src_out, "ntap": ring["ntap"], "substrate": ring["substrate"],
-                  "outline": outline}
+                  "outline": outline, "diff": m1.diff, "src_bus": src, "drain_bus": drain,
+                  "src_stripe": m1.terminal("a")[len(m1.terminal("a")) // 2]}
 
 
 def tie_bus(d, parts, tie):
@@ -470,7 +485,7 @@ def block_split(layout, devices):
     vcas = d.box("m2", ring["outline"][0], y1, ring["outline"][2], y1 + 0.54)
     g3 = d.box("m2", ring["outline"][0], y2 - 0.54, ring["outline"][2], y2)
     outline = ring["outline"]
-    drains = []
+    drains, buses = [], []
     for kind, mos in units:
         if kind == "A":
             mos.gate_via(mos.bottom_bar, vcas)
@@ -481,11 +496,12 @@ def block_split(layout, devices):
             strip = d.box("m3", bus[0] + 0.3, bus[1], bus[2] - 0.3, outline[3])
             d.cuts("via2", (strip[0], bus[1], strip[2], bus[3]), 0.2, 0.45, 0.09)
             drains.append((kind, strip))
+            buses.append((kind, mos.diff, bus))
             if kind == "B":
                 ntap = ring["ntap"]
                 d.stack((strip[0], ntap[3] - 0.6, strip[2], ntap[3]), "m1", "m3")
     return cell, {"x": x_bus, "vcas": vcas, "g3": g3, "drains": drains, "ntap": ring["ntap"],
-                  "substrate": ring["substrate"], "outline": outline}
+                  "substrate": ring["substrate"], "outline": outline, "buses": buses}
 
 
 def block_bias(layout, devices):
@@ -501,7 +517,7 @@ def block_bias(layout, devices):
     tie = grow(content, 1.1)
     d.tap_ring(tie, 0.6, "p")
     mirror, pulldown = parts[1][1], parts[3][1]
-    tie_bus(d, parts, tie)
+    source = tie_bus(d, parts, tie)
     iref = mirror.bus("b", mirror.left_strip[0], mirror.right_strip[2])
     for strip in (mirror.left_strip, mirror.right_strip):
         d.cuts("via1", (strip[0], iref[1], strip[2], iref[3]), 0.15, 0.4, 0.09)
@@ -514,7 +530,8 @@ def block_bias(layout, devices):
     centre = (mirror.diff[0] + mirror.diff[2]) / 2
     strip = d.box("m3", centre - 1.0, iref[1], centre + 1.0, iref[3])
     d.cuts("via2", strip, 0.2, 0.45, 0.09)
-    return cell, {"iref": strip, "enb": gate, "tie": tie, "outline": outline}
+    return cell, {"iref": strip, "enb": gate, "tie": tie, "outline": outline, "mirror": mirror.diff,
+                  "mirror_drain": iref, "mirror_source": (mirror.diff[0], source[1], mirror.diff[2], source[3])}
 
 
 def block_divider(layout, devices):
@@ -534,6 +551,7 @@ def block_divider(layout, devices):
     pitch = DIVIDER_WIDTH + 1.5
     pads = {name: sorted(layer_boxes(layout, devices[name], "m1"), key=lambda b: b[1]) for name in ("divider", "divider_top")}
     terminals = []  # (x centre, top or bottom, net, edge of the unit's own pad)
+    heads = []
     for place, unit in enumerate([None] + order + [None]):
         x = place * pitch
         name = "divider_top" if unit is not None and unit < DIVIDER_TOP else "divider"
@@ -547,6 +565,7 @@ def block_divider(layout, devices):
         upper, lower = nets[unit], nets[unit + 1]
         a, b = (upper, lower) if unit % 2 == 0 else (lower, upper)
         terminals += [(centre, "top", a, high[3]), (centre, "bottom", b, low[1])]
+        heads += [low, high]
     top_edge, bottom_edge = pads["divider"][1][3], pads["divider"][0][1]
     tracks = {}
     for channel in ("top", "bottom"):
@@ -562,18 +581,22 @@ def block_divider(layout, devices):
             xs = [x for x, where, name, _ in terminals if where == channel and name == net]
             tracks[(channel, net)] = (min(xs) - 0.4, y1, max(xs) + 0.4, y1 + 0.5)
     # two via 1 a terminal, since the divider's 0.4 mA is over one cut's DC limit
+    windows = []
     for x, where, net, edge in terminals:
         track = tracks[(where, net)]
         if where == "top":
             d.box("m1", x - 0.4, edge - 0.5, x + 0.4, track[3])
         else:
             d.box("m1", x - 0.4, track[1], x + 0.4, edge + 0.5)
-        d.cuts("via1", (x - 0.4, track[1], x + 0.4, track[3]), 0.15, 0.4, 0.09)
+        window = (x - 0.4, track[1], x + 0.4, track[3])
+        d.cuts("via1", window, 0.15, 0.4, 0.09)
+        windows.append(window)
     for track in tracks.values():
         d.box("m2", *track)
     outline = (-0.2, min(t[1] for t in tracks.values()), (count + 2) * pitch - 1.5 + 0.2,
                max(t[3] for t in tracks.values()))
-    return cell, {net: tracks[("top", net)] for net in ("vss", "nsw", "vcas")} | {"outline": outline}
+    return cell, {net: tracks[("top", net)] for net in ("vss", "nsw", "vcas")} | {"outline": outline,
+                                                                                    "terminals": windows, "heads": heads}
 
 
 def block_switch(layout, devices):
@@ -594,7 +617,8 @@ def block_switch(layout, devices):
     d.stack(gate, "m1", "m3")
     outline = grow(ring, 0.4)
     return cell, {"vdd": (ring[2] + 0.5, source[1], ring[2] + 3.0, source[3]), "nsw": drain, "gate": gate,
-                  "outline": (outline[0], outline[1], ring[2] + 3.0, outline[3])}
+                  "outline": (outline[0], outline[1], ring[2] + 3.0, outline[3]), "diff": switch.diff,
+                  "source": source}
 
 
 def block_mode(layout, devices):
@@ -795,7 +819,7 @@ def build(devices_folder, out_gds):
     pitch = poly[2] + STOPPER_SPACE
     row = len(mains) * STOPPERS_PER_MAIN * pitch - STOPPER_SPACE
     left = (mains[0][0] + mains[-1][2]) / 2 - row / 2
-    drain_pads = []
+    drain_pads, stopper_pads = [], []
     for k, strip in enumerate(mains):
         bottoms = []
         for j in range(STOPPERS_PER_MAIN):
@@ -806,6 +830,7 @@ def build(devices_folder, out_gds):
             d.stack(high, "m1", "m3")
             bottoms.append(low)
             drain_pads.append(high)
+            stopper_pads += [low, high]
         group = union(*bottoms)
         d.box("m3", strip[0], strip[1], strip[2], group[3])
         d.box("m3", min(strip[0], group[0]), group[1], max(strip[2], group[2]), group[3])
@@ -1074,6 +1099,114 @@ def build(devices_folder, out_gds):
     d.stack((right - 3.0, bar[1], right, bar[3]), "m4", "m5")
     d.box("m5", right - 3.0, bar[1], right, v2[3])
 
+    # CURRENT-DENSITY SECTIONS
+    # Each names where make em counts cuts or measures metal in the GDS, and which operating-point current
+    # passes there; the counts and widths themselves are taken from the drawing.
+    sections = []
+    add = sections.append
+
+    # src: M1's source stripes, the bus and its via rows, out to the src lane
+    bus, stripe, diff = m1["src_bus"], m1["src_stripe"], m1["diff"]
+    out = m1["src"]
+    add(em_section("src", "src", "one inner source stripe, li to metal 1", grow(stripe, 0.05), ["mcon"],
+                   share=2 / M1_FINGERS))
+    add(em_section("src", "src", "one inner source stripe above the bus",
+                   (stripe[0] - 0.05, bus[3] + 0.05, stripe[2] + 0.05, bus[3] + 0.25), ["m1"], "y",
+                   share=2 / M1_FINGERS, net="src"))
+    add(em_section("src", "src", "source stripes to the bus", (diff[0], bus[1], diff[2], bus[3]), ["via1"]))
+    add(em_section("src", "src", "bus up to metal 4", bus, ["via2", "via3"], net="src"))
+    add(em_section("src", "src", "bus past the last stripe", (diff[2] + 0.05, bus[1], diff[2] + 0.25, bus[3]),
+                   ["m2", "m3", "m4"], "x", net="src"))
+    edge = m1["outline"][2]
+    add(em_section("src", "src", "metal 4 out of M1's rings", (edge, out[1], edge + 0.2, out[3]), ["m4"], "x",
+                   net="src"))
+    add(em_section("src", "src", "src lane", (src_lane[0] - 0.5, out[1] - 1.2, src_lane[2] + 0.5, out[1] - 1.0),
+                   ["m4"], "y", net="src"))
+
+    # x: M1's drain up the plate to the split's source bus
+    drain_bus, plate, x_bus = m1["drain_bus"], m1["x"], split["x"]
+    units = split["buses"]
+    add(em_section("x", "input", "M1 drain stripes to the bus", (diff[0], drain_bus[1], diff[2], drain_bus[3]), ["via1"]))
+    add(em_section("x", "input", "M1 drain bus to the plate", drain_bus, ["via2"]))
+    y = m1["outline"][3] + 0.5
+    add(em_section("x", "input", "plate between M1 and the split", (plate[0] - 0.5, y, plate[2] + 0.5, y + 0.2), ["m3"], "y"))
+    add(em_section("x", "input", "plate to the split's bus", (plate[0], x_bus[1], plate[2], x_bus[3]), ["via2"]))
+    for side, x, step in (("left", plate[0], -1), ("right", plate[2], 1)):
+        beyond = [unit for unit in units if (unit[1][0] + unit[1][2]) / 2 * step > x * step]
+        if beyond:
+            box = (x + step * 0.5, x_bus[1], x + step * 0.7, x_bus[3])
+            add(em_section("x", "input", f"split bus {side} of the plate", box, ["m2"], "x", share=len(beyond) / len(units)))
+
+    # main units and stoppers to drain, steering units to vdd
+    top_edge = split["outline"][3]
+    for kind, unit, bus in units:
+        path, current = ("drain", "main") if kind == "A" else ("steering", "steering")
+        strip = next(strip for _, strip in split["drains"] if strip[0] >= unit[0] and strip[2] <= unit[2])
+        add(em_section(path, current, "unit source stripes", (unit[0], x_bus[1], unit[2], x_bus[3]), ["via1"]))
+        add(em_section(path, current, "unit drain stripes", (unit[0], bus[1], unit[2], bus[3]), ["via1"]))
+        add(em_section(path, current, "unit drain bus to its strip", (strip[0], bus[1], strip[2], bus[3]), ["via2"]))
+        add(em_section(path, current, "unit strip above the split",
+                       (strip[0] - 0.3, top_edge + 0.3, strip[2] + 0.3, top_edge + 0.5), ["m3"], "y"))
+    for pad in stopper_pads:
+        add(em_section("drain", "main", "stopper head", grow(pad, 0.05), ["mcon", "via1", "via2"],
+                       share=1 / STOPPERS_PER_MAIN))
+    add(em_section("drain", "drain", "stopper row up to the drain pin", union(*drain_pads), ["via3"], net="drain"))
+    for bar in vdd_bars:
+        count = sum(1 for kind, strip in split["drains"] if kind == "B" and strip[0] >= bar[0] and strip[2] <= bar[2])
+        add(em_section("steering", "steering", "vdd bar up to metal 5", bar, ["via3", "via4"], share=count, net="vdd"))
+
+    # vdd strap and the divider switch's source
+    add(em_section("vdd", "vdd", "vdd strap at its pin", (v2[2] - 3.2, v2[1], v2[2] - 3.0, v2[3]), ["m5"], "x",
+                   net="vdd"))
+    unit, source = switch["diff"], switch["source"]
+    add(em_section("divider", "divider", "switch source stripes", (unit[0], source[1], unit[2], source[3]), ["via1"]))
+    add(em_section("divider", "divider", "switch source bus", (unit[2] + 0.05, source[1], unit[2] + 0.25, source[3]),
+                   ["m2"], "x", net="vdd"))
+    add(em_section("divider", "divider", "switch source up to the vdd strap", switch["vdd"], ["via2", "via3", "via4"],
+                   net="vdd"))
+
+    # divider: switch drain, nsw lane, resistor string, vss lane
+    nsw = switch["nsw"]
+    lane = lanes["nsw"]
+    add(em_section("divider", "divider", "switch drain stripes", (unit[0], nsw[1], unit[2], nsw[3]), ["via1"]))
+    add(em_section("divider", "divider", "switch drain to metal 3", (riser[0], nsw[1], riser[2], nsw[3]), ["via2"]))
+    add(em_section("divider", "divider", "nsw run in metal 3", (riser[0] - 1.2, nsw_y[0], riser[0] - 1.0, nsw_y[1]),
+                   ["m3"], "x"))
+    add(em_section("divider", "divider", "nsw run to its lane", (lane[0], nsw_y[0], lane[1], nsw_y[1]), ["via3"]))
+    y = (divider["nsw"][3] + nsw_y[0]) / 2
+    add(em_section("divider", "divider", "nsw lane", (lane[0] - 0.2, y, lane[1] + 0.2, y + 0.2), ["m4"], "y"))
+    track = divider["nsw"]
+    add(em_section("divider", "divider", "nsw lane to the divider", (lane[0], track[1], lane[1], track[3]),
+                   ["via2", "via3"]))
+    for window in divider["terminals"]:
+        add(em_section("divider", "divider", "resistor terminal", window, ["via1"]))
+    for head in divider["heads"]:
+        add(em_section("divider", "divider", "resistor head", grow(head, 0.05), ["mcon"]))
+    track, lane = divider["vss"], lanes["vss"]
+    add(em_section("divider", "divider", "vss track", (track[2] - 0.6, track[1], track[2] - 0.4, track[3]), ["m2"], "x",
+                   net="vss"))
+    add(em_section("divider", "divider", "vss track to its lane", (lane[0], track[1], lane[1], track[3]),
+                   ["via2", "via3"], net="vss"))
+    add(em_section("divider", "divider", "vss lane to the strap", (lane[0], s1[1], lane[1], s1[3]), ["via4"], net="vss"))
+
+    # bias: iref pin to the mirror, its source round the rings to the vss strap
+    add(em_section("bias", "mirror", "iref pin to its strip", (iref_strip[0], cm["top"][1], iref_strip[2], cm["top"][3]),
+                   ["via3"], net="iref"))
+    add(em_section("bias", "mirror", "iref strip to the mirror", bias["iref"], ["via2"], net="iref"))
+    unit = bias["mirror"]
+    add(em_section("bias", "mirror", "mirror drain", (unit[0], bias["mirror_drain"][1], unit[2],
+                                                      bias["mirror_drain"][3]), ["via1"], net="iref"))
+    source = bias["mirror_source"]
+    add(em_section("bias", "mirror", "mirror source", source, ["via1"], net="vss"))
+    tie = bias["tie"]
+    add(em_section("bias", "mirror", "mirror source bus to its ring", (tie[2] - 0.6, source[1], tie[2], source[3]),
+                   ["via1"], net="vss"))
+    x = (tie[2] + m1["substrate"][0]) / 2
+    add(em_section("bias", "mirror", "ring to M1's ring", (x, middle - 0.6, x + 0.2, middle + 0.6), ["m1"], "x", net="vss"))
+    add(em_section("bias", "mirror", "M1's ring down to the vss strap", (second_vss[2] - 3.0, s1[1], second_vss[2], s1[3]),
+                   ["via1", "via2", "via3", "via4"], net="vss"))
+    add(em_section("vss", "vss", "vss strap at its pin", (left + 3.0, s1[1], left + 3.2, s1[3]), ["m5"], "x", net="vss"))
+
     missing = [port for port in PORTS if port not in d.labelled]
     if missing:
         raise SystemExit(f"ports without a label: {' '.join(missing)}")
@@ -1081,6 +1214,8 @@ def build(devices_folder, out_gds):
     for cell in [cell for cell in layout.top_cells() if cell.cell_index() != top.cell_index()]:
         layout.prune_cell(cell.cell_index(), -1)
     layout.write(out_gds)
+    with open(os.path.splitext(out_gds)[0] + ".em.json", "w") as file:
+        json.dump({"cell": "bairo_core", "sections": sections}, file, indent=1)
 
 
 def generate(folder):

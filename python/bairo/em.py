@@ -252,7 +252,7 @@ def main(argv=None):
             cell, rows = check(gds, sections, currents)
             print("\n" + table(cell, rows, arguments.every))
             over = [row for row in rows if row[5] > 1]
-            print(f"\n{cell}: {len(rows)} sections, worst ratio {max(row[5] for row in rows):.2f}, {len(over)} over")
+            print(f"\n{cell}: {len(rows)} measurements, worst ratio {max(row[5] for row in rows):.2f}, {len(over)} over")
             failed += len(over)
         print(f"\nlimits: {SOURCE}")
     except (MeasurementError, OSError, ValueError, KeyError) as error:

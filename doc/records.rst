@@ -684,6 +684,95 @@ target fails without looking at the drawn cells.
 - Drawing the cell without its n implant still gives the violation.
 - bairo_core and bairo_match: no violation.
 
+Current density
+---------------
+
+``make em`` compares the DC current of every path that carries the stack
+or supply current with the kit's DC limits, and CI runs it after the
+antenna check. The limits are those of SkyWater's sky130_fd_sc_hd
+technology LEF (DCCURRENTDENSITY AVERAGE, Iavg_max at Tj 90 C): 0.36 mA a
+mcon, 0.29 mA a via 1, 0.48 mA a via 2 or via 3, 2.49 mA a via 4, 2.8 mA/um
+on metal 1 and 2, 6.8 mA/um on metal 3 and 4 and 10.17 mA/um on metal 5.
+The LEF gives no limit for local interconnect or licon, so those are not
+checked.
+
+- The currents come from ``benches/em.sp``, an operating point of the
+  schematic core in both gain modes at tt, slow_cold, slow_hot and
+  fast_cold, and each path takes its largest. The ports are ideal, so the
+  stack carries 8.19 mA (fast_cold, low gain) rather than the 7.2 to 7.3 mA
+  that the fixture's lossy coils leave.
+- The layout script writes a list of sections beside the GDS: a box in
+  which the cuts of a layer are counted, or a thin box across a wire whose
+  metal width is measured. Nets are traced from metal 1 to metal 5 and
+  named by the top cell's labels, so a labelled section counts only its own
+  net. The counts and widths are read from the GDS.
+- A via row shares its current evenly. Stacked metals share it by their
+  width over their sheet resistance.
+- A section that finds no cut or no crossing metal fails the check, as does
+  a missing corner or figure.
+- The check first runs on ``tests/cases/em/em_case.py``, 1 mA through a
+  metal 2 wire 0.3 um wide and one via 2, and fails unless both are
+  reported (3.3 mA/um against 2.8 and 1 mA against 0.48).
+
+The worst ratio of each path on the drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - worst section
+     - current (mA)
+     - ratio
+   * - src
+     - metal 1 of one inner source stripe, 0.23 um wide
+     - 0.39
+     - 0.61
+   * - x
+     - split's metal 2 bus beside the plate, 3 of 8 units in low gain
+     - 3.07
+     - 0.67
+   * - drain
+     - via 1 of a main unit's drain stripes
+     - 3.98
+     - 0.34
+   * - steering
+     - via 1 of a unit's drain stripes
+     - 1.03
+     - 0.09
+   * - vdd
+     - metal 5 strap at the pin
+     - 6.57
+     - 0.11
+   * - divider
+     - via 1 at a resistor terminal, two cuts
+     - 0.39
+     - 0.68
+   * - bias
+     - via 1 of the mirror's drain
+     - 0.20
+     - 0.17
+   * - vss
+     - metal 5 strap at the pin
+     - 0.59
+     - 0.02
+
+Before the change, the same sections on the old drawing gave 2.73 mA a cut
+through the three via 2 and three via 3 at the end of M1's source bus
+(ratio 5.7), 4.99 mA/um at the end of its metal 2 bus (1.78) and 0.39 mA
+through the single via 1 at each divider terminal (1.36). Via 2 and via 3
+rows now run along the whole source bus under metal 3 and 4 (165 of each),
+and every divider terminal has two via 1.
+
+The output match carries no DC, because C1 blocks the drain and its
+resistors only join rfout, C2 and rfgnd, which all sit at ground. The
+supply decoupling and the mode driver carry no DC either, apart from
+leakage, so neither has a section.
+
+The change added 3.0 fF to src (90.5 to 93.5 fF in ``make layout-report``,
+2.9 fF of it to the gate) and 0.6 fF to x (364.9 to 365.5 fF). At slow_hot
+the high-gain noise figure went from 2.691 to 2.697 dB and S21 from 19.734
+to 19.724 dB.
+
 Cost of the power-down devices
 ------------------------------
 

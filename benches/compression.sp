@@ -63,7 +63,7 @@ end
 * Every MOS of the core by its drain, gate and source nets. The six
 * steering units share their nets, and each main unit is read at its own
 * drain, before its stoppers.
-set terminals = ( v(pad_src) v(pad_drain) v(pad_iref) v(pad_gain) v(pad_en) v(pad_vdd) v(pad_vss) v(xlna.xcore.gate) v(xlna.xcore.x) v(xlna.xcore.vcas) v(xlna.xcore.g3) v(xlna.xcore.enb) v(xlna.xcore.da) v(xlna.xcore.db) v(xlna.xcore.nsw) v(xlna.xcore.gainb) v(xlna.xcore.gainbuf) )
+set terminals = ( v(pad_src) v(pad_drain) v(pad_iref) v(pad_gain) v(pad_en) v(pad_vdd) v(pad_vss) v(xlna.xcore.gate) v(xlna.xcore.x) v(xlna.xcore.vcas) v(xlna.xcore.g3) v(xlna.xcore.enb) v(xlna.xcore.da) v(xlna.xcore.db) v(xlna.xcore.nsw) v(xlna.xcore.gainb) v(xlna.xcore.gainbuf) v(xlna.xcore.tap_high) v(xlna.xcore.tap_low) )
 echo "m1 xlna.xcore.x xlna.xcore.gate pad_src" > devices.dat
 echo "mb pad_iref pad_iref pad_vss" >> devices.dat
 echo "mirror_pulldown pad_iref xlna.xcore.enb pad_vss" >> devices.dat
@@ -71,15 +71,16 @@ echo "main_a xlna.xcore.da xlna.xcore.vcas xlna.xcore.x" >> devices.dat
 echo "main_b xlna.xcore.db xlna.xcore.vcas xlna.xcore.x" >> devices.dat
 echo "steering pad_vdd xlna.xcore.g3 xlna.xcore.x" >> devices.dat
 echo "divider_switch xlna.xcore.nsw xlna.xcore.enb pad_vdd" >> devices.dat
-echo "n1 xlna.xcore.gainb pad_gain pad_vss" >> devices.dat
-echo "p1 xlna.xcore.gainb pad_gain pad_vdd" >> devices.dat
-echo "n2 xlna.xcore.gainbuf xlna.xcore.gainb pad_vss" >> devices.dat
-echo "p2 xlna.xcore.gainbuf xlna.xcore.gainb pad_vdd" >> devices.dat
-echo "n3 xlna.xcore.g3 xlna.xcore.gainbuf pad_vss" >> devices.dat
+echo "n1 xlna.xcore.gainb pad_gain xlna.xcore.tap_low" >> devices.dat
+echo "p1 xlna.xcore.gainb pad_gain xlna.xcore.tap_high" >> devices.dat
+echo "n2 xlna.xcore.gainbuf xlna.xcore.gainb xlna.xcore.tap_low" >> devices.dat
+echo "p2 xlna.xcore.gainbuf xlna.xcore.gainb xlna.xcore.tap_high" >> devices.dat
+echo "n3 xlna.xcore.g3 xlna.xcore.gainbuf xlna.xcore.tap_low" >> devices.dat
 echo "p3 xlna.xcore.g3 xlna.xcore.gainbuf xlna.xcore.vcas" >> devices.dat
-echo "n4 xlna.xcore.enb pad_en pad_vss" >> devices.dat
+echo "n4 xlna.xcore.enb pad_en xlna.xcore.tap_low" >> devices.dat
 echo "p4 xlna.xcore.enb pad_en pad_vdd" >> devices.dat
 echo "g3_hold xlna.xcore.g3 xlna.xcore.enb pad_vss" >> devices.dat
+echo "gain_pullup pad_gain xlna.xcore.enb xlna.xcore.tap_high" >> devices.dat
 save v(rfout_load) v(source_emf) i(vstack) $terminals
 
 * HIGH GAIN

@@ -53,6 +53,10 @@ def write_compression(folder, gain):
         write_wrdata(folder / f"{mode}_compression.dat", "time", time,
                      [("v(rfout_load)", load), ("v(source_emf)", emf)])
         (folder / f"{mode}_compression_steps.dat").write_text(steps)
+    (folder / "post.log").write_text(
+        "lg_ip1db_dbm = -12.0\nlg_peak_v = 1.7000\nlg_input_limit_dbm = -11.0\nlg_input_limit_below_top = 1\n"
+        "hg_ip1db_dbm = -25.0\nhg_peak_v = 1.8100\nhg_input_limit_dbm = -23.0\nhg_input_limit_below_top = 1\n"
+        "lg_source_peak_ratio = 0.7\ndevice_limit_v = 1.9500\n")
 
 
 def make_run(root, values=None):
@@ -80,7 +84,7 @@ def case_limits():
 def run_main(run_dir, tmp_path):
     return datasheet.main([str(run_dir), "--limits", str(CASE / "limits.toml"), "--project", str(CASE / "project.toml"),
                            "--figures", str(tmp_path / "figures"), "--rows", str(tmp_path / "rows.rst"),
-                           "--touchstone", str(tmp_path / "touchstone")])
+                           "--touchstone", str(tmp_path / "touchstone"), "--input-limits", str(tmp_path / "limits.rst")])
 
 
 def values_text(*replaced):
@@ -109,6 +113,29 @@ def test_datasheet_of_a_complete_run(tmp_path):
     text = "\n".join(rows)
     assert "12.5 to 12.75 (2 samples)" in text
     assert "17.25 at slow_hot" in text
+
+
+def test_input_limits_of_each_corner(tmp_path):
+    run_dir = make_run(tmp_path / "run")
+    folder = run_dir / "spec" / "compression" / "slow_hot"
+    text = (folder / "post.log").read_text()
+    text = text.replace("lg_input_limit_below_top = 1", "lg_input_limit_below_top = 0")
+    text = text.replace("hg_input_limit_dbm = -23.0\nhg_input_limit_below_top = 1\n", "")
+    (folder / "post.log").write_text(text)
+    assert run_main(run_dir, tmp_path) == 0
+    body = (tmp_path / "limits.rst").read_text().split("   * - ")
+    tt = [line.removeprefix("     -").strip() for line in body[-2].splitlines()]
+    hot = [line.removeprefix("     -").strip() for line in body[-1].splitlines()]
+    assert tt == ["tt", "1.95", "1.810", "-23", "1.700", "-11"]
+    assert hot == ["slow_hot", "1.95", "1.810", "below -40", "1.700", "0 or more"]
+
+
+def test_missing_peak_figure_fails(tmp_path, capsys):
+    run_dir = make_run(tmp_path / "run")
+    path = run_dir / "spec" / "compression" / "tt" / "post.log"
+    path.write_text(path.read_text().replace("hg_peak_v = 1.8100\n", ""))
+    assert run_main(run_dir, tmp_path) == 1
+    assert "no figure hg_peak_v" in capsys.readouterr().err
 
 
 def test_rows_of_the_table(tmp_path):
@@ -162,7 +189,7 @@ def test_noise_plot_follows_the_noisiest_corner(tmp_path, tt_factor, hot_factor,
     write_noise(run_dir / "spec" / "noise" / "tt", CORNERS["tt"], tt_factor)
     write_noise(run_dir / "spec" / "noise" / "slow_hot", CORNERS["slow_hot"], hot_factor)
     chosen = datasheet.build(run_dir, CASE / "limits.toml", tmp_path / "figures", tmp_path / "rows.rst",
-                             CASE / "project.toml", tmp_path / "touchstone")
+                             CASE / "project.toml", tmp_path / "touchstone", tmp_path / "limits.rst")
     assert chosen["noise_corner"] == noisiest
     assert chosen["gain_corner"] == "slow_hot"
 

@@ -360,7 +360,7 @@ def device_voltages(run_dir, mode, steps_path, limit_v):
     # no input limit is printed where the lowest level already passes the limit
     limit_dbm = input_limit_dbm(input_dbm, peak_v, limit_v)
     if limit_dbm is not None:
-        figures.append((f"{mode}_input_limit_dbm", limit_dbm, DB))
+        figures.append((f"{mode}_input_limit_dbm", limit_dbm, "%.1f"))
         figures.append((f"{mode}_input_limit_below_top", float(limit_dbm < input_dbm.max()), "%d"))
     return figures
 

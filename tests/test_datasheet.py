@@ -54,9 +54,9 @@ def write_compression(folder, gain):
                      [("v(rfout_load)", load), ("v(source_emf)", emf)])
         (folder / f"{mode}_compression_steps.dat").write_text(steps)
     (folder / "post.log").write_text(
-        "lg_ip1db_dbm = -12.0\nlg_peak_v = 1.7000\nlg_input_limit_dbm = -11.0\nlg_input_limit_below_top = 1\n"
-        "hg_ip1db_dbm = -25.0\nhg_peak_v = 1.8100\nhg_input_limit_dbm = -23.0\nhg_input_limit_below_top = 1\n"
-        "lg_source_peak_ratio = 0.7\ndevice_limit_v = 1.9500\n")
+        "lg_ip1db_dbm = -12.0\nlg_peak_v = 1.7000\nlg_input_limit_dbm = -11.25\n"
+        "hg_ip1db_dbm = -25.0\nhg_peak_v = 1.8100\nhg_input_limit_dbm = -23.0\n"
+        "lg_source_peak_ratio = 0.7\ndevice_limit_v = 1.9500\nsweep_top_dbm = 0.0\n")
 
 
 def make_run(root, values=None):
@@ -119,15 +119,15 @@ def test_input_limits_of_each_corner(tmp_path):
     run_dir = make_run(tmp_path / "run")
     folder = run_dir / "spec" / "compression" / "slow_hot"
     text = (folder / "post.log").read_text()
-    text = text.replace("lg_input_limit_below_top = 1", "lg_input_limit_below_top = 0")
-    text = text.replace("hg_input_limit_dbm = -23.0\nhg_input_limit_below_top = 1\n", "")
+    text = text.replace("lg_input_limit_dbm = -11.25", "lg_input_limit_dbm = 0.00")
+    text = text.replace("hg_input_limit_dbm = -23.0\n", "")
     (folder / "post.log").write_text(text)
     assert run_main(run_dir, tmp_path) == 0
     body = (tmp_path / "limits.rst").read_text().split("   * - ")
     tt = [line.removeprefix("     -").strip() for line in body[-2].splitlines()]
     hot = [line.removeprefix("     -").strip() for line in body[-1].splitlines()]
-    assert tt == ["tt", "1.95", "1.810", "-23", "1.700", "-11"]
-    assert hot == ["slow_hot", "1.95", "1.810", "below -40", "1.700", "0 or more"]
+    assert tt == ["tt", "1.95", "1.810", "-23.0", "1.700", "-11.2"]
+    assert hot == ["slow_hot", "1.95", "1.810", "below -40", "1.700", "0.0 or more"]
 
 
 def test_missing_peak_figure_fails(tmp_path, capsys):

@@ -27,7 +27,10 @@ def expected_peak_v(level_dbm):
 
 
 def expected_limit_dbm(limit_v=1.95):
-    return max(level for level in LEVELS_DBM if expected_peak_v(level) <= limit_v)
+    below = max(level for level in LEVELS_DBM if expected_peak_v(level) <= limit_v)
+    above = min(level for level in LEVELS_DBM if expected_peak_v(level) > limit_v)
+    low, high = expected_peak_v(below), expected_peak_v(above)
+    return below + (above - below) * (limit_v - low) / (high - low)
 
 
 def expected_figures(transconductance=TRANSCONDUCTANCE_S, peak_tolerance_v=0.002):
@@ -36,11 +39,11 @@ def expected_figures(transconductance=TRANSCONDUCTANCE_S, peak_tolerance_v=0.002
         found += [
             (f"{mode}_ip1db_dbm", pytest.approx(expected_p1db(*MODES[mode]), abs=0.05)),
             (f"{mode}_peak_v", pytest.approx(expected_peak_v(level), abs=peak_tolerance_v)),
-            (f"{mode}_input_limit_dbm", pytest.approx(expected_limit_dbm())),
-            (f"{mode}_input_limit_below_top", 1.0),
+            # a peak 2 to 5 mV off moves the interpolated crossing by up to 0.1 dB
+            (f"{mode}_input_limit_dbm", pytest.approx(expected_limit_dbm(), abs=0.1)),
         ]
     return found + [("lg_source_peak_ratio", pytest.approx(expected_peak_ratio(transconductance), rel=0.01)),
-                    ("device_limit_v", pytest.approx(1.95))]
+                    ("device_limit_v", pytest.approx(1.95)), ("sweep_top_dbm", max(LEVELS_DBM))]
 
 
 def post(folder, vdd=SUPPLY_V):
@@ -104,7 +107,7 @@ def test_device_limit_follows_a_supply_above_the_rating(tmp_path):
     write_both(tmp_path)
     found = dict(figures(post(tmp_path, vdd=1.98)))
     assert found["device_limit_v"] == pytest.approx(1.98)
-    assert found["hg_input_limit_dbm"] == expected_limit_dbm(1.98)
+    assert found["hg_input_limit_dbm"] == pytest.approx(expected_limit_dbm(1.98), abs=0.1)
 
 
 def test_gate_drain_voltage_of_another_device_is_found(tmp_path):
@@ -123,7 +126,7 @@ def test_sweep_that_never_reaches_the_limit_says_so(tmp_path):
                      [("v(d)", 1.0 + 0 * time), ("v(g)", 0.5 + 0 * time), ("v(s)", 0 * time)])
     found = dict(figures(post(tmp_path)))
     assert found["hg_input_limit_dbm"] == max(LEVELS_DBM)
-    assert found["hg_input_limit_below_top"] == 0.0
+    assert found["sweep_top_dbm"] == max(LEVELS_DBM)
 
 
 def test_peaks_over_the_limit_at_the_first_step_give_no_input_limit(tmp_path):
@@ -134,7 +137,7 @@ def test_peaks_over_the_limit_at_the_first_step_give_no_input_limit(tmp_path):
     found = dict(figures(post(tmp_path)))
     assert found["lg_peak_v"] == pytest.approx(2.5)
     assert "lg_input_limit_dbm" not in found
-    assert found["hg_input_limit_dbm"] == expected_limit_dbm()
+    assert found["hg_input_limit_dbm"] == pytest.approx(expected_limit_dbm(), abs=0.1)
 
 
 def test_missing_terminal_file_is_refused(tmp_path):

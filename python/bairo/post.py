@@ -333,14 +333,23 @@ def terminal_peaks(data, devices, steps):
 
 
 def input_limit_dbm(input_dbm, peak_v, limit_v):
-    """Largest listed input at and below which every peak stays within limit_v, or None if the first fails."""
+    """Largest input at and below which every peak stays within limit_v, or None if the first level fails.
+
+    Between the last level within the limit and the first beyond it the
+    crossing is placed by linear interpolation of the peak, so the figure
+    does not jump by a whole step of the sweep. A sweep that never reaches
+    the limit gives its top level.
+    """
     order = np.argsort(input_dbm)
     best = None
     for index in order:
         if peak_v[index] > limit_v:
-            break
-        best = float(input_dbm[index])
-    return best
+            if best is None:
+                return None
+            below, level = peak_v[best], input_dbm[best]
+            return float(level + (input_dbm[index] - level) * (limit_v - below) / (peak_v[index] - below))
+        best = index
+    return float(input_dbm[best])
 
 
 def device_voltages(run_dir, mode, steps_path, limit_v):
@@ -360,8 +369,7 @@ def device_voltages(run_dir, mode, steps_path, limit_v):
     # no input limit is printed where the lowest level already passes the limit
     limit_dbm = input_limit_dbm(input_dbm, peak_v, limit_v)
     if limit_dbm is not None:
-        figures.append((f"{mode}_input_limit_dbm", limit_dbm, "%.1f"))
-        figures.append((f"{mode}_input_limit_below_top", float(limit_dbm < input_dbm.max()), "%d"))
+        figures.append((f"{mode}_input_limit_dbm", limit_dbm, "%.2f"))
     return figures
 
 
@@ -376,6 +384,7 @@ def compression(run_dir):
     ratio = source_peak_ratio(run_dir / "lg_source_current.dat", run_dir / "lg_compression_steps.dat")
     figures.append(("lg_source_peak_ratio", ratio, DB))
     figures.append(("device_limit_v", limit_v, VOLT))
+    figures.append(("sweep_top_dbm", float(max(step.pin_dbm for step in read_steps(run_dir / "lg_compression_steps.dat"))), "%.1f"))
     return figures
 
 

@@ -32,11 +32,16 @@ Block diagram
                                                         |
                                   src bond and 0.45 nH board coil, 1.45 nH, to board ground
 
-In high gain g3 is held at vss, M3 is off and the whole signal current of
-M1 reaches the load. In low gain g3 is driven to vcas, the eight identical
-cascode units share the current by count and three quarters of the signal
-current is dumped into vdd. A 12 pF capacitor holds g3 at RF ground in low
-gain.
+In high gain g3 sits at the divider's lower tap, about 0.1 vdd, M3 is off
+and the whole signal current of M1 reaches the load. In low gain g3 is
+driven to vcas, the eight identical cascode units share the current by
+count and three quarters of the signal current is dumped into vdd. A 12 pF
+capacitor holds g3 at RF ground in low gain.
+
+The cascode gates sit at 0.83 vdd. The gain buffer and the g3 driver run
+between two taps of that divider, about 0.92 and 0.10 of vdd, and the
+enable inverter pulls enb down to the lower tap, so that no device of the
+core sits at the full supply (see Input limits).
 
 The 0.101 mm2 core (442 x 229 um) is drawn by ``layout/bairo_core.py``:
 
@@ -267,6 +272,36 @@ noise-minimum`` in the records of the package and pads).
    corner, from the compression bench of the run, with the input P1dB
    circled.
 
+Input limits
+------------
+
+The kit rates its 1.8 V MOS for drain-source and gate-source voltages from
+0 to 1.95 V (SkyWater SKY130 PDK documentation, Device Details, "Operating
+voltages where SPICE models are valid"). The compression bench saves the
+terminals of every MOS of the core: M1, the mirror and its pull-down, each
+main unit at its own drain before its stoppers, the steering units, the
+divider switch, the gain buffer, the g3 driver and hold, the enable
+inverter and the gain pull-up. At each level of its sweep it takes the
+largest peak abs(VDS), abs(VGS) and abs(VGD) over the last 40 periods of
+the dwell.
+
+The rows hold that peak at 1.95 V or less at -16 dBm in low gain (the
+specification's compression limit) and at -25 dBm in high gain (about its
+1 dB point) at tt and the slow corners. At fast_cold the supply itself is
+1.98 V, so the limit there is the supply and the rows judge what the
+signal adds. The largest peak at high input is the main units'
+drain-source voltage, as the load tank swings the drain above vdd.
+
+The table gives, for each corner, the peak at the rows' levels and the
+largest available input at which every peak stays within that corner's
+limit. The input limit is placed between the 1 dB steps of the sweep by the
+crossing of the peak, and "or more" marks a mode that stays within the
+limit up to the top of the sweep. Above these inputs the amplifier goes on
+working, but the devices run outside the range in which the kit's models
+are valid. No damage level is simulated, and none is stated.
+
+.. include:: datasheet_input_limits.rst
+
 GNSS band
 ---------
 
@@ -306,8 +341,9 @@ inverter in the mode driver makes enb, which:
   vss through the bias feed,
 - holds g3 at vss, so no steering unit is left partly on.
 
-The gain pin's buffer and the enable inverter are static CMOS. With the
-reference source left on, the iref pin sinks its 200 uA through the
+The divider's taps fall with vcas, so the gain buffer then has no supply
+and draws nothing whatever the level of the gain pin. The enable inverter
+is static CMOS from vdd. With the reference source left on, the iref pin sinks its 200 uA through the
 pull-down at 8 to 22 mV, and the stack stays off. That current is drawn
 from the reference source, not from vdd.
 

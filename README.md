@@ -13,23 +13,33 @@ GNSS band from 1559 to 1610 MHz as well as at the carrier.
  source ---LLLL------+---[ rfin -|Cdc|- gate(M1) -- x -- M2 (2 units) -- drain ]---+---[ C1 ]--+-- bond --- rfout
                      |   [  snubber   |Cex|        |    M3 (6 units) -- vdd   ]       [    C2 ]  |
                     ===  [  src --- M1 source      g3 <- bairo_mode <- gain    ]       [ rfgnd ]--+-- 2 bonds, lead 9
-                         [   |  damper   bias mirror <- iref  vcas 0.8 vdd     ]       bairo_match
+                         [   |  damper   bias mirror <- iref  vcas 0.83 vdd    ]       bairo_match
                          [   |           en -> divider switch, mirror pull-down,    ]
                          [   |                 g3 hold                              ]
                              src bond (lead 16) + 0.45 nH board coil, 1.45 nH to board ground
 ```
 
-In high gain g3 is held at vss, M3 is off and the whole signal current of M1
-reaches the load. In low gain g3 is driven to vcas, the eight identical
-cascode units share the current by count, and three quarters of the signal
-current is dumped into vdd. A 12 pF capacitor keeps g3 an RF ground in low
+In high gain g3 sits at the divider's lower tap (about 0.1 vdd), M3 is off
+and the whole signal current of M1 reaches the load. In low gain g3 is
+driven to vcas, the eight identical cascode units share the current by
+count, and three quarters of the signal current is dumped into vdd. A 12 pF
+capacitor keeps g3 an RF ground in low gain.
+
+The gain buffer and the g3 driver run between two taps of the cascode-gate
+divider, about 0.92 and 0.10 of vdd, and the enable inverter pulls enb down
+to the lower tap. No device of the core then sits at the full supply, which
+at 1.98 V is above the kit's 1.95 V rating. An open en pin is pulled low
+(about 50 kohm), so the amplifier stays powered down, and an open gain pin is
+pulled up to the upper tap (about 4 uA) while en is high, so it selects high
 gain.
 
-With en low the cascode-gate divider is opened by a pfet switch, so vcas
-and both cascodes fall to vss, an nfet pulls the mirror node (and through
-the gate feed, M1's gate) to vss, and g3 is held at vss in either gain
-state. The IP then draws about a microampere or less from its vdd pin, with
-the reference current removed or left on.
+With en low the cascode-gate divider is opened by a pfet switch, so vcas,
+both cascodes and both logic taps fall to vss, an nfet pulls the mirror node
+(and through the gate feed, M1's gate) to vss, and g3 is held at vss in
+either gain state. The gain buffer then has no supply, so a gain pin left
+open draws nothing. The IP then draws about a microampere or less from its
+vdd pin, with the reference current removed or left on, and with either pin
+left open.
 
 The core (input device, bias mirror, cascode split, divider and its switch,
 mode and enable driver, their capacitors and the supply decoupling) is drawn

@@ -875,6 +875,64 @@ the power-down devices, gave 352.7 mV and 167.6 mV, so the switch costs M1
 0.7 mV of headroom at slow_hot. With the switch in, vcas stays within 0.2% of 0.8 vdd
 everywhere.
 
+The cascode gates at 0.83 vdd
+-----------------------------
+
+The cascode-gate divider now taps 0.83 vdd (top units 2.86 um long) and
+carries the mode logic's rails on two of its taps. The higher tap raises
+node x by about 0.05 V and takes as much off the main units' drain-source
+peak under a blocker (the input limits in the datasheet). ``make budgets``
+on the schematic at the corners and crossings after the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcas/vdd
+     - M1 Vds - Vdsat (mV)
+     - main units' Vds - Vdsat (mV)
+   * - tt
+     - 0.8289
+     - 403.6
+     - 617.0
+   * - slow cold
+     - 0.8263
+     - 259.5
+     - 646.1
+   * - slow hot
+     - 0.8283
+     - 211.6
+     - 518.1
+   * - fast cold
+     - 0.8292
+     - 597.5
+     - 734.0
+   * - ss, passives low, cold
+     - 0.8282
+     - 551.9
+     - 762.6
+   * - ff, passives high, hot
+     - 0.8296
+     - 260.9
+     - 487.7
+   * - tt, res high, cap low
+     - 0.8300
+     - 404.2
+     - 572.7
+   * - tt, res low, cap high
+     - 0.8275
+     - 402.2
+     - 664.2
+   * - ss, res high, cap low, cold
+     - 0.8305
+     - 554.3
+     - 671.5
+
+M1 gains about 45 mV of headroom at every corner (211.6 mV at slow_hot),
+and the main units keep at least 487.7 mV at their operating point. The
+table of the section above was taken at 0.80 vdd and is kept as the
+record of that design.
+
 Power-down and turn-on
 ----------------------
 

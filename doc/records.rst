@@ -928,7 +928,7 @@ on the schematic at the corners and crossings after the change:
      - 554.3
      - 671.5
 
-M1 gains about 45 mV of headroom at every corner (211.6 mV at slow_hot),
+M1 gains 43 to 56 mV of headroom at the four corners (211.6 mV at slow_hot),
 and the main units keep at least 487.7 mV at their operating point. The
 table of the section above was taken at 0.80 vdd and is kept as the
 record of that design.

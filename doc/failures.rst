@@ -599,3 +599,60 @@ Power-down current ringing with trap
 - Fix: the powerdown bench, which reads a DC leakage with no tone,
   integrates with gear. Its rows read at most 1.9 nA at the corners and
   147 nA at ff, 1.98 V, 85 C, the levels of the design before the pads.
+
+Probed inner nets missing from the extracted netlist
+----------------------------------------------------
+
+- Symptom: the compression bench, once it saved the terminals of every
+  MOS, stopped on the extracted core with "vector
+  xlna.xcore.xcascode.da is not available".
+- Cause: the extraction is flat. It names an inner net of a block by the
+  schematic's path with an underscore (xmode_gainb), which the schematic
+  run does not know, and the two main units' drains, being symmetric, kept
+  Magic's own names.
+- Fix: the probed nets (da, db, nsw, gainb, gainbuf, tap_high, tap_low)
+  are ports of their blocks, so they are nets of ``bairo_core`` in both
+  netlists, and each carries a text label in the drawn core.
+
+Logic at the full supply under a blocker
+----------------------------------------
+
+- Symptom: at fast_cold the compression bench read a peak of 1.981 V at
+  -40 dBm, over the 1.98 V row, on the steering units' gate-drain voltage
+  and on the g3 driver, and 2.006 V at -16 dBm in low gain on the gain
+  buffer's second pfet.
+- Cause: with rail-to-rail logic the off device of every inverter, the
+  divider switch and the steering units (gate at vss, drain at vdd) sit at
+  the full supply. The coupled bonds move the core's vdd and vss by up to
+  4 mV at -25 dBm, which adds to it.
+- Fix: the gain buffer and the g3 driver run between two taps of the
+  cascode-gate divider (about 0.92 and 0.10 of vdd), and the enable
+  inverter pulls enb down to the lower tap, so no device of the core sits
+  at more than the supply less 0.16 V. In high gain g3 rests on the lower
+  tap, which keeps the steering units off because x is at least 0.40 V.
+
+Main units over their rating at fast_cold
+-----------------------------------------
+
+- Symptom: on the extracted core at fast_cold the main units'
+  drain-source voltage peaked at 1.998 V at -25 dBm in high gain, over the
+  1.98 V row. At tt it was 1.74 V and at -16 dBm 2.45 V.
+- Cause: the load tank swings the drain about 1 V above vdd at the high-gain
+  1 dB point, where the gain and the supply are highest, and node x sat at
+  0.67 V.
+- Fix: the cascode gates at 0.83 vdd instead of 0.80, which raises x by
+  0.05 V. The schematic peak fell to 1.950 V, at the cost of 0.3 dB more
+  compression at -25 dBm at slow_hot, where high gain is not rated.
+
+Stack current through three vias
+--------------------------------
+
+- Symptom: the current-density check put M1's source bus at 5.7 times the
+  kit's via 2 and via 3 limit (2.73 mA a cut), the end of its metal 2 at
+  1.78 times the metal limit, and each divider terminal's single via 1 at
+  1.36 times.
+- Cause: the source bus left M1 through three via 2 and three via 3 at its
+  end, and the divider units had one via 1 a terminal.
+- Fix: metal 3 and 4 over the whole source bus with 165 via 2 and 165
+  via 3, and two via 1 at each divider terminal. The worst ratio is now
+  0.68 (``make em``), for 3 fF more on src and 0.007 dB of noise figure.

@@ -642,7 +642,8 @@ Main units over their rating at fast_cold
   0.67 V.
 - Fix: the cascode gates at 0.83 vdd instead of 0.80, which raises x by
   0.05 V. The schematic peak fell to 1.950 V, at the cost of 0.3 dB more
-  compression at -25 dBm at slow_hot, where high gain is not rated.
+  compression at -25 dBm in high gain at slow_hot (the high-gain 1 dB point
+  has no row).
 
 Stack current through three vias
 --------------------------------

@@ -54,7 +54,7 @@ DIVIDER_TOP = 2
 DIVIDER_BOTTOM = 8
 DIVIDER_WIDTH = 2.85
 DIVIDER_LENGTH = 4.0
-DIVIDER_TOP_LENGTH = 3.81  # gives back the switch's resistance at tt
+DIVIDER_TOP_LENGTH = 2.86  # vcas at 0.83 vdd with the switch's resistance at tt
 SWITCH_FINGER = 10.0
 SWITCH_FINGERS = 12
 SWITCH_LENGTH = 0.25
@@ -70,6 +70,11 @@ MODE_DEVICES = [  # name, type, finger width, fingers
 ]
 # gain buffer, g3 driver, g3 hold, enable inverter
 MODE_COLUMNS = [("n1", "p1"), ("n2", "p2"), ("n3", "p3"), ("n5", None), ("n4", "p4")]
+GAIN_PULLUP_WIDTH = 0.42  # gain pull-up from tap_high
+GAIN_PULLUP_LENGTH = 4.0
+EN_PULLDOWN_WIDTH = 0.35  # en pull-down
+EN_PULLDOWN_LENGTH = 54.0
+EN_PULLDOWN_DEPTH = 3.1  # its centre line under the mode driver's lower edge
 
 MIM_LARGEST = 30.0
 MAGIC_WELL_OVERLAP = 0.12  # fF/um2, p-well over deep n-well in Magic's extraction
@@ -127,6 +132,8 @@ def device_list():
         f"divider {resistor(DIVIDER_WIDTH)} l {DIVIDER_LENGTH} guard 0",
         f"divider_top {resistor(DIVIDER_WIDTH)} l {DIVIDER_TOP_LENGTH} guard 0",
         f"damper {resistor(DAMPER_WIDTH)} l {DAMPER_LENGTH} guard 0",
+        f"pgain {pfet} w {GAIN_PULLUP_WIDTH:.3f} l {GAIN_PULLUP_LENGTH} nf 1 guard 0",
+        f"ren {resistor(EN_PULLDOWN_WIDTH)} l {EN_PULLDOWN_LENGTH} guard 0",
         f"decap_resistor {resistor(DECAP_RESISTOR_WIDTH)} l {DECAP_RESISTOR_LENGTH} guard 0",
         f"snubber_resistor {resistor(SNUBBER_RESISTOR_WIDTH)} l {SNUBBER_RESISTOR_LENGTH} guard 0",
     ]
@@ -542,11 +549,13 @@ def block_bias(layout, devices):
 def block_divider(layout, devices):
     """Unit resistors in one row with a dummy at each end; the two strings interleave about the centre.
 
-    The top string starts at nsw, the divider switch's drain."""
+    The top string starts at nsw, the divider switch's drain. The node under the first top unit and the one a unit
+    above vss are the mode driver's rails, tap_high and tap_low."""
     cell = layout.create_cell("bairo_vcas_divider")
     d = Drawing(layout, cell)
     count = DIVIDER_TOP + DIVIDER_BOTTOM
     nets = ["nsw"] + [f"nt{k}" for k in range(1, DIVIDER_TOP)] + ["vcas"] + [f"nb{k}" for k in range(1, DIVIDER_BOTTOM)] + ["vss"]
+    nets[1], nets[-2] = "tap_high", "tap_low"
     top_places = [round((k + 0.5) * count / DIVIDER_TOP - 0.5) for k in range(DIVIDER_TOP)]
     order = [None] * count
     for k, place in enumerate(top_places):
@@ -600,8 +609,8 @@ def block_divider(layout, devices):
         d.box("m2", *track)
     outline = (-0.2, min(t[1] for t in tracks.values()), (count + 2) * pitch - 1.5 + 0.2,
                max(t[3] for t in tracks.values()))
-    return cell, {net: tracks[("top", net)] for net in ("vss", "nsw", "vcas")} | {"outline": outline,
-                                                                                    "terminals": windows, "heads": heads}
+    exported = {net: track for (_, net), track in tracks.items() if net in ("vss", "nsw", "vcas", "tap_high", "tap_low")}
+    return cell, exported | {"outline": outline, "terminals": windows, "heads": heads}
 
 
 def block_switch(layout, devices):
@@ -627,66 +636,72 @@ def block_switch(layout, devices):
 
 
 def block_mode(layout, devices):
-    """Gain buffer, g3 driver, g3 hold and enable inverter in columns, n-channel below and p-channel above in one n-well."""
+    """Gain pull-up, gain buffer, g3 driver, g3 hold and enable inverter in columns, n-channel below and p-channel
+    above in one n-well."""
     cell = layout.create_cell("bairo_mode_driver")
     d = Drawing(layout, cell)
     n_height = max(m[2] for m in MODE_DEVICES if m[1] == "nfet")
     p_y = n_height + 3.2
-    columns, x = [], 1.6
+    pullup = Mos(d, devices["pgain"], 1.6, p_y)
+    columns, x = [], pullup.diff[2] + 5.2
     for n_name, p_name in MODE_COLUMNS:
         n = Mos(d, devices[n_name], x, 0)
         p = Mos(d, devices[p_name], x, p_y) if p_name else None
         columns.append((n, p))
         x = max(n.diff[2], p.diff[2] if p else 0) + 5.2
     driver = columns[2]
-    pfets = [p for _, p in columns if p]
+    pfets = [pullup] + [p for _, p in columns if p]
     p_top = max(p.outline[3] for p in pfets)
     p_bottom = min(p.diff[1] for p in pfets)
     right = max(max(n.outline[2], p.outline[2] if p else 0) for n, p in columns) + 2.0
-    vss_rail = d.box("m3", 0, -3.2, right, -2.2)
-    vdd_rail = d.box("m3", 0, p_top + 1.6, driver[1].outline[0] - 2.0, p_top + 3.4)
+
+    # rails: tap_low under the n-channel row, tap_high, vcas and vdd over the p-channel row
+    tap_low_rail = d.box("m3", -2.0, -3.2, right, -2.2)
     driver_out = driver[0].right_strip[2] + 1.0
-    vcas_rail = d.box("m3", driver[1].outline[0] - 1.4, p_top + 1.6, driver_out + 1.6, p_top + 3.4)
-    # body ties
+    enable_out = columns[-1][0].right_strip[2] + 1.0
+    rail_y = (p_top + 1.6, p_top + 3.4)
+    tap_high_rail = d.box("m3", -2.0, rail_y[0], driver[1].outline[0] - 2.0, rail_y[1])
+    vcas_rail = d.box("m3", driver[1].outline[0] - 1.4, rail_y[0], driver_out + 1.6, rail_y[1])
+    vdd_rail = d.box("m3", vcas_rail[2] + 1.0, rail_y[0], enable_out - 0.6, rail_y[1])
+
+    # body ties, vss and vdd
     ptap = (0, -1.9, right, -1.3)
     d.box("tap", *ptap)
     d.box("psdm", *grow(ptap, 0.125))
     d.stack(ptap, "li", "m1")
     d.cuts("licon", ptap, 0.17, 0.4, 0.15)
-    d.box("m1", 0, -3.2, right, -1.3)
-    d.stack((0.3, -3.2, right - 0.3, -2.2), "m1", "m3")
+    vss = d.box("m1", 0, -3.2, right, -1.3)
     ntap = (0, p_top + 0.4, right, p_top + 1.0)
     d.box("tap", *ntap)
     d.box("nsdm", *grow(ntap, 0.125))
     d.stack(ntap, "li", "m1")
     d.cuts("licon", ntap, 0.17, 0.4, 0.15)
-    d.box("m1", 0, p_top + 0.4, vdd_rail[2], p_top + 3.4)
-    d.stack((0.3, p_top + 1.6, vdd_rail[2] - 0.3, p_top + 3.4), "m1", "m3")
+    d.box("m1", vdd_rail[0], ntap[1], vdd_rail[2], vdd_rail[3])
+    d.stack((vdd_rail[0] + 0.3, vdd_rail[1], vdd_rail[2] - 0.3, vdd_rail[3]), "m1", "m3")
     d.box("nwell", -0.4, p_bottom - 1.4, right + 0.4, p_top + 1.4)
+
     jog_y = (n_height + 0.9, n_height + 1.5)
-    enb_y = (jog_y[1] + 0.25, jog_y[1] + 0.75)  # second track, enable inverter back to the g3 hold
+    enb_y = (jog_y[1] + 0.25, jog_y[1] + 0.75)  # second track, enable inverter back to the g3 hold and the pull-up
     outputs = []
     for k, (n, p) in enumerate(columns):
         left = n.left_strip[0] - 1.6
         source_n = n.bus("a", left - 0.2, n.diff[2] + 0.1)
-        d.box("m3", left, vss_rail[1], left + 0.6, source_n[3])
-        d.cuts("via2", (left, source_n[1], left + 0.6, source_n[3]), 0.2, 0.45, 0.09)
         if p is None:
-            # g3 hold: drain onto the driver's n-channel drain bus, gate up to the second track
+            # g3 hold: source down to the p-tap, drain onto the driver's n-channel drain bus, gate up to the
+            # second track
+            d.box("m2", left, ptap[1], left + 0.6, source_n[3])
+            d.cuts("via1", (left, ptap[1], left + 0.6, ptap[3]), 0.15, 0.4, 0.12)
             n.bus("b", outputs[-1][0], n.diff[2] + 0.1)
             d.box("m1", n.left_strip[0], n.left_strip[3] - 0.1, n.left_strip[2], enb_y[1])
             hold_gate = n.left_strip
             outputs.append(outputs[-1])
             continue
+        d.box("m3", left, tap_low_rail[1], left + 0.6, source_n[3])
+        d.cuts("via2", (left, source_n[1], left + 0.6, source_n[3]), 0.2, 0.45, 0.09)
         d.box("m1", n.left_strip[0], n.left_strip[3] - 0.1, n.left_strip[2], p.left_strip[1] + 0.1)
         d.box("m1", n.right_strip[0], n.right_strip[3] - 0.1, n.right_strip[2], p.right_strip[1] + 0.1)
         source_p = p.bus("a", left - 0.2, p.diff[2] + 0.1)
-        if k < len(columns) - 1:
-            d.box("m3", left, source_p[1], left + 0.6, vdd_rail[3])
-        else:
-            # The enable inverter lies past both rails, so its source goes to the n-tap strip.
-            d.box("m3", left, source_p[1], left + 0.6, ntap[3])
-            d.stack((left, ntap[1], left + 0.6, ntap[3]), "m1", "m3")
+        d.box("m3", left, source_p[1], left + 0.6, rail_y[1])
         d.cuts("via2", (left, source_p[1], left + 0.6, source_p[3]), 0.2, 0.45, 0.09)
         out = n.right_strip[2] + 1.0
         drain_n = n.bus("b", n.diff[0] - 0.1, out + 0.6)
@@ -696,6 +711,7 @@ def block_mode(layout, devices):
             d.cuts("via2", (out, bus[1], out + 0.6, bus[3]), 0.2, 0.45, 0.09)
         if k == 0:
             gain = d.box("m2", -2.0, jog_y[0], n.left_strip[2], jog_y[1])
+            first_source = source_p
         elif k == len(columns) - 1:
             en = d.box("m2", left - 0.2, jog_y[0], n.left_strip[2], jog_y[1])
         else:
@@ -704,14 +720,30 @@ def block_mode(layout, devices):
             d.cuts("via2", (previous[0], jog_y[0], previous[2], jog_y[1]), 0.2, 0.45, 0.09)
         d.cuts("via1", (n.left_strip[0], jog_y[0], n.left_strip[2], jog_y[1]), 0.15, 0.4, 0.09)
         outputs.append(output)
+
+    # gain pull-up: one via 1 a stripe, as its diffusion is too short for a bus; gain on the left stripe, tap_high
+    # on the right one through the gain buffer's p-channel source bus
+    drain, source = [], []
+    for stripe, pads in zip(pullup.stripes, (drain, source)):
+        centre, middle = (stripe[0] + stripe[2]) / 2, (stripe[1] + stripe[3]) / 2
+        d.box("m1", centre - 0.13, stripe[1], centre + 0.13, stripe[3])
+        d.box("via1", centre - 0.075, middle - 0.075, centre + 0.075, middle + 0.075)
+        pads.append((centre - 0.15, middle - 0.16, centre + 0.15, middle + 0.16))
+    d.box("m2", drain[0][0], gain[1], drain[0][2], drain[0][3])
+    d.box("m2", source[0][0], source[0][1], first_source[0] + 0.6, first_source[3])
+
+    # enb: inverter output to the g3 hold and on to the pull-up's gate
     enb = outputs[-1]
-    d.box("m2", hold_gate[0], enb_y[0], enb[2], enb_y[1])
+    gate_x = (pullup.diff[0] + pullup.diff[2]) / 2
+    gate = d.box("m2", gate_x - 0.3, enb_y[0], gate_x + 0.3, pullup.bottom_bar[3])
+    pullup.gate_via(pullup.bottom_bar, gate)
+    d.box("m2", gate[0], enb_y[0], enb[2], enb_y[1])
     d.cuts("via1", (hold_gate[0], enb_y[0], hold_gate[2], enb_y[1]), 0.15, 0.4, 0.09)
     d.cuts("via2", (enb[0], enb_y[0], enb[2], enb_y[1]), 0.2, 0.45, 0.09)
     outline = (-2.0, -3.2, right + 0.4, p_top + 3.4)
     return cell, {"gain": gain, "en": en, "enb": enb, "gainb": outputs[0], "gainbuf": outputs[1], "g3": outputs[2],
-                  "vss": vss_rail, "vdd": vdd_rail,
-                  "vcas": vcas_rail, "outline": outline}
+                  "vss": vss, "vdd": vdd_rail, "vcas": vcas_rail, "tap_low": tap_low_rail, "tap_high": tap_high_rail,
+                  "outline": outline}
 
 
 def block_mim(layout, device, columns, rows, top_side, name):
@@ -1018,11 +1050,38 @@ def build(devices_folder, out_gds):
     d.box("m4", lane[0], cg3["top"][1], lane[1], rail[3])
     d.box("m4", cg3["top"][0], cg3["top"][1], lane[1], cg3["top"][3])
 
+    # logic rails: the divider's taps to the mode driver, tap_low in metal 2 under the lanes, tap_high up its left edge
+    track, rail = divider["tap_low"], mode["tap_low"]
+    run = d.box("m2", track[2] - 1.0, track[1], rail[0] + 1.0, track[3])
+    d.box("m3", rail[0], min(track[1], rail[1]), rail[0] + 1.0, max(track[3], rail[3]))
+    d.cuts("via2", (rail[0], track[1], rail[0] + 1.0, track[3]), 0.2, 0.45, 0.09)
+    d.name("m2", "tap_low", run)
+    track, rail = divider["tap_high"], mode["tap_high"]
+    riser = d.box("m3", rail[0], track[1], rail[0] + 1.0, rail[3])
+    d.box("m2", track[2] - 1.0, track[1], riser[2], track[3])
+    d.cuts("via2", (riser[0], track[1], riser[2], track[3]), 0.2, 0.45, 0.09)
+    d.name("m3", "tap_high", riser)
+
     # gain and en
     d.label("m2", "gain", mode["gain"])
     d.label("m2", "en", mode["en"])
     d.name("m3", "gainb", mode["gainb"])
     d.name("m3", "gainbuf", mode["gainbuf"])
+
+    # en pull-down, a straight bar under the mode driver with its vss end on the vss lane
+    bar = devices["ren"]
+    heads = sorted((turn(pad, 3) for pad in layer_boxes(layout, bar, "m1")), key=lambda b: b[0])
+    lane = lanes["vss"]
+    bar_x = snap((lane[0] + lane[1]) / 2 - (heads[0][0] + heads[0][2]) / 2)
+    bar_y = snap(mode["outline"][1] - EN_PULLDOWN_DEPTH - (heads[0][1] + heads[0][3]) / 2)
+    d.place(bar, bar_x, bar_y, 3)
+    vss_end, en_end = [grow(shift(head, bar_x, bar_y), 0.175) for head in heads]
+    for end in (vss_end, en_end):
+        d.stack((end[0] + 0.175, end[1], end[2] - 0.175, end[3]), "m1", "m4")
+    pin = mode["en"]
+    en_drop = d.box("m4", pin[0], en_end[1], pin[0] + 1.2, pin[3])
+    d.stack((en_drop[0], pin[1], en_drop[2], pin[3]), "m2", "m4")
+    d.box("m4", min(en_drop[0], en_end[0]), en_end[1], max(en_drop[2], en_end[2]), en_end[3])
 
     # DIVIDER SWITCH
     # The switch sits right of the mode driver. Its drain runs back to the nsw lane in metal 3 above the split's
@@ -1093,7 +1152,7 @@ def build(devices_folder, out_gds):
     to_lane(track, lane)
     down_to((lane[0], s1[1], lane[1], track[3]), "m4", s1)
     rail = mode["vss"]
-    down_to((rail[0], s1[1], rail[0] + 2.0, rail[3]), "m3", s1)
+    down_to((rail[0], s1[1], rail[0] + 2.0, rail[3]), "m1", s1)
 
     # vdd
     for bar in vdd_bars:

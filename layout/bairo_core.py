@@ -655,7 +655,7 @@ def block_mode(layout, devices):
     p_bottom = min(p.diff[1] for p in pfets)
     right = max(max(n.outline[2], p.outline[2] if p else 0) for n, p in columns) + 2.0
 
-    # rails: tap_low under the n-channel row, tap_high, vcas and vdd over the p-channel row
+    # rails
     tap_low_rail = d.box("m3", -2.0, -3.2, right, -2.2)
     driver_out = driver[0].right_strip[2] + 1.0
     enable_out = columns[-1][0].right_strip[2] + 1.0
@@ -721,8 +721,9 @@ def block_mode(layout, devices):
         d.cuts("via1", (n.left_strip[0], jog_y[0], n.left_strip[2], jog_y[1]), 0.15, 0.4, 0.09)
         outputs.append(output)
 
-    # gain pull-up: one via 1 a stripe, as its diffusion is too short for a bus; gain on the left stripe, tap_high
-    # on the right one through the gain buffer's p-channel source bus
+    # gain pull-up
+    # Its diffusion is too short for a bus, so each stripe takes a single via 1. The right stripe reaches tap_high
+    # through the gain buffer's p-channel source bus.
     drain, source = [], []
     for stripe, pads in zip(pullup.stripes, (drain, source)):
         centre, middle = (stripe[0] + stripe[2]) / 2, (stripe[1] + stripe[3]) / 2
@@ -732,7 +733,7 @@ def block_mode(layout, devices):
     d.box("m2", drain[0][0], gain[1], drain[0][2], drain[0][3])
     d.box("m2", source[0][0], source[0][1], first_source[0] + 0.6, first_source[3])
 
-    # enb: inverter output to the g3 hold and on to the pull-up's gate
+    # enb to the hold and the pull-up
     enb = outputs[-1]
     gate_x = (pullup.diff[0] + pullup.diff[2]) / 2
     gate = d.box("m2", gate_x - 0.3, enb_y[0], gate_x + 0.3, pullup.bottom_bar[3])
@@ -1050,7 +1051,7 @@ def build(devices_folder, out_gds):
     d.box("m4", lane[0], cg3["top"][1], lane[1], rail[3])
     d.box("m4", cg3["top"][0], cg3["top"][1], lane[1], cg3["top"][3])
 
-    # logic rails: the divider's taps to the mode driver, tap_low in metal 2 under the lanes, tap_high up its left edge
+    # logic rails from the divider
     track, rail = divider["tap_low"], mode["tap_low"]
     run = d.box("m2", track[2] - 1.0, track[1], rail[0] + 1.0, track[3])
     d.box("m3", rail[0], min(track[1], rail[1]), rail[0] + 1.0, max(track[3], rail[3]))
@@ -1068,7 +1069,7 @@ def build(devices_folder, out_gds):
     d.name("m3", "gainb", mode["gainb"])
     d.name("m3", "gainbuf", mode["gainbuf"])
 
-    # en pull-down, a straight bar under the mode driver with its vss end on the vss lane
+    # en pull-down bar
     bar = devices["ren"]
     heads = sorted((turn(pad, 3) for pad in layer_boxes(layout, bar, "m1")), key=lambda b: b[0])
     lane = lanes["vss"]

@@ -714,7 +714,8 @@ checked.
   metal 2 wire 0.3 um wide and one via 2, and fails unless both are
   reported (3.3 mA/um against 2.8 and 1 mA against 0.48).
 
-The worst ratio of each path on the drawn core:
+The worst ratio of each path on the drawn core, with the cascode gates at
+0.83 vdd and the mode logic on the divider's taps:
 
 .. list-table::
    :header-rows: 1
@@ -725,36 +726,41 @@ The worst ratio of each path on the drawn core:
      - ratio
    * - src
      - metal 1 of one inner source stripe, 0.23 um wide
-     - 0.39
+     - 0.40
      - 0.61
    * - x
      - split's metal 2 bus beside the plate, 3 of 8 units in low gain
-     - 3.07
-     - 0.67
+     - 3.11
+     - 0.68
    * - drain
      - via 1 of a main unit's drain stripes
-     - 3.98
-     - 0.34
+     - 4.03
+     - 0.35
    * - steering
      - via 1 of a unit's drain stripes
-     - 1.03
+     - 1.04
      - 0.09
    * - vdd
      - metal 5 strap at the pin
-     - 6.57
+     - 6.66
      - 0.11
    * - divider
      - via 1 at a resistor terminal, two cuts
-     - 0.39
-     - 0.68
+     - 0.41
+     - 0.71
    * - bias
      - via 1 of the mirror's drain
      - 0.20
      - 0.17
    * - vss
      - metal 5 strap at the pin
-     - 0.59
+     - 0.65
      - 0.02
+
+The divider carries 0.41 mA rather than 0.39 mA since its top units were
+shortened. The en pull-down (40 uA from an en driven high at 1.98 V) and
+the gain pull-up (about 4 uA) are far under one via 1's limit and have no
+section.
 
 Before the change, the same sections on the old drawing gave 2.73 mA a cut
 through the three via 2 and three via 3 at the end of M1's source bus
@@ -765,13 +771,15 @@ and every divider terminal has two via 1.
 
 The output match carries no DC, because C1 blocks the drain and its
 resistors only join rfout, C2 and rfgnd, which all sit at ground. The
-supply decoupling and the mode driver carry no DC either, apart from
-leakage, so neither has a section.
+supply decoupling carries no DC either, apart from leakage, and the mode
+driver only the two pin pulls, so neither has a section.
 
-The change added 3.0 fF to src (90.5 to 93.5 fF in ``make layout-report``,
+The via rows added 3.0 fF to src (90.5 to 93.5 fF in ``make layout-report``,
 2.9 fF of it to the gate) and 0.6 fF to x (364.9 to 365.5 fF). At slow_hot
 the high-gain noise figure went from 2.691 to 2.697 dB and S21 from 19.734
-to 19.724 dB.
+to 19.724 dB, before the cascode gates moved to 0.83 vdd. The later mode
+logic on the divider's taps left src and x exactly as they were. LVS
+matches after both changes (``signoff run signoff/bairo_core.toml``).
 
 Cost of the power-down devices
 ------------------------------

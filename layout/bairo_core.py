@@ -64,7 +64,7 @@ CG3_SIDE = 77.0
 MODE_DEVICES = [  # name, type, finger width, fingers
     ("n1", "nfet", 1.0, 1), ("p1", "pfet", 2.0, 1),
     ("n2", "nfet", 2.0, 1), ("p2", "pfet", 4.0, 1),
-    ("n3", "nfet", 2.0, 2), ("p3", "pfet", 4.0, 2),
+    ("n3", "nfet", 2.0, 2), ("p3", "pfet", 6.0, 2),
     ("n5", "nfet", 2.0, 2),
     ("n4", "nfet", 2.0, 1), ("p4", "pfet", 4.0, 1),
 ]

@@ -23,11 +23,13 @@ xp2 gainbuf gainb tap_high vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
 
 * g3 driver from vcas to the lower tap, n-well at vdd
 * In high gain g3 sits at the lower tap, 0.17 to 0.21 V, and M3 is still
-* off: x is at least 0.40 V at every corner.
+* off: x is at least 0.40 V at every corner. p3 is 12 um: with its gate
+* only down to the lower tap, at 8 um it charged g3 so slowly that vcas was
+* still 5.3 mV off 500 ns after a falling gain edge at slow_cold.
 xn3 g3 gainbuf tap_low vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
-xp3 g3 gainbuf vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xp3 g3 gainbuf vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * enable inverter, 2 um and 4 um
 * enb drives the divider switch, the mirror pull-down and the g3 hold,

@@ -758,8 +758,8 @@ The worst ratio of each path on the drawn core, with the cascode gates at
      - 0.02
 
 The divider carries 0.41 mA rather than 0.39 mA since its top units were
-shortened. The en pull-down (40 uA from an en driven high at 1.98 V) and
-the gain pull-up (about 4 uA) are far under one via 1's limit and have no
+shortened. The en pull-down (32 uA from an en driven high at 1.8 V) and
+the gain pull-up (about 1 uA) are far under one via 1's limit and have no
 section.
 
 Before the change, the same sections on the old drawing gave 2.73 mA a cut

@@ -48,12 +48,12 @@ xn5 g3 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * PIN PULLS
-* en pull-down, about 50 kohm: an open en powers the LNA down. 40 uA from
-* an en driven high at 1.98 V. A poly resistor rather than a MOS, because
+* en pull-down, about 56 kohm: an open en powers the LNA down. 32 uA from
+* an en driven high at 1.8 V. A poly resistor rather than a MOS, because
 * with its gate at vdd a MOS would sit at the full supply.
 xren en vss vss sky130_fd_pr__res_high_po w=0.35 l=54
 
-* gain pull-up from the upper tap, about 4 uA, on only while en is high
+* gain pull-up from the upper tap, about 1 uA, on only while en is high
 * An open gain pin then reads high gain. Its gate on enb keeps it off while
 * en is low, when a gain pin driven high would otherwise feed the divider.
 xpgain gain enb tap_high vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42 nf=1

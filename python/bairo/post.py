@@ -478,17 +478,62 @@ def read_timing(path, count):
 
 def powerdown_record(path, stop):
     """Time, IP supply current, v(iref) and v(g3) of one power-down run, checked to reach `stop`."""
+    time, columns = pin_record(path, stop, ("i(vip)", "v(iref)", "v(xlna.xcore.g3)"))
+    return time, *columns
+
+
+OPEN_CASES = ("gain0", "gain1", "gain2", "both")  # en open with gain at 0, vdd/2 and vdd, then both open
+
+
+def pin_record(path, stop, names):
+    """Time and the named columns of one run, checked to span 0 s to `stop` with time increasing."""
     data = read_wrdata(path)
     time = time_scale(data)
     if np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
     if time[0] > 0 or time[-1] < stop:
         raise MeasurementError(f"{path}: data span {time[0]:.6g} s to {time[-1]:.6g} s, not 0 s to {stop:.6g} s")
-    return time, data.real("i(vip)"), data.real("v(iref)"), data.real("v(xlna.xcore.g3)")
+    return time, [data.real(name) for name in names]
+
+
+def pull_currents(run_dir, falling):
+    """Mean current of each pin in the second half of the time before en falls, with en driven to vdd and gain
+    to 0, each against its pull."""
+    time, (en, gain) = pin_record(run_dir / "pd_pulls.dat", falling, ("i(ven_pin)", "i(vgain_pin)"))
+    inside = (time >= falling / 2) & (time <= falling)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"{run_dir / 'pd_pulls.dat'}: fewer than two points before en falls")
+
+    def mean(values):
+        return abs(float(np.trapezoid(values[inside], time[inside]) / np.ptp(time[inside])))
+
+    return [("en_pull_ua", mean(en) * 1e6, SIX_DIGITS), ("gain_pull_ua", mean(gain) * 1e6, SIX_DIGITS)]
+
+
+def open_pins(run_dir):
+    """IP supply current and the en level with en open, and with both pins open, reference off and on.
+
+    open_times.dat holds the time at which the pins are let go, the delay
+    after it and the length of the window over which the standing current
+    is the largest magnitude. open_en_mv, the highest en level in the
+    window, shows that the pull-down took the pin from vdd.
+    """
+    release, delay, window = read_timing(run_dir / "open_times.dat", 3)
+    start, stop = release + delay, release + delay + window
+    figures = []
+    for reference in ("off", "on"):
+        for case in OPEN_CASES:
+            time, (current, en) = pin_record(run_dir / f"pd_open_ref_{reference}_{case}.dat", stop,
+                                             ("i(vip)", "v(en)"))
+            inside = (time >= start) & (time <= stop)
+            figures += [("open_na", float(np.max(np.abs(current[inside]))) * 1e9, SIX_DIGITS),
+                        ("open_en_mv", float(np.max(en[inside])) * 1e3, SIX_DIGITS)]
+    return figures
 
 
 def powerdown(run_dir):
-    """IP supply current after en falls, with the reference on and off, in both gain states.
+    """IP supply current after en falls, with the reference on and off, in both gain states, then with the pins
+    left open, and the current of each pin's pull.
 
     powerdown_times.dat holds the time at which en falls, the delay after it
     at which the turn-off current is read, and the length of the window that
@@ -511,7 +556,7 @@ def powerdown(run_dir):
             else:
                 figures += [("off_na", standing, SIX_DIGITS),
                             ("g3_mv", float(np.max(np.abs(g3[inside]))) * 1e3, SIX_DIGITS)]
-    return figures
+    return figures + open_pins(run_dir) + pull_currents(run_dir, falling)
 
 
 # TURN-ON

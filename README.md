@@ -29,8 +29,8 @@ The gain buffer and the g3 driver run between two taps of the cascode-gate
 divider, about 0.92 and 0.10 of vdd, and the enable inverter pulls enb down
 to the lower tap. No device of the core then sits at the full supply, which
 at 1.98 V is above the kit's 1.95 V rating. An open en pin is pulled low
-(about 50 kohm), so the amplifier stays powered down, and an open gain pin is
-pulled up to the upper tap (about 4 uA) while en is high, so it selects high
+(about 56 kohm), so the amplifier stays powered down, and an open gain pin is
+pulled up to the upper tap (about 1 uA) while en is high, so it selects high
 gain.
 
 With en low the cascode-gate divider is opened by a pfet switch, so vcas,

@@ -20,10 +20,12 @@ DC (24 to 33 uA in the damper) and large signal (the low-gain P1dB moved
 by 0.2 dB).
 
 R20 was found by rerunning the drawn core with a board via under the
-paddle. R27, R30, R32, R33 and R36 come from a review of the landed design
-against what a real package and the kit's pads bring to the RF pins, and
-were confirmed with decks made from the sign-off run's own (see the design
-failures notes for the reproduction of R27). R21 to R25 come from a reading of the plan for power-down, the
+paddle. R26 to R36 come from a review of the landed design against what a
+real package, the kit's pads, a strong blocker and an open pin bring to it.
+R27, R30, R32, R33 and R36 were confirmed with decks made from the sign-off
+run's own (see the design failures notes for the reproduction of R27), R26
+and R29 with the reviewer's own decks on the schematic (R26 also on the
+extracted core at tt), and R28 by reading the drawn core's GDS. R21 to R25 come from a reading of the plan for power-down, the
 drawn match and the band against the netlists, and their failing cases are
 hand estimates, which the runs in the last column confirm or correct.
 
@@ -374,6 +376,24 @@ on the extracted core unless they say otherwise.
        (at 1559 MHz at every corner), gain step 11.71 to 12.56 dB. ``make
        noise-minimum`` for where the minimum lies (1355 to 1415 MHz) and
        why it stays there.
+   * - R26
+     - high
+     - A blocker drives the 1.8 V devices past the 1.95 V that the kit rates
+       them for: the main units' drain-source voltage peaked at 1.94 V at
+       -25 dBm in high gain at fast_cold on the schematic, and at 2.53 V at
+       -16 dBm in high gain on the extracted core at tt. The datasheet
+       stated no input limit.
+     - The compression bench saves the terminals of every MOS of the core
+       (each main unit at its own drain, before its stoppers) and prints the
+       largest peak abs(VDS), abs(VGS) and abs(VGD) at each level, and the
+       largest input within the corner's limit in each mode. The cascode
+       gates moved from 0.80 to 0.83 vdd, which raised x by 0.05 V and took
+       the extracted peak at fast_cold, -25 dBm, from 1.998 to 1.926 V. The
+       datasheet gives the input limits and says that no damage level is
+       simulated.
+     - Rows ``lg_peak_v`` and ``hg_peak_v`` in ``signoff run``: at most
+       1.647 V at -16 dBm in low gain and 1.664 V at -25 dBm in high gain at
+       tt and the slow corners. The input-limit table of the datasheet.
    * - R27
      - high
      - The rfin and src bonds sat on neighbouring leads (2 and 3) and the
@@ -395,6 +415,37 @@ on the extracted core unless they say otherwise.
        -10.61 dB in low gain (slow_hot), both aims met. ``make package-long``,
        ``make board-via``, ``make wideband`` and ``make crossings`` on the
        final tree (records of the package and pads).
+   * - R28
+     - high
+     - The whole stack current left M1's source bus through three via 2
+       and three via 3, about 2.4 mA a cut against 0.48 mA in the kit's
+       standard-cell technology LEF, and the end of the metal 2 bus
+       carried 4.4 mA/um against 2.8.
+     - Metal 3 and 4 over the whole source bus with 165 via 2 and 165
+       via 3, and two via 1 at each divider terminal, which the check also
+       found over its limit (1.36). ``make em`` measures cut counts and
+       metal widths in the drawn GDS at each stack and supply path's
+       sections, with the largest DC current of the four corners and both
+       modes.
+     - ``make em`` in ``.ci/run``, after it has failed its made-up case:
+       worst ratio 0.71 (a divider terminal's via 1). LVS matches in
+       ``signoff run signoff/bairo_core.toml``, src carries 93.5 fF (from
+       90.5 fF) and the high-gain noise figure at slow_hot moved by 0.006 dB
+       (records, Current density).
+   * - R29
+     - medium
+     - en and gain were bare gates, so an open lead or a tri-stated GPIO
+       left the LNA on, off or partly on: with en at 0.8 V the IP drew 42 uA
+       at tt with the divider switch half on.
+     - A 56 kohm poly pull-down on en, so an open en powers the LNA down,
+       and a weak pfet pull-up from the divider's upper tap on gain, gated
+       by enb, so an open gain selects high gain while en is high and the
+       pull-up is off while en is low.
+     - Row ``pd_open`` (and ``pd_open_fast_hot``) in ``signoff run``. The
+       powerdown bench also prints the high-gain S21 with gain open against
+       gain driven high (within 1e-5 dB at tt) and each pull's current
+       against a driven pin (32 uA on en at 1.8 V, 1 uA on gain). Planted
+       fault ``tests/faults/en_pulldown_cut.patch``, caught by ``pd_open``.
    * - R30
      - medium
      - The plan's 0.15 pF budget on src counted M1's own drain junction,
@@ -402,11 +453,24 @@ on the extracted core unless they say otherwise.
      - The budget is replaced by what it was for: K above 1 and abs(delta)
        below 1 from 10 to 30 GHz in both modes at every corner, from a second
        sweep of the sparam bench. The layout report still prints the src
-       capacitance (90.5 fF as drawn, 58.8 fF less M1's well overlap, at
-       tt). The pending row is gone.
+       capacitance (93.5 fF as drawn, 61.8 fF less M1's well overlap, at
+       tt, with the via rows of R28). The pending row is gone.
      - Rows ``wide_hg_k``, ``wide_lg_k``, ``wide_hg_delta`` and
        ``wide_lg_delta`` in ``signoff run``: K at least 1.07 and abs(delta)
        at most 0.978 at every corner.
+   * - R31
+     - medium
+     - With Cex at 0.16 pF, and then 0.06 pF, the planted Cex-to-x slip moved
+       the model's high-gain S21 error only to 0.17 to 0.41 dB, under the
+       specification's 0.5 dB, so no row caught it and the run ended OPEN.
+     - The project's own model budget of 0.2 dB, row ``model_s21_aim``, and
+       the slip's fault entry names it. The slip is the same node name; its
+       layout strap now crosses M1's source bus in metal 5, because the bus
+       carries metal 4 along its whole length since R28, and a metal 4
+       strap shorted x to src.
+     - The fault entry in ``signoff run``: the slip moves the error to 0.19
+       to 0.30 dB, over 0.2 dB at three of the four corners, where the
+       design reads 0.019 to 0.051 dB.
    * - R32
      - high
      - The model bench measured the board with every path driven at once,
@@ -432,6 +496,34 @@ on the extracted core unless they say otherwise.
        wideband`` at the corners and crossings. With every bond 50% longer
        K falls to 0.75 near 10 GHz at fast_cold (``make package-long``),
        which is recorded with the bond lengths that hold.
+   * - R34
+     - high
+     - At fast_cold the supply is 1.98 V, above the 1.95 V rating, so the
+       steering units (drain at vdd, gate at vss in high gain), the divider
+       switch and every inverter sat at 1.98 V with no signal, and the
+       bounce of the core's vdd and vss under a blocker (up to 4 mV at
+       -25 dBm) took them over it: 1.981 V at -40 dBm.
+     - Rows at the supply, 1.98 V, at fast_cold. The gain buffer and the g3
+       driver run between two taps of the cascode-gate divider (about 0.92
+       and 0.10 of vdd), the enable inverter pulls enb to the lower tap, and
+       in high gain g3 rests on the lower tap, so no device sits within
+       0.16 V of the supply. The g3 driver's pfet grew to 12 um to keep
+       vcas settling within 5 mV after a falling gain edge.
+     - Rows ``lg_peak_v_fast`` and ``hg_peak_v_fast`` in ``signoff run``:
+       1.812 V and 1.926 V, the latter on the main units' drain-source
+       voltage. ``vcas_settle`` at every corner.
+   * - R35
+     - high
+     - With en open the pull-down powers the LNA down and so switches the
+       gain pull-up off, and an open gain pin then floated at mid-rail and
+       made the first gain inverter draw 84 uA at tt and 257 uA at ff,
+       1.98 V, 85 C.
+     - The gain buffer is supplied from the divider's taps, which fall to
+       vss with vcas while en is low, so no path from vdd to vss runs
+       through it whatever the level of the gain pin.
+     - Row ``pd_open`` at every corner and ``pd_open_fast_hot`` at ff,
+       1.98 V, 85 C, with en open and gain at 0, vdd/2 and vdd and with both
+       pins open, the reference off and left on.
    * - R36
      - medium
      - A pad diode from the drain to vddio would conduct whenever vddio is

@@ -657,3 +657,27 @@ Stack current through three vias
 - Fix: metal 3 and 4 over the whole source bus with 165 via 2 and 165
   via 3, and two via 1 at each divider terminal. The worst ratio is now
   0.68 (``make em``), for 3 fF more on src and 0.007 dB of noise figure.
+
+vcas slow to settle with the logic on the taps
+----------------------------------------------
+
+- Symptom: with the mode logic on the divider's taps, vcas was still
+  5.32 mV from its final value 500 ns after a falling gain edge at
+  slow_cold on the extracted core, over the 5 mV row. It had been 1.06 mV.
+- Cause: the g3 driver's pfet charges g3 from vcas, and its gate now only
+  falls to the lower tap, 0.16 V at the slow corners, which cut its drive.
+  The charge it takes from vcas then flowed for longer.
+- Fix: the pfet is 12 um instead of 8 um. vcas settles within 1.80 mV at
+  slow_cold.
+
+Cex slip shorting x to src
+--------------------------
+
+- Symptom: after the source bus's via rows, the planted Cex-to-x slip's
+  run stopped with "gain never falls 1 dB below -161 dB" in the model bench
+  at every corner, so the fault was not judged.
+- Cause: the slip's layout strap ran up over M1 in metal 4, which now
+  covers the whole source bus, so the faulted layout joined x to src.
+- Fix: the strap climbs to metal 5 below the bus and comes down to the x
+  plate above it. The slip is the same node name in the schematic, and
+  LVS matches on the faulted layout again.

@@ -278,16 +278,21 @@ planted layout fault. `signoff/bairo_match.toml` judges the drawn match the
 same way, with one row: high-gain S21 with the extracted match and the
 schematic core in the fixture. `signoff/bairo.toml` simulates the extracted
 core and the extracted output match at every corner, with mismatch, the
-model bench, the power-down benches and three planted circuit faults: a
+model bench, the power-down benches and four planted circuit faults: a
 steering split drawn 1:1, which fails the gain step, the divider switch
-left on, which fails pd_off, and Cex tied to node x, meant to fail the
-model's agreement. With Cex at 0.06 pF that slip moves the model's error
-to 0.17 to 0.25 dB (0.007 to 0.074 dB without it), under the row's 0.5 dB,
-so it is not caught and stands in `signoff/pending`. With that item open
-the run ends in SIGNOFF OPEN. The stability rows from 10 to 30 GHz stand
-in place of the capacitance budget on src, which the layout report still
-prints. The pad_diode bench holds the fixture's two-part pad diodes to
-the kit's own devices at every corner.
+left on, which fails pd_off, the en pull-down cut off from en, which fails
+pd_open, and Cex tied to node x, which fails the project's 0.2 dB model
+budget (model_s21_aim). The stability rows from 10 to 30 GHz stand in place
+of the capacitance budget on src, which the layout report still prints. The
+pad_diode bench holds the fixture's two-part pad diodes to the kit's own
+devices at every corner. `signoff/pending` is empty.
+
+Two checks that `signoff` does not make run in `.ci/run` after it, each
+first on a made-up case that it must fail: `make antenna` (Magic's antenna
+rules) and `make em`, which measures the cuts and metal widths of every
+stack and supply path in the drawn core's GDS and compares the largest DC
+current of the four corners with the kit's DC limits (the sky130_fd_sc_hd
+technology LEF's DCCURRENTDENSITY entries). A ratio over 1 fails CI.
 
 While designing, `make sim BENCH=sparam CORNER=tt` runs one bench at one
 corner. The recorded runs below are outside CI.
@@ -305,6 +310,7 @@ corner. The recorded runs below are outside CI.
 | `make budgets` | headroom of M1 and the main units, M1's swing and the g3 ground, on the schematic |
 | `make layout-report` | capacitance on src and x, the drawn well areas, and the match's wiring capacitance |
 | `make antenna` | Magic's antenna check on both drawn cells, after it catches a made-up case (also run by `.ci/run`) |
+| `make em` | current density of every stack and supply path of the drawn core against the kit's DC limits, after it catches a made-up case (also run by `.ci/run`) |
 | `make board-via` | the sparam rows with 0.2 nH of board via under the paddle, under rfgnd and under both |
 | `make loss-elements` | sparam and noise with and without each loss element, schematic and extracted, nominal and long bonds |
 | `make match-tune` | sparam and noise at every corner on the extracted core and match, as the match's retune was judged |

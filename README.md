@@ -191,49 +191,65 @@ signoff`, as `.ci/run` runs it on a clean clone). The corners are tt
 high, vddio 3.0 V), slow_hot (ss, 1.62 V, 85 C, res and cap high, vddio
 3.0 V) and fast_cold (ff, 1.98 V, -40 C, res and cap low, vddio 3.6 V).
 Every row of the specification, every row of the project and every aim
-are met at every corner. The run ends in SIGNOFF OPEN only because the
-planted Cex fault is not caught (see Sign-off).
+are met at every corner, and all four planted circuit faults are caught.
+All three configurations end in SIGNOFF PASS.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| high-gain S21 (dB) | at least 13 | 21.34 | 21.46 | 19.73 | 21.84 |
-| least high-gain S21, 1559 to 1610 MHz (dB) | at least 13 | 21.25 | 21.08 | 19.28 | 21.59 |
-| high-gain NF (dB) | at most 4.0 | 2.00 | 1.54 | 2.69 | 1.39 |
-| largest high-gain NF, 1559 to 1610 MHz (dB) | at most 4.0 | 2.09 | 1.62 | 2.82 | 1.45 |
-| gain step, sparam (dB) | 10 to 14 | 12.10 | 12.33 | 11.56 | 12.33 |
-| high-gain S11 (dB) | at most -8 | -12.0 | -12.3 | -10.6 | -12.4 |
-| low-gain S11 (dB) | at most -8 | -11.2 | -11.9 | -10.7 | -11.2 |
-| largest high-gain S11, band (dB) | at most -8, aim -10 | -11.8 | -12.2 | -10.4 | -12.1 |
-| largest low-gain S11, band (dB) | at most -8, aim -10 | -11.1 | -11.7 | -10.6 | -10.9 |
-| least K, high gain, 0.1 to 10 GHz | above 1 | 6.30 | 4.76 | 5.97 | 5.37 |
-| least K, low gain | above 1 | 18.6 | 17.0 | 15.7 | 30.4 |
-| largest abs(delta), high gain | below 1 | 0.9421 | 0.9452 | 0.9490 | 0.9320 |
-| largest abs(delta), low gain | below 1 | 0.9421 | 0.9453 | 0.9490 | 0.9321 |
-| least K, 10 to 30 GHz, high / low gain | above 1 | 1.084 / 1.084 | 1.084 / 1.082 | 1.093 / 1.091 | 1.074 / 1.075 |
-| largest abs(delta), 10 to 30 GHz, high / low gain | below 1 | 0.9725 / 0.9721 | 0.9708 / 0.9703 | 0.9688 / 0.9685 | 0.9761 / 0.9756 |
-| low-gain input P1dB (dBm) | at least -16 | -12.5 | -11.8 | -11.8 | -12.5 |
-| high-gain input P1dB (dBm) | printed | -25.8 | -25.4 | -25.5 | -24.7 |
-| function bench, high gain (dB) | at least 13 | 21.32 | | | |
-| function bench, gain step (dB) | 10 to 14 | 12.09 | 12.31 | 11.54 | 12.33 |
-| gain step over the band (dB) | 10 to 14 | 12.09 to 12.11 | 12.30 to 12.34 | 11.50 to 11.58 | 12.27 to 12.42 |
-| vdd-pin current, en low, reference off (nA) | at most 1000 | 0.70 | 0.47 | 1.81 | 0.35 |
-| vdd-pin current 2 us after en falls (nA) | at most 10000 | 0.73 | 0.50 | 1.89 | 0.38 |
-| gain 2 us after en rises, from settled (dB) | at most 0.5 | 0.0008 | 0.0112 | 0.0047 | 0.0002 |
-| vcas from final, 500 ns after a gain edge (mV) | at most 5 | 0.09 | 1.06 | 0.50 | 0.04 |
-| model against transistors, high-gain S21 (dB) | at most 0.5 | 0.007 | 0.074 | 0.053 | 0.007 |
-| low-gain input IP3 on the model (dBm) | stretch, at least -4 | -0.4 | 0.2 | 0.2 | -0.3 |
+| high-gain S21 (dB) | at least 13, aim 18.5 | 21.38 | 21.56 | 19.85 | 21.89 |
+| least high-gain S21, 1559 to 1610 MHz (dB) | at least 13 | 21.29 | 21.17 | 19.39 | 21.64 |
+| high-gain NF (dB) | at most 4.0, aim 2.8 | 1.97 | 1.52 | 2.64 | 1.36 |
+| largest high-gain NF, 1559 to 1610 MHz (dB) | at most 4.0 | 2.06 | 1.60 | 2.77 | 1.42 |
+| gain step, sparam (dB) | 10 to 14 | 12.16 | 12.42 | 11.67 | 12.38 |
+| high-gain S11 (dB) | at most -8 | -12.1 | -12.5 | -10.9 | -12.4 |
+| low-gain S11 (dB) | at most -8 | -11.3 | -12.0 | -10.8 | -11.2 |
+| largest high-gain S11, band (dB) | at most -8, aim -10 | -11.9 | -12.4 | -10.7 | -12.1 |
+| largest low-gain S11, band (dB) | at most -8, aim -10 | -11.1 | -11.8 | -10.7 | -10.9 |
+| least K, high gain, 0.1 to 10 GHz | above 1 | 6.11 | 4.65 | 5.88 | 5.09 |
+| least K, low gain | above 1 | 18.9 | 17.3 | 15.9 | 30.9 |
+| largest abs(delta), high gain | below 1 | 0.9421 | 0.9452 | 0.9489 | 0.9320 |
+| largest abs(delta), low gain | below 1 | 0.9421 | 0.9452 | 0.9490 | 0.9321 |
+| least K, 10 to 30 GHz, high / low gain | above 1 | 1.085 / 1.084 | 1.084 / 1.082 | 1.094 / 1.091 | 1.075 / 1.075 |
+| largest abs(delta), 10 to 30 GHz, high / low gain | below 1 | 0.9725 / 0.9720 | 0.9708 / 0.9703 | 0.9688 / 0.9685 | 0.9760 / 0.9756 |
+| low-gain input P1dB (dBm) | at least -16 | -12.8 | -12.1 | -12.1 | -12.9 |
+| high-gain input P1dB (dBm) | printed | -26.6 | -26.1 | -26.4 | -25.3 |
+| largest device peak, -16 dBm in low gain (V) | at most 1.95, at fast_cold 1.98 | 1.647 | 1.573 | 1.482 | 1.812 |
+| largest device peak, -25 dBm in high gain (V) | at most 1.95, at fast_cold 1.98 | 1.664 | 1.626 | 1.455 | 1.926 |
+| function bench, high gain (dB) | at least 13 | 21.36 | | | |
+| function bench, gain step (dB) | 10 to 14 | 12.14 | 12.39 | 11.64 | 12.39 |
+| gain step over the band (dB) | 10 to 14 | 12.14 to 12.16 | 12.39 to 12.43 | 11.60 to 11.69 | 12.33 to 12.48 |
+| vdd-pin current, en low, reference off (nA) | at most 1000 | 0.45 | 0.69 | 1.13 | 0.37 |
+| vdd-pin current 2 us after en falls (nA) | at most 10000 | 0.51 | 0.72 | 1.22 | 0.44 |
+| vdd-pin current, en or both pins open (nA) | at most 1000 | 0.32 | 0.29 | 0.62 | 0.33 |
+| gain 2 us after en rises, from settled (dB) | at most 0.5 | 0.0007 | 0.0210 | 0.0011 | 0.00002 |
+| vcas from final, 500 ns after a gain edge (mV) | at most 5 | 0.81 | 1.80 | 0.69 | 1.12 |
+| model against transistors, high-gain S21 (dB) | at most 0.5, project 0.2 | 0.036 | 0.051 | 0.019 | 0.019 |
+| low-gain input IP3 on the model (dBm) | stretch, at least -4 | -0.8 | -0.0 | -0.1 | -0.8 |
 | pad diode copies against the kit's devices, current / capacitance | at most 0.001 | 0.0003 / 3e-16 | 0.0003 / 3e-16 | 0.0003 / 3e-15 | 0.0003 / 4e-16 |
 
 With en low, the current into the IP's vdd pin with the reference removed
-is at most 147.4 nA at ff, 1.98 V, 85 C, and 147.5 nA there with the 200 uA
-reference left on, against 1 uA. The high-gain supply power is 13.69 mW at
-tt, reference included, with a stack current of 6.91 mA (6.45 to 6.96 mA
-over the corners). Over ten fixed-seed mismatch samples at tt the gain
-step stays within 12.03 to 12.16 dB and the supply power within 13.20 to
-14.41 mW. The core and match in every run, mismatch samples included, are
-the extraction. The whole of CI, `.ci/run` on a clean clone with 8 cores,
-took 15.9 minutes. The compression bench takes about 12 minutes a
-corner on the extracted core, over the 90 s of the architecture's budget.
+is at most 0.96 nA at ff, 1.98 V, 85 C, 1.12 nA there with the 200 uA
+reference left on, and 0.98 nA there with en or both pins left open,
+against 1 uA. Left open, en reads about 0 V and the amplifier stays off,
+and an open gain pin with en high gives the driven high-gain S21 within
+0.0003 dB. A pin driven against its pull draws 26 to 41 uA on en (en high)
+and 0.3 to 1.8 uA on gain (gain low, en high). The high-gain supply power
+is 13.86 mW at tt, reference included, with a stack current of 6.99 mA
+(6.54 to 7.05 mA over the corners). Over ten fixed-seed mismatch samples
+at tt the gain step stays within 12.11 to 12.19 dB and the supply power
+within 13.70 to 14.20 mW. The core and match in every run, mismatch samples
+included, are the extraction.
+
+No MOS of the core goes past the kit's 1.95 V rating up to -21.0 dBm in
+high gain and -10 dBm (the top of the sweep) in low gain at tt, and up to
+-24.4 and -12.7 dBm at fast_cold, where the limit is the 1.98 V supply
+(the datasheet's input limits). No damage level is simulated. The
+current-density check puts every stack and supply path at 0.71 of the
+kit's DC limit or less (`make em`).
+
+The whole of CI, `.ci/run` on a clean clone with 8 cores, took 15.9
+minutes. The compression bench takes about 12 minutes a corner on the
+extracted core, over the 90 s of the architecture's budget.
 
 Every row and aim is also met at the five crossings of `make crossings`,
 K stays above 1 to 30 GHz at the corners and crossings (`make wideband`),

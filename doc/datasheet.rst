@@ -362,37 +362,84 @@ four corners.
      - ff, 1.98 V, 85 C
    * - supply current, reference off (nA)
      - at most 1000
-     - 1.96 at slow_hot
-     - 147.7
+     - 1.13 at slow_hot
+     - 0.96
    * - supply current, reference left on (nA)
      - at most 1000
-     - 1.93 at slow_hot
-     - 147.7
+     - 1.21 at slow_hot
+     - 1.12
    * - supply current 2 us after en falls, reference on (nA)
      - at most 10000
-     - 1.90 at slow_hot
-     - 147.7
+     - 1.22 at slow_hot
+     - 1.12
+   * - supply current with en open, or both pins open (nA)
+     - at most 1000
+     - 0.62 at slow_hot
+     - 0.98
    * - S21 at 1575.42 MHz, en low (dB)
      - printed
-     - -37.3 at slow_hot
-     - -38.6
+     - -37.5 at slow_hot
+     - -38.0
    * - S11 at 1575.42 MHz, en low (dB)
      - printed
-     - -1.09 at fast_cold
-     - -1.07
+     - -1.78 at fast_cold
+     - -1.76
 
 With en low the input is nearly reflective. The isolation from rfin to
-rfout is 37.3 to 40.1 dB at the corners and the crossings, and at least
-37.3 dB with each of them run at 85 C (``make powerdown-crossings``).
+rfout is 37.5 to 39.9 dB at the four corners and 38.0 dB at ff, 1.98 V,
+85 C.
+
+Pins left open
+~~~~~~~~~~~~~~
+
+A 56 kohm poly resistor pulls en to vss, so an open en pin powers the
+amplifier down. A weak pfet from the divider's upper tap pulls gain up
+while en is high, so an open gain pin selects high gain. Its gate is on
+enb, so it is off while en is low, and the gain buffer then has no supply
+at all, so a gain pin that floats at mid-rail draws nothing.
+
+The powerdown bench leaves en open through 1 Tohm with 1 pF of board, with
+gain driven at 0, vdd/2 and vdd, and then leaves both pins open, each with
+the reference off and left on. The pins start at vdd (en) and at vdd/2 or
+the driven level (gain), so the pulls must take them. The current is read
+4 to 5 us after the pins are let go (row pd_open at the four corners and
+pd_open_fast_hot at ff, 1.98 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit
+     - four corners
+     - ff, 1.98 V, 85 C
+   * - supply current, pins open (nA)
+     - at most 1000
+     - 0.21 to 0.62
+     - 0.78 to 0.98
+   * - high-gain S21 with gain open against gain driven high, en high (dB)
+     - printed
+     - 0.00024 or less
+     - 0.00006
+   * - en pull-down current, en driven high (uA)
+     - printed
+     - 26 to 41
+     - 39
+   * - gain pull-up current, gain driven low, en high (uA)
+     - printed
+     - 0.30 to 1.6
+     - 1.8
+
+Both pull currents flow only while en is high, from the pin's driver, and
+never count in the power-down current.
 
 When en rises, the gain settles as M1's gate recharges through the bias
 feed and the DC block, and vcas through the divider. The turnon bench
 applies a -40 dBm tone at 1575.42 MHz and compares the gain 2 us after en
 rises with the gain of the same bench held on (row pd_on_error, at most
 0.5 dB). In the turnon bench of the sign-off run the gain comes within
-0.5 dB of its settled value 210 to 430 ns after en rises at the four
-corners (300 ns in high gain and 260 ns in low gain at tt), and lies
-within 0.011 dB of it at 2 us.
+0.5 dB of its settled value 220 to 530 ns after en rises at the four
+corners (290 ns in high gain and 270 ns in low gain at tt), and lies
+within 0.021 dB of it at 2 us.
 
 .. figure:: figures/turnon.png
    :alt: gain from its settled value against time after en rises in both gain states

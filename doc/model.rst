@@ -121,47 +121,47 @@ own amplifier run.
      - slow_hot
      - fast_cold
    * - high-gain S21, model (dB)
-     - 21.35
-     - 21.39
-     - 19.68
-     - 21.85
+     - 21.42
+     - 21.51
+     - 19.83
+     - 21.91
    * - high-gain S21, transistors (dB)
-     - 21.34
-     - 21.46
-     - 19.73
-     - 21.84
-   * - model_s21: difference (dB, at most 0.5)
-     - 0.007
-     - 0.074
-     - 0.053
-     - 0.007
+     - 21.38
+     - 21.56
+     - 19.85
+     - 21.89
+   * - model_s21 and model_s21_aim: difference (dB, at most 0.5 and 0.2)
+     - 0.036
+     - 0.051
+     - 0.019
+     - 0.019
    * - low-gain S21, model and transistors (dB)
-     - 8.96, 9.24
-     - 8.83, 9.13
-     - 7.87, 8.17
+     - 8.96, 9.23
+     - 8.84, 9.14
+     - 7.88, 8.18
      - 9.29, 9.51
    * - high-gain NF, model and noise bench (dB)
-     - 2.18, 2.00
-     - 1.69, 1.54
-     - 2.93, 2.69
-     - 1.50, 1.39
+     - 2.17, 1.97
+     - 1.68, 1.52
+     - 2.89, 2.64
+     - 1.49, 1.36
    * - low-gain input P1dB, model and compression bench (dBm)
-     - -11.7, -12.5
-     - -10.7, -11.8
-     - -10.7, -11.8
-     - -11.9, -12.5
+     - -12.2, -12.8
+     - -11.1, -12.1
+     - -11.2, -12.1
+     - -12.4, -12.9
    * - high-gain input P1dB, model and compression bench (dBm)
-     - -25.2, -25.8
-     - -24.7, -25.4
-     - -24.7, -25.5
-     - -24.3, -24.7
+     - -25.9, -26.6
+     - -25.3, -26.1
+     - -25.6, -26.4
+     - -24.9, -25.3
    * - low-gain input IP3, model (dBm, stretch: at least -4)
-     - -0.4
-     - 0.2
-     - 0.2
-     - -0.3
+     - -0.8
+     - -0.0
+     - -0.1
+     - -0.8
 
-The model reads high-gain S21 within 0.08 dB of the transistors, and
+The model reads high-gain S21 within 0.06 dB of the transistors, and
 low-gain S21 0.22 to 0.30 dB low. The board is measured with its coupling
 and its pads, each path alone, and the src and drain pads are held at their
 DC voltages in the amplifier. With src at 0 V, on the design with src on
@@ -170,10 +170,10 @@ resistance lifts src by about 11 mV and lowers M1's current. What is left
 is the core's reverse terms and the vss, vdd and control-pin bonds, which
 the model leaves out.
 
-The model's noise figure reads 0.12 to 0.24 dB above the noise bench's,
+The model's noise figure reads 0.13 to 0.25 dB above the noise bench's,
 most at slow_hot, and the cause is not traced. It is sensitive to the
 input network, since the 80 fF of the rfin pad's diodes raise it by
-0.14 dB at tt. The model's P1dB sits 0.4 to 1.1 dB above the compression
+0.14 dB at tt. The model's P1dB sits 0.4 to 1.0 dB above the compression
 bench's, most in low gain at the slow corners.
 
 The compression bench sweeps to -10 dBm, past both P1dB figures, so the
@@ -193,11 +193,11 @@ node x in both the schematic and the layout. LVS still matches, and the
 fitted branches follow the new core, but the equations cannot hold the
 path from x back to the gate. With Cex at 0.06 pF, in the sign-off's own
 rerun of the model bench on the faulted tree, the model's high-gain S21
-then misses the transistors' by 0.17 to 0.25 dB, against 0.007 to 0.074 dB
-without the slip. That stays under the 0.5 dB of model_s21, and the sparam
-rows stay met too, so the sign-off's fault check fails on it. With Cex at
-0.16 pF the miss was 0.27 to 0.41 dB, and at 0.40 pF 0.64 dB. The fault is
-kept and listed as open in the pending list.
+then misses the transistors' by 0.19 to 0.30 dB, against 0.019 to 0.051 dB
+without the slip. That stays under the 0.5 dB of model_s21, but exceeds the
+project's 0.2 dB budget (model_s21_aim) at three of the four corners, so
+the sign-off's fault check catches it. With Cex at 0.16 pF the miss was
+0.27 to 0.41 dB, and at 0.40 pF 0.64 dB.
 
 The unit test ``tests/test_model.py`` checks the equations and the fit
 against a small linear network simulated in ngspice, with a mutual

@@ -342,7 +342,10 @@ inverter in the mode driver makes enb, which:
 - holds g3 at vss, so no steering unit is left partly on.
 
 The divider's taps fall with vcas, so the gain buffer then has no supply
-and draws nothing whatever the level of the gain pin. The enable inverter
+and draws nothing whatever the level of the gain pin. Before the buffer
+moved onto the taps, its off pfet held the full supply while en was low,
+and at ff, 1.98 V, 85 C its leakage set the power-down current at 147 nA.
+It is now about 1 nA there. The enable inverter
 is static CMOS from vdd. With the reference source left on, the iref pin sinks its 200 uA through the
 pull-down at 8 to 22 mV, and the stack stays off. That current is drawn
 from the reference source, not from vdd.

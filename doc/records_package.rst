@@ -1,10 +1,14 @@
 Records of the package and pads
 ===============================
 
-These runs are outside CI and were made on the final design: every pair of
-bonds on a side of the package coupled, the kit's minimal-ESD pad diodes on
-rfin and rfout, bond pads on the other pins, src on lead 16, a 6.8 nH gate
-coil, 0.45 nH of board source coil, Cex at 0.06 pF and two damper bars.
+These runs are outside CI and were made on the design of the package
+retune: every pair of bonds on a side of the package coupled, the kit's
+minimal-ESD pad diodes on rfin and rfout, bond pads on the other pins, src
+on lead 16, a 6.8 nH gate coil, 0.45 nH of board source coil, Cex at
+0.06 pF and two damper bars. They predate the cascode gates at 0.83 vdd,
+the mode logic on the divider's taps and the source bus's via rows; the
+crossings, wideband and convergence records were rerun after those, in
+``doc/records_signoff.rst``, and the others were not.
 Each section names the make target that made it. Every figure is from the
 extracted core and match in the package fixture.
 

@@ -252,12 +252,14 @@ minutes. The compression bench takes about 12 minutes a corner on the
 extracted core, over the 90 s of the architecture's budget.
 
 Every row and aim is also met at the five crossings of `make crossings`,
-K stays above 1 to 30 GHz at the corners and crossings (`make wideband`),
-and the transient figures agree within 0.05 dB between trap, gear and half
-the step and within 0.08 dB of .ac (`make convergence`).
-`doc/records_package.rst` holds those records of the final design, with
-the board-via, longer-bond and noise-minimum runs; `doc/records.rst` holds
-the earlier ones. The extraction holds
+K stays at 1.07 or more to 30 GHz at the corners and crossings (`make
+wideband`), and the transient figures agree within CONVERGENCE between trap,
+gear and half the step (`make convergence`). `doc/records_signoff.rst`
+holds those records of this design. The board-via, longer-bond and
+noise-minimum runs in `doc/records_package.rst` were made before the
+cascode gates moved to 0.83 vdd and the mode logic onto the divider's
+taps, and were not rerun; `doc/records.rst` holds the earlier ones. The
+extraction holds
 only Magic's overlap capacitance for the two well junctions. Adding what it
 leaves out (`make junction-effect`) moves S21, K and the noise figure at tt
 as the design review's R8 row says.

@@ -142,8 +142,8 @@ pins itself. Every pad but rfin is a 60 x 60 um metal-5 bond pad of about
 32 fF to the substrate.
 
 The bonds are 1.0 mm of 25 um gold to the leads and 0.5 mm down to the
-paddle. They must stay within 30% of these lengths: with every bond 40%
-longer, high-gain K falls below 1 near 10 GHz at fast_cold.
+paddle. They must stay within 20% of these lengths: with every bond 30%
+longer, high-gain K falls below 1 near 11.6 GHz at fast_cold.
 
 Operating conditions
 --------------------

@@ -681,3 +681,25 @@ Cex slip shorting x to src
 - Fix: the strap climbs to metal 5 below the bus and comes down to the x
   plate above it. The slip is the same node name in the schematic, and
   LVS matches on the faulted layout again.
+
+Bond-length margin lost with g3 on the lower tap
+------------------------------------------------
+
+- Symptom: ``make bond-length`` on the signed-off design gives high-gain K
+  from 10 to 30 GHz of 0.91 near 11.6 GHz at fast_cold with every bond 30%
+  longer, where the design before the logic moved onto the divider's taps
+  held 1.06. At nominal bonds K is unchanged (1.075).
+- Cause: in high gain g3 now rests on the lower tap, about 0.2 V, rather
+  than on vss. The 600 um of steering units are off either way, but with
+  their gates nearer their p-well (tied to x) less of their gate charge
+  sits in accumulation, so x carries less capacitance to the RF ground of
+  g3. On the schematic at fast_cold with 30% longer bonds, the least K
+  goes from 1.04 with g3 at vss to 0.93, 0.83, 0.74 and 0.65 with g3 held
+  at 0.05, 0.10, 0.15 and 0.2 V. A capacitor from the lower tap to vss
+  changes nothing, and the cascode gates at 0.83 vdd alone raise K (1.02
+  against 0.86 at 0.80 vdd).
+- Fix: none in this design. g3 at vss would leave the steering units'
+  gate-drain voltage at the supply plus the bounce, over the 1.98 V row at
+  fast_cold. The bonds are now stated to hold within 20% of their nominal
+  lengths, where K stays at 1.07 or more. A small capacitor on x, in place
+  of the accumulation charge, is the candidate for the next change.

@@ -147,10 +147,12 @@ about 140 pH instead of 62 pH, and the two rfgnd bonds as about 0.71 nH.
 Bonds on different sides cross at right angles and are not coupled. The
 coupling of the down-bonds to the lead bonds is not modelled.
 
-Bonds must stay within 30% of these lengths (1.3 mm to the leads, 0.65 mm
-down to the paddle). With every bond 40% longer, high-gain K falls to 0.93
-at fast_cold, and with 50% to 0.76 (`make bond-length`, `make
-package-long`).
+Bonds must stay within 20% of these lengths (1.2 mm to the leads, 0.6 mm
+down to the paddle). With every bond 30% longer, high-gain K from 10 to
+30 GHz falls to 0.91 near 11.6 GHz at fast_cold, and with 50% to 0.60
+(`make bond-length`, `make package-long`). The limit was 30% before g3
+came to rest on the divider's lower tap in high gain (see the design
+failures notes).
 
 The board parts:
 

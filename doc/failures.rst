@@ -690,14 +690,14 @@ Bond-length margin lost with g3 on the lower tap
   longer, where the design before the logic moved onto the divider's taps
   held 1.06. At nominal bonds K is unchanged (1.075).
 - Cause: in high gain g3 now rests on the lower tap, about 0.2 V, rather
-  than on vss. The 600 um of steering units are off either way, but with
-  their gates nearer their p-well (tied to x) less of their gate charge
-  sits in accumulation, so x carries less capacitance to the RF ground of
-  g3. On the schematic at fast_cold with 30% longer bonds, the least K
-  goes from 1.04 with g3 at vss to 0.93, 0.83, 0.74 and 0.65 with g3 held
-  at 0.05, 0.10, 0.15 and 0.2 V. A capacitor from the lower tap to vss
-  changes nothing, and the cascode gates at 0.83 vdd alone raise K (1.02
-  against 0.86 at 0.80 vdd).
+  than on vss. On the schematic at fast_cold with 30% longer bonds, the
+  least K goes from 1.04 with g3 at vss to 0.93, 0.83, 0.74 and 0.65 with
+  g3 held at 0.05, 0.10, 0.15 and 0.2 V by an ideal source. A capacitor
+  from the lower tap to vss changes nothing, and the cascode gates at
+  0.83 vdd alone raise K (1.02 against 0.86 at 0.80 vdd). The 600 um of
+  steering units are off at either level, and their gate capacitance to x,
+  which moves with the gate level, is the suspected path; it has not been
+  traced further.
 - Fix: none in this design. g3 at vss would leave the steering units'
   gate-drain voltage at the supply plus the bounce, over the 1.98 V row at
   fast_cold. The bonds are now stated to hold within 20% of their nominal

@@ -508,10 +508,13 @@ on the extracted core unless they say otherwise.
        and 0.10 of vdd), the enable inverter pulls enb to the lower tap, and
        in high gain g3 rests on the lower tap, so no device sits within
        0.16 V of the supply. The g3 driver's pfet grew to 12 um to keep
-       vcas settling within 5 mV after a falling gain edge.
+       vcas settling within 5 mV after a falling gain edge. The cost is
+       bond-length margin: with g3 on the lower tap, K from 10 to 30 GHz
+       holds with bonds up to 20% longer, where it held 30% before.
      - Rows ``lg_peak_v_fast`` and ``hg_peak_v_fast`` in ``signoff run``:
        1.812 V and 1.926 V, the latter on the main units' drain-source
-       voltage. ``vcas_settle`` at every corner.
+       voltage. ``vcas_settle`` at every corner. ``make bond-length`` for
+       the margin.
    * - R35
      - high
      - With en open the pull-down powers the LNA down and so switches the

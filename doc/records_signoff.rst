@@ -29,6 +29,51 @@ K stays at 1.0726 or more from 0.1 to 30 GHz in high gain and 1.0734 or
 more in low gain at every corner and crossing, the least at ss with fast
 passives, cold, near 30 GHz; abs(delta) stays at 0.9761 or less.
 
+Longer bonds and board vias
+---------------------------
+
+``make bond-length``, ``make package-long`` and ``make board-via`` rerun
+the sparam bench (and the noise bench for the long package) with every bond
+longer and with board vias under the paddle and rfgnd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - least K, 0.1 to 10 GHz, high / low gain
+     - least K, 10 to 30 GHz, high / low gain
+     - S11 at 1575.42 MHz, high / low gain (dB)
+   * - bonds 10% longer
+     - 2.92 / 9.19
+     - 1.07 / 1.07
+     - -11.26 / -11.04
+   * - bonds 20% longer
+     - 1.76 / 5.77
+     - 1.07 / 1.07
+     - -11.52 / -11.20
+   * - bonds 30% longer
+     - 1.11 / 3.95
+     - 0.91 / 1.06
+     - -11.74 / -11.14
+   * - bonds 40% longer
+     - 0.76 / 2.90
+     - 0.75 / 1.06
+     - -11.90 / -11.07
+
+The worst corner is fast_cold in every line. Bonds within 20% of nominal
+keep every stability row, 10 points less than before the mode logic moved
+onto the divider's taps (see the design failures notes). With every bond
+50% longer (``make package-long``) high-gain K falls to 0.60 at fast_cold,
+and the noise figure at slow_hot reaches 2.85 dB, over the 2.8 dB aim;
+S21 is 19.03 dB there.
+
+With 0.2 nH of board via under the paddle, under rfgnd or under both
+(``make board-via``), every row of the specification holds at every corner,
+and K from 10 to 30 GHz stays at 1.05 or more. The via under the paddle
+moves the high-gain band S11 to -9.92 dB at slow_hot, past the project's
+-10 dB aim (-9.63 dB before these changes); every other project row and aim
+holds.
+
 The cascode gates at 0.83 vdd
 -----------------------------
 

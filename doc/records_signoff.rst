@@ -29,6 +29,31 @@ K stays at 1.0726 or more from 0.1 to 30 GHz in high gain and 1.0734 or
 more in low gain at every corner and crossing, the least at ss with fast
 passives, cold, near 30 GHz; abs(delta) stays at 0.9761 or less.
 
+Transient convergence
+---------------------
+
+``make convergence`` reruns the compression, function and supply benches
+with gear and with half the step at tt and slow_cold, beside the sparam
+bench. Every figure in dB, every peak device voltage and the supply power
+moves by at most 0.07 dB between trap, gear and half the step (the largest,
+the low-gain P1dB at slow_cold: -12.13, -12.06 and -12.13 dBm), and the
+function bench lies within 0.09 dB of .ac. The peak device voltages move by
+at most 6.4 mV (high gain at -25 dBm at slow_cold: 1.626, 1.621 and
+1.628 V).
+
+The table of ``make convergence`` marks three figures as not converged,
+none of them a row's:
+
+- The high-gain input limit moves by 0.10 dB at slow_cold (-20.16, -20.06
+  and -20.20 dBm), and by as much at tt, which the table counts as a miss
+  at slow_cold by rounding. It is the crossing of the peak with 1.95 V,
+  which moves a few mV near a slope of about 60 mV/dB, so the datasheet
+  quotes the input limits to 0.1 dB.
+- vcas_settle after the rising gain edge reads 2 to 3 uV, and moves by
+  0.1 uV, which the table reads as 0.27 and 0.36 dB. After the falling
+  edge, the value the row judges (0.81 and 1.80 mV), it moves by at most
+  0.4 uV.
+
 Longer bonds and board vias
 ---------------------------
 

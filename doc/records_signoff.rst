@@ -38,8 +38,8 @@ bench. Every figure in dB, every peak device voltage and the supply power
 moves by at most 0.07 dB between trap, gear and half the step (the largest,
 the low-gain P1dB at slow_cold: -12.13, -12.06 and -12.13 dBm), and the
 function bench lies within 0.09 dB of .ac. The peak device voltages move by
-at most 6.4 mV (high gain at -25 dBm at slow_cold: 1.626, 1.621 and
-1.628 V).
+at most 5.2 mV from the trapezoidal run (high gain at -25 dBm at slow_cold:
+1.626, 1.621 and 1.628 V).
 
 The table of ``make convergence`` marks three figures as not converged,
 none of them a row's:

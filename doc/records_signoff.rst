@@ -54,6 +54,24 @@ none of them a row's:
   edge, the value the row judges (0.81 and 1.80 mV), it moves by at most
   0.4 uV.
 
+Turn-on and power-down convergence
+----------------------------------
+
+``make turnon-convergence`` reruns the turnon and powerdown benches with
+gear and with half the step at tt and slow_cold (the powerdown bench at
+both temperatures of its rows).
+
+- pd_on_error moves by at most 0.0005 dB (slow_cold, low gain: 0.0210,
+  0.0212 and 0.0209 dB), and the turn-on times by at most 10 ns (280 to
+  360 ns in high gain, 270 to 530 ns in low gain).
+- The settled gains that the turnon bench compares against read 0.19 to
+  0.31 dB lower with gear, which damps the tone at 64 points a period, and
+  move by at most 0.04 dB between trap and half the step. The row is the
+  difference of two readings of the same run, so the damping cancels.
+- Every power-down current moves by at most 0.003 nA, the open-pin
+  currents by at most 0.0002 nA, and the pull currents not at all
+  (27.21 uA and 0.303 uA at slow_cold).
+
 Longer bonds and board vias
 ---------------------------
 

@@ -88,14 +88,17 @@ and each pad modelled in the board fixture.
      - 6
      - 1
      - input
-     - 1 selects high gain, 0 low gain (vdd-level CMOS)
-     - bond pad, none
+     - 1 selects high gain, 0 low gain (vdd-level CMOS); open reads high
+       gain while en is high
+     - bond pad, none; weak pull-up to the divider's upper tap while en is
+       high
    * - en
      - 7
      - 1
      - input
-     - 1 turns the amplifier on, 0 powers it down (vdd-level CMOS)
-     - bond pad, none
+     - 1 turns the amplifier on, 0 powers it down (vdd-level CMOS); open
+       powers it down
+     - bond pad, none; 56 kohm pull-down
    * - rfgnd
      - 9
      - 2, side by side

@@ -72,8 +72,8 @@ substrate to rfgnd.
 | rfout | output | 50 ohm output of the tapped-capacitor match, DC-blocked |
 | rfgnd | ground | return of the output match, to board ground |
 | iref | input | 200 uA reference current into the pin |
-| gain | input | 1 selects high gain, 0 low gain (vdd-level CMOS) |
-| en | input | 1 turns the amplifier on, 0 powers it down (vdd-level CMOS) |
+| gain | input | 1 selects high gain, 0 low gain (vdd-level CMOS); open reads high gain while en is high |
+| en | input | 1 turns the amplifier on, 0 powers it down (vdd-level CMOS); open powers it down |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
@@ -93,8 +93,8 @@ it as node 0.
 |---|---|---|---|---|---|
 | 2 | rfin | 1 | analog pad with minimal ESD (one diode to vssio, one to vddio), 200 fF of pad metal | gate coil from the 50 ohm source | input signal |
 | 5 | iref | 1 | bond pad, no protection | 200 uA reference | |
-| 6 | gain | 1 | bond pad, no protection | mode pin | |
-| 7 | en | 1 | bond pad, no protection | enable pin | |
+| 6 | gain | 1 | bond pad, no protection; weak pull-up to the upper divider tap while en is high | mode pin | |
+| 7 | en | 1 | bond pad, no protection; 56 kohm pull-down | enable pin | |
 | 9 | rfgnd | 2, side by side | bond pad, no protection | ground via to board ground (0.1 nH) | the output match's shunt and load currents |
 | 10 | rfout | 1 | analog pad with minimal ESD | 50 ohm load | |
 | 12 | drain | 1 | bond pad, no protection | load coil from vdd | |

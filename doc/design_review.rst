@@ -24,7 +24,7 @@ paddle. R26 to R36 come from a review of the landed design against what a
 real package, the kit's pads, a strong blocker and an open pin bring to it.
 R27, R30, R32, R33 and R36 were confirmed with decks made from the sign-off
 run's own (see the design failures notes for the reproduction of R27), R26
-and R29 with the reviewer's own decks on the schematic (R26 also on the
+and R29 with the review's own decks on the schematic (R26 also on the
 extracted core at tt), and R28 by reading the drawn core's GDS. R21 to R25 come from a reading of the plan for power-down, the
 drawn match and the band against the netlists, and their failing cases are
 hand estimates, which the runs in the last column confirm or correct.

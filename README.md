@@ -249,9 +249,11 @@ high gain and -10 dBm (the top of the sweep) in low gain at tt, and up to
 current-density check puts every stack and supply path at 0.71 of the
 kit's DC limit or less (`make em`).
 
-The whole of CI, `.ci/run` on a clean clone with 8 cores, took 15.9
-minutes. The compression bench takes about 12 minutes a corner on the
-extracted core, over the 90 s of the architecture's budget.
+The whole of CI, `.ci/run` on a clean clone with 8 cores and an empty HOME,
+took 21.9 minutes with nothing beside the clone, and 26.5 minutes with
+`../shared` beside it while a two-core record ran on the same machine. The
+compression bench takes about 12 to 16 minutes a corner on the extracted
+core, over the 90 s of the architecture's budget.
 
 Every row and aim is also met at the five crossings of `make crossings`,
 K stays at 1.07 or more to 30 GHz at the corners and crossings (`make

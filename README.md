@@ -252,7 +252,7 @@ kit's DC limit or less (`make em`).
 The whole of CI, `.ci/run` on a clean clone with 8 cores and an empty HOME,
 took 21.9 minutes with nothing beside the clone, and 26.5 minutes with
 `../shared` beside it while a two-core record ran on the same machine. The
-compression bench takes about 12 to 16 minutes a corner on the extracted
+compression bench takes about 11 minutes a corner on the extracted
 core, over the 90 s of the architecture's budget.
 
 Every row and aim is also met at the five crossings of `make crossings`,

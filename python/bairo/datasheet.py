@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 from matplotlib import pyplot
 
 from bairo import F0_HZ, MeasurementError
-from bairo import noise, post, rf, spectrum
+from bairo import convergence, noise, post, rf, spectrum
 from bairo.ngspice_data import parse_number, read_lines, read_wrdata
 
 RUN_DIR = Path("build/signoff/bairo")
@@ -26,7 +26,6 @@ TOUCHSTONE = Path("build/datasheet")
 FIGURES = Path("doc/figures")
 ROWS = Path("doc/datasheet_rows.rst")
 INPUT_LIMITS = Path("doc/datasheet_input_limits.rst")
-PEAK_LEVELS = {"hg": -25, "lg": -16}  # the levels of the peak-voltage rows
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Status")
@@ -290,23 +289,12 @@ def read_compression(run_dir, corners):
     return sweeps
 
 
-def read_post_figures(path):
-    """The 'name = number' lines of a bench's post output."""
-    found = {}
-    for number, line in enumerate(read_lines(path), start=1):
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            raise MeasurementError(f"{path}:{number}: cannot read '{line.strip()}' as 'name = number'")
-        found[name.strip()] = parse_number(value.strip(), path, number)
-    return found
-
-
 def read_input_limits(run_dir, corners):
     """Peak device voltage at the rows' levels and the largest input within the limit, per corner and mode."""
     table = {}
     for corner in corners:
         path = bench_folder(run_dir, "compression", corner) / "post.log"
-        found = read_post_figures(path)
+        found = {name: values[0] for name, values in convergence.read_figures(path).items()}
         for name in ["device_limit_v", "sweep_top_dbm"] + [f"{mode}_peak_v" for mode in MODES]:
             if name not in found:
                 raise MeasurementError(f"{path}: no figure {name}")
@@ -338,9 +326,9 @@ def input_limits_text(table, label):
     lines = generated_table(label) + [
         "   * - corner",
         "     - device limit (V)",
-        f"     - high-gain peak at {PEAK_LEVELS['hg']} dBm (V)",
+        f"     - high-gain peak at {post.PEAK_LEVEL_DBM['hg']:g} dBm (V)",
         "     - high-gain input limit (dBm)",
-        f"     - low-gain peak at {PEAK_LEVELS['lg']} dBm (V)",
+        f"     - low-gain peak at {post.PEAK_LEVEL_DBM['lg']:g} dBm (V)",
         "     - low-gain input limit (dBm)",
     ]
     for corner, found in table.items():

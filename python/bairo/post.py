@@ -376,15 +376,17 @@ def device_voltages(run_dir, mode, steps_path, limit_v):
 def compression(run_dir):
     figures = []
     limit_v = max(DEVICE_RATING_V, environment_number("SIGNOFF_VDD"))
+    top_dbm = {}
     for mode in ("lg", "hg"):
         steps_path = run_dir / f"{mode}_compression_steps.dat"
         input_dbm, gain_db = compression_sweep(run_dir / f"{mode}_compression.dat", steps_path)
+        top_dbm[mode] = float(np.max(input_dbm))
         figures.append((f"{mode}_ip1db_dbm", spectrum.compression_point(input_dbm, gain_db), DB))
         figures.extend(device_voltages(run_dir, mode, steps_path, limit_v))
     ratio = source_peak_ratio(run_dir / "lg_source_current.dat", run_dir / "lg_compression_steps.dat")
     figures.append(("lg_source_peak_ratio", ratio, DB))
     figures.append(("device_limit_v", limit_v, VOLT))
-    figures.append(("sweep_top_dbm", float(max(step.pin_dbm for step in read_steps(run_dir / "lg_compression_steps.dat"))), "%.1f"))
+    figures.append(("sweep_top_dbm", top_dbm["lg"], "%.1f"))
     return figures
 
 

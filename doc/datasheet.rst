@@ -409,7 +409,8 @@ gain driven at 0, vdd/2 and vdd, and then leaves both pins open, each with
 the reference off and left on. The pins start at vdd (en) and at vdd/2 or
 the driven level (gain), so the pulls must take them. The current is read
 4 to 5 us after the pins are let go (row pd_open at the four corners and
-pd_open_fast_hot at ff, 1.98 V, 85 C).
+pd_open_fast_hot at ff, 1.98 V, 85 C). The table holds the figures of the
+powerdown bench of the sign-off run on the extracted core and match.
 
 .. list-table::
    :header-rows: 1

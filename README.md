@@ -250,8 +250,9 @@ current-density check puts every stack and supply path at 0.71 of the
 kit's DC limit or less (`make em`).
 
 The whole of CI, `.ci/run` on a clean clone with 8 cores and an empty HOME,
-took 21.9 minutes with nothing beside the clone, and 26.5 minutes with
-`../shared` beside it while a two-core record ran on the same machine. The
+took 20.4 minutes with nothing beside the clone, and 22.5 minutes with
+`../shared` beside it, the last minutes of which shared the machine with
+the other run. The
 compression bench takes about 11 minutes a corner on the extracted
 core, over the 90 s of the architecture's budget.
 

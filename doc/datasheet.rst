@@ -89,7 +89,8 @@ and each pad modelled in the board fixture.
      - 1
      - input
      - 1 selects high gain, 0 low gain (vdd-level CMOS); open reads high
-       gain while en is high
+       gain while en is high, once the pull-up has charged the pin
+       (microseconds after en rises)
      - bond pad, none; weak pull-up to the divider's upper tap while en is
        high
    * - en
@@ -145,8 +146,19 @@ pins itself. Every pad but rfin is a 60 x 60 um metal-5 bond pad of about
 32 fF to the substrate.
 
 The bonds are 1.0 mm of 25 um gold to the leads and 0.5 mm down to the
-paddle. They must stay within 20% of these lengths: with every bond 30%
-longer, high-gain K falls below 1 near 11.6 GHz at fast_cold.
+paddle. With en and gain driven through 1 kohm and iref fed from a current
+source, and no board capacitance at those three leads, the bonds may be up
+to 20% longer than these lengths. With every bond 30% longer, high-gain K
+falls below 1 near 11.6 GHz at fast_cold.
+
+Other terminations take the margin away. With 2 pF at the iref lead, or
+with en and gain tied to vdd, high-gain K above 10 GHz falls below 1 near
+11 GHz at fast_cold with every bond 20% longer, and with a 200 ohm driver
+and 2 pF at each of the three pins it falls below 1 with every bond 10%
+longer. The amplifier is then potentially unstable there against a source
+or load far from 50 ohm. With nominal bonds these terminations keep K above
+1 to 30 GHz at the four corners. These cases were run with the sparam
+bench's pin terminations edited by hand, and no make target keeps them.
 
 Operating conditions
 --------------------
@@ -161,11 +173,16 @@ Operating conditions
    * - temperature
      - -40 to 85 C
    * - reference current into iref
-     - 200 uA
+     - 200 uA, from an ideal current source with 1 Mohm across it and no
+       board capacitance in every bench in the package fixture
    * - gain pin
-     - vdd-level CMOS, 1 for high gain
+     - vdd-level CMOS, 1 for high gain, driven through 1 kohm from an ideal
+       source with no board capacitance in every bench in the package
+       fixture (1 pF in the powerdown bench)
    * - enable pin
-     - vdd-level CMOS, 1 for on
+     - vdd-level CMOS, 1 for on, driven through 1 kohm from an ideal source
+       with no board capacitance in every bench in the package fixture
+       (1 pF in the powerdown bench)
    * - source and load
      - 50 ohm
    * - pad supply vddio (rfin and rfout diodes), vssio on board ground
@@ -404,6 +421,15 @@ while en is high, so an open gain pin selects high gain. Its gate is on
 enb, so it is off while en is low, and the gain buffer then has no supply
 at all, so a gain pin that floats at mid-rail draws nothing.
 
+Because the pull-up is off while en is low, an open gain pin selects high
+gain only once the pull-up has charged the pin and its board capacitance
+after en rises. Until then the amplifier runs in low gain, about 12 dB
+down. With the pull-up's 0.30 to 1.8 uA (table below) this takes
+microseconds with a few picofarads on the pin, and longer with more. A
+board that needs high gain soon after turn-on must drive the pin. The
+open-pin case was run with the turnon bench's gain pin edited by hand to
+open, and no make target keeps it.
+
 The powerdown bench leaves en open through 1 Tohm with 1 pF of board, with
 gain driven at 0, vdd/2 and vdd, and then leaves both pins open, each with
 the reference off and left on. The pins start at vdd (en) and at vdd/2 or
@@ -443,10 +469,12 @@ When en rises, the gain settles as M1's gate recharges through the bias
 feed and the DC block, and vcas through the divider. The turnon bench
 applies a -40 dBm tone at 1575.42 MHz and compares the gain 2 us after en
 rises with the gain of the same bench held on (row pd_on_error, at most
-0.5 dB). In the turnon bench of the sign-off run the gain comes within
-0.5 dB of its settled value 220 to 530 ns after en rises at the four
-corners (290 ns in high gain and 270 ns in low gain at tt), and lies
-within 0.021 dB of it at 2 us.
+0.5 dB). The bench drives the gain pin through 1 kohm. In the turnon
+bench of the sign-off run the gain comes within 0.5 dB of its settled value
+220 to 530 ns after en rises at the four corners (290 ns in high gain and
+270 ns in low gain at tt), and lies within 0.021 dB of it at 2 us. These
+times hold for a driven gain pin only. An open pin reaches high gain
+microseconds later (see Pins left open).
 
 .. figure:: figures/turnon.png
    :alt: gain from its settled value against time after en rises in both gain states

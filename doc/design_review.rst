@@ -510,7 +510,10 @@ on the extracted core unless they say otherwise.
        0.16 V of the supply. The g3 driver's pfet grew to 12 um to keep
        vcas settling within 5 mV after a falling gain edge. The cost is
        bond-length margin: with g3 on the lower tap, K from 10 to 30 GHz
-       holds with bonds up to 20% longer, where it held 30% before.
+       holds with bonds up to 20% longer, where it held 30% before. This
+       holds with en and gain driven through 1 kohm and iref from a current
+       source, with no board capacitance on the three pins. With 2 pF at
+       iref, or en and gain tied to vdd, it does not.
      - Rows ``lg_peak_v_fast`` and ``hg_peak_v_fast`` in ``signoff run``:
        1.812 V and 1.926 V, the latter on the main units' drain-source
        voltage. ``vcas_settle`` at every corner. ``make bond-length`` for

@@ -701,5 +701,9 @@ Bond-length margin lost with g3 on the lower tap
 - Fix: none in this design. g3 at vss would leave the steering units'
   gate-drain voltage at the supply plus the bounce, over the 1.98 V row at
   fast_cold. The bonds are now stated to hold within 20% of their nominal
-  lengths, where K stays at 1.07 or more. A small capacitor on x, in place
-  of the accumulation charge, is the candidate for the next change.
+  lengths, where K stays at 1.07 or more, with en and gain driven through
+  1 kohm and iref from a current source, and no board capacitance on those
+  pins. With 2 pF at iref, or en and gain tied to vdd, K falls below 1 at
+  fast_cold with bonds 20% longer, so the datasheet states that condition.
+  A small capacitor on x, in place of the accumulation charge, is the
+  candidate for the next change.

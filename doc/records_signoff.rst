@@ -104,11 +104,13 @@ longer and with board vias under the paddle and rfgnd.
      - -11.90 / -11.07
 
 The worst corner is fast_cold in every line. Bonds within 20% of nominal
-keep every stability row, 10 points less than before the mode logic moved
-onto the divider's taps (see the design failures notes). With every bond
-50% longer (``make package-long``) high-gain K falls to 0.60 at fast_cold,
-and the noise figure at slow_hot reaches 2.85 dB, over the 2.8 dB aim;
-S21 is 19.03 dB there.
+keep every stability row with the benches' pin terminations, 10 points less
+than before the mode logic moved onto the divider's taps (see the design
+failures notes). The datasheet's package paragraph gives the terminations
+that take this margin away. With every bond 50% longer
+(``make package-long``) high-gain K falls to 0.60 at fast_cold, and the
+noise figure at slow_hot reaches 2.85 dB, over the 2.8 dB aim; S21 is
+19.03 dB there.
 
 With 0.2 nH of board via under the paddle, under rfgnd or under both
 (``make board-via``), every row of the specification holds at every corner,

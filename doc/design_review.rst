@@ -517,7 +517,9 @@ on the extracted core unless they say otherwise.
      - Rows ``lg_peak_v_fast`` and ``hg_peak_v_fast`` in ``signoff run``:
        1.812 V and 1.926 V, the latter on the main units' drain-source
        voltage. ``vcas_settle`` at every corner. ``make bond-length`` for
-       the margin.
+       the margin with the benches' pin terminations. The other
+       terminations were run on hand-edited copies of the sparam bench at
+       the four corners, which no make target keeps.
    * - R35
      - high
      - With en open the pull-down powers the LNA down and so switches the

@@ -34,7 +34,7 @@ pulled up to the upper tap (about 1 uA) while en is high, so it selects high
 gain. The pull-up is off while en is low, so after en rises it must first
 charge the pin and its board capacitance, and until then the amplifier runs
 in low gain. This takes microseconds, and longer with more capacitance on
-the pin (see the datasheet's pins left open).
+the pin (see Pins left open in the datasheet).
 
 With en low the cascode-gate divider is opened by a pfet switch, so vcas,
 both cascodes and both logic taps fall to vss, an nfet pulls the mirror node
@@ -154,11 +154,11 @@ With en and gain driven through 1 kohm and iref fed from a current source,
 and no board capacitance at those three leads, the bonds may be up to 20%
 longer than these lengths (1.2 mm to the leads, 0.6 mm down to the
 paddle). Every bench in the package fixture drives the three pins this way
-(the powerdown bench adds 1 pF on en and gain). With every bond
-30% longer, high-gain K from 10 to 30 GHz falls to 0.91 near 11.6 GHz at
-fast_cold, and with 50% to 0.60 (`make bond-length`, `make package-long`).
-The limit was 30% before g3 came to rest on the divider's lower tap in
-high gain (see the design failures notes).
+(the powerdown bench adds 1 pF on en and gain). With every bond 30% longer,
+high-gain K from 10 to 30 GHz falls to 0.91 near 11.6 GHz at fast_cold, and
+with 50% to 0.60 (`make bond-length`, `make package-long`). The limit was
+30% before g3 came to rest on the divider's lower tap in high gain (see the
+design failures notes).
 
 Other terminations take the margin away. With 2 pF at the iref lead, or
 with en and gain tied to vdd, high-gain K above 10 GHz falls below 1 near
@@ -251,13 +251,14 @@ is at most 0.96 nA at ff, 1.98 V, 85 C, 1.12 nA there with the 200 uA
 reference left on, and 0.98 nA there with en or both pins left open,
 against 1 uA. Left open, en reads about 0 V and the amplifier stays off,
 and an open gain pin with en high, once settled, gives the driven
-high-gain S21 within 0.0003 dB. A pin driven against its pull draws 26 to
-41 uA on en (en high) and 0.3 to 1.8 uA on gain (gain low, en high). The
-high-gain supply power is 13.86 mW at tt, reference included, with a stack
-current of 6.99 mA (6.54 to 7.05 mA over the corners). Over ten fixed-seed
-mismatch samples at tt the gain step stays within 12.11 to 12.19 dB and
-the supply power within 13.70 to 14.20 mW. The core and match in every
-run, mismatch samples included, are the extraction.
+high-gain S21 within 0.0003 dB.
+A pin driven against its pull draws 26 to 41 uA on en (en high)
+and 0.3 to 1.8 uA on gain (gain low, en high). The high-gain supply power
+is 13.86 mW at tt, reference included, with a stack current of 6.99 mA
+(6.54 to 7.05 mA over the corners). Over ten fixed-seed mismatch samples
+at tt the gain step stays within 12.11 to 12.19 dB and the supply power
+within 13.70 to 14.20 mW. The core and match in every run, mismatch samples
+included, are the extraction.
 
 No MOS of the core goes past the kit's 1.95 V rating up to -21.0 dBm in
 high gain and -10 dBm (the top of the sweep) in low gain at tt, and up to
